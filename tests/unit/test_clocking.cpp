@@ -1,0 +1,116 @@
+// ----------------------------------------------------------------------------
+// test_clocking.cpp  clock phases, period capture and phase choice
+// ----------------------------------------------------------------------------
+#include "check.hpp"
+#include "clocking.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+std::string write_file(const std::string& name, const std::string& text) {
+    const std::string path = "build/tmp_" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::string linear_sweep(double step_ps) {
+    std::string text = "some ngspice chatter\n";
+    for (int code = 0; code < 64; ++code) {
+        char line[64];
+        std::snprintf(line, sizeof line, "edge %d %.9e\n", code, (1000.0 + code * step_ps) * 1e-12);
+        text += line;
+    }
+    return text;
+}
+
+}  // namespace
+
+// wrap
+
+TEST_CASE(wraps_into_one_period) {
+    CHECK_NEAR(measure::wrap_positive(-30.0, 200.0), 170.0, 1e-12);
+    CHECK_NEAR(measure::wrap_positive(430.0, 200.0), 30.0, 1e-12);
+    CHECK_NEAR(measure::wrap_centred(70.0, 100.0), -30.0, 1e-12);
+    CHECK_NEAR(measure::wrap_centred(-70.0, 100.0), 30.0, 1e-12);
+    CHECK_THROWS(measure::wrap_positive(1.0, 0.0));
+}
+
+// edge phase
+
+TEST_CASE(mean_phase_of_edges_across_the_wrap) {
+    // edges at 195 ps and 205 ps past whole periods average to 0, not 100 ps
+    const std::vector<double> edges{1195e-12, 1405e-12, 1595e-12, 1805e-12};
+    const auto phase = measure::edge_phase(edges, 0.0, 200e-12);
+    CHECK(std::fabs(measure::wrap_centred(phase.mean, 200e-12)) < 1e-15);
+    CHECK_NEAR(phase.spread, 5e-12, 1e-15);
+    CHECK(phase.edges == 4);
+}
+
+TEST_CASE(mean_phase_follows_the_origin) {
+    const std::vector<double> edges{1030e-12, 1230e-12, 1430e-12};
+    CHECK_NEAR(measure::edge_phase(edges, 0.0, 200e-12).mean, 30e-12, 1e-15);
+    CHECK_NEAR(measure::edge_phase(edges, 20e-12, 200e-12).mean, 10e-12, 1e-15);
+    CHECK_NEAR(measure::edge_phase(edges, 50e-12, 200e-12).mean, 180e-12, 1e-15);
+}
+
+TEST_CASE(edges_spread_over_the_period_fail) {
+    const std::vector<double> edges{0.0, 50e-12, 100e-12, 150e-12};
+    CHECK_THROWS(measure::edge_phase(edges, 0.0, 200e-12));
+    CHECK_THROWS(measure::edge_phase({}, 0.0, 200e-12));
+}
+
+// period capture
+
+TEST_CASE(one_period_of_a_ramp_is_resampled_and_closed) {
+    std::vector<double> time;
+    std::vector<double> y;
+    for (int i = 0; i <= 1000; ++i) {
+        time.push_back(i * 1e-12);
+        y.push_back(2.0 * i);
+    }
+    const auto points = measure::one_period(time, y, 100e-12, 200e-12, 2e-12);
+    CHECK(points.size() == 101);
+    CHECK_NEAR(points[0].first, 0.0, 1e-18);
+    CHECK_NEAR(points[0].second, 200.0, 1e-9);
+    CHECK_NEAR(points[50].first, 100e-12, 1e-18);
+    CHECK_NEAR(points[50].second, 400.0, 1e-9);
+    CHECK_NEAR(points.back().second, points.front().second, 1e-12);
+    CHECK_THROWS(measure::one_period(time, y, 900e-12, 200e-12, 2e-12));
+}
+
+// sweep and choice
+
+TEST_CASE(reads_a_sweep_and_rejects_gaps) {
+    const auto edges = measure::read_sweep(write_file("sweep_ok.txt", linear_sweep(3.125)), 64);
+    CHECK(edges.size() == 64);
+    CHECK_NEAR(edges[63] - edges[0], 63 * 3.125e-12, 1e-15);
+
+    std::string missing = linear_sweep(3.125);
+    missing.erase(missing.find("edge 5 "), missing.find('\n', missing.find("edge 5 ")) - missing.find("edge 5 ") + 1);
+    CHECK_THROWS(measure::read_sweep(write_file("sweep_gap.txt", missing), 64));
+    CHECK_THROWS(measure::read_sweep(write_file("sweep_bad.txt", "edge 3 x\n"), 64));
+    CHECK_THROWS(measure::read_sweep(write_file("sweep_twice.txt", linear_sweep(3.125) + "edge 2 1e-9\n"), 64));
+    CHECK_THROWS(measure::read_sweep("build/no_such_sweep.txt", 64));
+}
+
+TEST_CASE(chooses_the_code_nearest_the_eye_centre) {
+    // 3.125 ps a code; code 0 samples 40 ps after the origin, the eye centre
+    // sits 65 ps after it, so code 8 (25 ps later) is exact, and so is code 40
+    // one UI later; the lower code wins the tie.
+    const auto edges = measure::read_sweep(write_file("sweep_choice.txt", linear_sweep(3.125)), 64);
+    const auto choice = measure::choose_code(edges, 0.0, 40e-12, 65e-12, 100e-12, 200e-12);
+    CHECK(choice.code == 8);
+    CHECK_NEAR(choice.error, 0.0, 1e-15);
+
+    // an eye centre earlier than the code-0 edge wraps round the UI
+    const auto early = measure::choose_code(edges, 0.0, 40e-12, 15e-12 + 100e-12 * 7, 100e-12, 200e-12);
+    CHECK(early.code == 24);
+    CHECK_NEAR(early.errors[0], 25e-12, 1e-15);
+}
+
+TEST_MAIN("clocking")
