@@ -16,11 +16,21 @@ TOOLS        := $(patsubst measure/tools/%.cpp,$(BIN)/%,$(TOOL_SOURCES))
 TEST_SOURCES := $(wildcard tests/unit/test_*.cpp)
 TESTS        := $(patsubst tests/unit/%.cpp,$(BIN)/%,$(TEST_SOURCES))
 
-.PHONY: all build test unit signoff lane clean
+# kit standard cells used by the blocks and benches, simulated as schematics
+STDCELLS := BUFx2_ASAP7_75t_R BUFx4_ASAP7_75t_R INVxp33_ASAP7_75t_R NAND2xp33_ASAP7_75t_R \
+            NOR2xp33_ASAP7_75t_R AOI21xp33_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R
+STDCELL_VIEWS := $(patsubst %,$(BUILD)/stdcells/%.sp,$(STDCELLS))
+
+.PHONY: all build stdcells test unit signoff lane clean
 
 all: build
 
-build: $(TOOLS) $(TESTS)
+build: $(TOOLS) $(TESTS) stdcells
+
+stdcells: $(STDCELL_VIEWS)
+
+$(BUILD)/stdcells/%.sp: tools/stdcell_schematics.sh
+	bash tools/stdcell_schematics.sh $(BUILD)/stdcells $*
 
 $(BUILD)/obj/%.o: %.cpp $(LIB_HEADERS)
 	@mkdir -p $(dir $@)
@@ -51,7 +61,8 @@ signoff: build
 lane: build
 	signoff sim signoff/lane.toml lane --corner tt
 
-test: unit signoff
+test:
+	$(MAKE) -k unit signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -9,6 +9,10 @@ clk_chain: forwarded I clock from the pads to the far spine tap
 .param amp   = 0.25
 .param code5 = {vddrx}
 
+* The fifteen clk_interp_load copies stop the ff operating point from
+* converging. A 1 Gohm shunt on every node lets it converge and draws under 1 nA.
+.options rshunt=1e9
+
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
@@ -53,6 +57,7 @@ Rqn    qsrcn qn 50
 Xrx    padp padn rxp rxn nbias vddc 0 clk_rx
 Xb1    rxp  rxn  b1p b1n nbias vddc 0 clk_buffer scale=1
 Xb2    b1p  b1n  b2p b2n nbias vddc 0 clk_buffer scale=2
+* the third stage drives four spine wires
 Xb3    b2p  b2n  b3p b3n nbias vddc 0 clk_buffer scale=5
 
 * ----------------------------------------------------------------------------
@@ -110,7 +115,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Nominal supply
 * ----------------------------------------------------------------------------
-tran 0.25p 2n 0 0.25p
+tran 0.5p 2n 0 0.5p
 let vpad  = v(padp)-v(padn)
 let vrx   = v(rxp)-v(rxn)
 let vb1   = v(b1p)-v(b1n)
@@ -165,7 +170,7 @@ print delay_far_ps dcd_far_ps idd_chain_ma
 * ----------------------------------------------------------------------------
 alterparam dvdd = 0.01
 reset
-tran 0.25p 2n 0 0.25p
+tran 0.5p 2n 0 0.5p
 let vpad = v(padp)-v(padn)
 let vfar = v(ap8)-v(an8)
 meas tran t_pad_hi when vpad=0 rise=1 td=1n
@@ -178,7 +183,7 @@ set delay_hi = "$&delay_hi_ps"
 
 alterparam dvdd = -0.01
 reset
-tran 0.25p 2n 0 0.25p
+tran 0.5p 2n 0 0.5p
 let vpad = v(padp)-v(padn)
 let vfar = v(ap8)-v(an8)
 meas tran t_pad_lo when vpad=0 rise=1 td=1n

@@ -4,6 +4,10 @@
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
+# The whole script is one function, read before it runs, so that an edit of
+# this file cannot change a run that is under way.
+main() {
+
 root=$(pwd)
 bin=$root/build/bin
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
@@ -29,6 +33,9 @@ command -v ngspice >/dev/null 2>&1 || fail "ngspice is not installed"
 # reference error between chiplets at opposite ends of the band.
 vddtx=${LANE_VDDTX:-$vdd}
 vddrx=${LANE_VDDRX:-$vdd}
+# decks carry both supplies as parameters, {vdd} unless pulled apart
+vddtx_param=${LANE_VDDTX:-"{vdd}"}
+vddrx_param=${LANE_VDDRX:-"{vdd}"}
 half_rx=$(awk -v v="$vddrx" 'BEGIN { printf "%.6g", v / 2 }')
 ui=100e-12
 t0_ps=200                    # first rising edge of the bench clocks
@@ -79,17 +86,20 @@ $1
 .include $root/channel/channel_data.sp
 .include $root/channel/channel_pair.sp
 .include $root/channel/package_supply.sp
-.param vddtx=$vddtx vddrx=$vddrx
+.param vddtx=$vddtx_param vddrx=$vddrx_param
 EOF
 }
 
-# control STOP TABLE VECTORS...: transient, table of the vectors, end marker
+# control STOP TABLE VECTORS...: transient, table of the vectors, end marker.
+# Every node gets 1 Gohm to ground, because without it the operating point of
+# the whole lane finds no solution by gmin or source stepping.
 control() {
     local stop_time=$1 table=$2
     shift 2
     cat <<EOF
 
-.tran 1p $stop_time 0 1p
+.option rshunt=1e9
+.tran 1p $stop_time 0 2p
 .control
 set num_threads=1
 set wr_singlescale
@@ -116,11 +126,19 @@ Vbench   vbench    0 {vddtx}
 Vrx      vrx_board 0 dc {vddrx} sin({vddrx} $1 510e6 0 0 0)
 Xpkg     vrx_board vddrx_die package_supply
 Xdecap   vddrx_die 0 decap
-Vm_txd   vddtx vtx_data  0
+Vm_ser   vddtx vtx_ser   0
+Vm_drv   vddtx vtx_drv   0
 Vm_txc   vddtx vtx_clock 0
-Vm_rxd   vddrx_die vrx_data  0
-Vm_rxc   vddrx_die vrx_clock 0
-Vm_sh    vddrx_die vrx_shared 0
+Vm_term  vddrx_die vrx_term 0
+Vm_pre   vddrx_die vrx_pre  0
+Vm_slc   vddrx_die vrx_slc  0
+Vm_div   vddrx_die vrx_div  0
+Vm_dmx   vddrx_die vrx_dmx  0
+Vm_pi    vddrx_die vrx_pi   0
+Vm_c2c   vddrx_die vrx_c2c  0
+Vm_ckrx  vddrx_die vrx_ckrx 0
+Vm_ckbuf vddrx_die vrx_ckbuf 0
+Vm_bias  vddrx_die vrx_bias 0
 Vm_ld    vddrx_die vrx_loads 0
 Vm_nb    vddrx_die vrx_neighbours 0
 EOF
@@ -179,7 +197,7 @@ data_sources() {
 transmitter_and_channel() {
     cat <<EOF
 * transmitter
-Xtx  d0 d1 d2 d3 d4 d5 d6 d7 tx_clk5 tx_clk2p5 tx_clk1p25 tx_idle txpad vtx_data 0 tx_lane
+Xtx  d0 d1 d2 d3 d4 d5 d6 d7 tx_clk5 tx_clk2p5 tx_clk1p25 tx_idle txpad vtx_ser vtx_drv 0 tx_lane
 
 * package channel, 35 ps longer than the clock channels
 Xch  txpad_l txpad txpad_r rxpad_l rxpad rxpad_r 0 channel_data skew=35p
@@ -201,15 +219,15 @@ Xchi cki_txp cki_txn cki_rxp cki_rxn 0 channel_pair
 Xchq ckq_txp ckq_txn ckq_rxp ckq_rxn 0 channel_pair
 
 * shared clock path
-Xbias nbias vrx_shared 0 bias
+Xbias nbias vrx_bias 0 bias
 Xcpi cki_rxp cki_rxn
 + ia1p ia1n ia2p ia2n ia3p ia3n ia4p ia4n ia5p ia5n ia6p ia6n ia7p ia7n ia8p ia8n
 + ib1p ib1n ib2p ib2n ib3p ib3n ib4p ib4n ib5p ib5n ib6p ib6n ib7p ib7n ib8p ib8n
-+ nbias vrx_shared 0 rx_clock_phase
++ nbias vrx_ckrx vrx_ckbuf 0 rx_clock_phase
 Xcpq ckq_rxp ckq_rxn
 + qa1p qa1n qa2p qa2n qa3p qa3n qa4p qa4n qa5p qa5n qa6p qa6n qa7p qa7n qa8p qa8n
 + qb1p qb1n qb2p qb2n qb3p qb3n qb4p qb4n qb5p qb5n qb6p qb6n qb7p qb7n qb8p qb8n
-+ nbias vrx_shared 0 rx_clock_phase
++ nbias vrx_ckrx vrx_ckbuf 0 rx_clock_phase
 Xld ia1p ia1n ia2p ia2n ia3p ia3n ia4p ia4n ia5p ia5n ia6p ia6n ia7p ia7n
 + ib1p ib1n ib2p ib2n ib3p ib3n ib4p ib4n ib5p ib5n ib6p ib6n ib7p ib7n ib8p ib8n
 + qa1p qa1n qa2p qa2n qa3p qa3n qa4p qa4n qa5p qa5n qa6p qa6n qa7p qa7n
@@ -217,7 +235,7 @@ Xld ia1p ia1n ia2p ia2n ia3p ia3n ia4p ia4n ia5p ia5n ia6p ia6n ia7p ia7n
 + nbias vrx_loads 0 spine_loads
 
 * lane clock at the far tap of side a
-Xrxc ia8p ia8n qa8p qa8n pi0 pi1 pi2 pi3 pi4 pi5 clk clkb nbias vrx_clock 0 rx_lane_clock
+Xrxc ia8p ia8n qa8p qa8n pi0 pi1 pi2 pi3 pi4 pi5 clk clkb nbias vrx_pi vrx_c2c 0 rx_lane_clock
 EOF
 }
 
@@ -226,7 +244,7 @@ receiver_data() {
     cat <<EOF
 * receiver data path
 Xrxd rxpad clk clkb te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst_n
-+ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk1p25 prep pren nbias vrx_data 0 rx_lane_data
++ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx_clk1p25 prep pren nbias vrx_term vrx_pre vrx_slc vrx_div vrx_dmx 0 rx_lane_data
 Cl_rxclk rx_clk1p25 0 2f
 Vs_rst s_rst 0 pwl(0 0 2n 0 2.02n {vddrx})
 Xb_rst 0 vbench s_rst rst_n BUFx2_ASAP7_75t_R
@@ -259,7 +277,7 @@ Xbias nbias vnb 0 bias
 EOF
     transmitter_and_channel
     receiver_data
-    control 16e-9 wave_data.txt 'v(prep)' 'v(pren)'
+    control 10e-9 wave_data.txt 'v(prep)' 'v(pren)'
 } >data_path.sp
 
 # ----------------------------------------------------------------------------
@@ -275,7 +293,9 @@ EOF
     code_inputs pi 0
     code_inputs te 32
     code_inputs to 32
-    echo "Vs_quiet s_quiet 0 {vddrx/2}"
+    # The quiet pad sits 20 mV above the reference so that no slicer starts
+    # from a metastable operating point.
+    echo "Vs_quiet s_quiet 0 {vddrx/2+0.02}"
     echo "Rs_quiet s_quiet rxpad 50"
     clock_path
     receiver_data
@@ -291,7 +311,7 @@ wait "$clock_job" || fail "clock path run failed"
 
 # centre of bit 0's eye at the preamp output, absolute time
 "$bin/eye_measure" --wave wave_data.txt --signal 'v(prep)' --minus 'v(pren)' --bits sent_victim.txt \
-    --ui "$ui" --t0 "$t0" --from 6e-9 --to 15.5e-9 --max-offset 12 --phase-steps 200 >eye_data.txt \
+    --ui "$ui" --t0 "$t0" --from 4e-9 --to 9.6e-9 --max-offset 12 --phase-steps 200 >eye_data.txt \
     || fail "eye of the data path run failed"
 eye_centre_ps=$(figure eye_centre_abs_ps eye_data.txt)
 
@@ -301,76 +321,111 @@ eye_centre_ps=$(figure eye_centre_abs_ps eye_data.txt)
 clock_phase_ps=$(figure phase_ps edges_clock.txt)
 
 # ----------------------------------------------------------------------------
-# Block run: interpolator sweep
+# Block runs: interpolator codes
 # ----------------------------------------------------------------------------
-# One settled period of the spine's far-tap clocks, repeated, drives the
-# lane clock through all 64 codes. Only delays relative to code 0 are used.
+# One settled period of the spine's far-tap clocks, repeated, drives the lane
+# clock at one code a run. Delays are taken relative to code 0, and the code
+# is found by a few Newton steps on the nominal 3.125 ps a code instead of a
+# sweep of all 64 codes.
 "$bin/period_pwl" --wave wave_clock.txt --from 3e-9 --period 200e-12 \
     --signal 'v(ia8p)=s_ip' --signal 'v(ia8n)=s_in' --signal 'v(qa8p)=s_qp' --signal 'v(qa8n)=s_qn' \
     --out spine_sources.sp || fail "spine waveform capture failed"
-{
-    echo "interpolator sweep at $corner"
+
+interp_deck() {
+    local code=$1 bit level
+    echo "interpolator at code $code, $corner"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/benches/lane_levels.sp"
-    echo ".param vddrx=$vddrx"
+    echo ".param vddrx=$vddrx_param"
     cat spine_sources.sp
     cat <<EOF
-Vrx  vrx 0 {vddrx}
+Vrx   vrx 0 {vddrx}
 Rs_ip s_ip ip 150
 Rs_in s_in in 150
 Rs_qp s_qp qp 150
 Rs_qn s_qn qn 150
 Xbias nbias vrx 0 bias
-Vc0 pi0 0 0
-Vc1 pi1 0 0
-Vc2 pi2 0 0
-Vc3 pi3 0 0
-Vc4 pi4 0 0
-Vc5 pi5 0 0
-Xrxc ip in qp qn pi0 pi1 pi2 pi3 pi4 pi5 clk clkb nbias vrx 0 rx_lane_clock
-Vsl vsl 0 {vddrx*0.75}
-Xse vsl vsl clk  0 0 0 0 0 0 q0 q0b vrx 0 rx_slicer
-Xso vsl vsl clkb 0 0 0 0 0 0 q1 q1b vrx 0 rx_slicer
-Xdv clk vrx d2 d2b d4 d4b vrx 0 rx_divider
+Xrxc  ip in qp qn pi0 pi1 pi2 pi3 pi4 pi5 clk clkb nbias vrx vrx 0 rx_lane_clock
+Vslp  vslp 0 {vddrx*0.75+0.02}
+Vsln  vsln 0 {vddrx*0.75}
+Xse   vslp vsln clk  0 0 0 0 0 vrx q0 q0b vrx 0 rx_slicer
+Xso   vslp vsln clkb 0 0 0 0 0 vrx q1 q1b vrx 0 rx_slicer
+Xdv   clk vrx d2 d2b d4 d4b vrx 0 rx_divider
+EOF
+    for bit in 0 1 2 3 4 5; do
+        level=0
+        [ $(( (code >> bit) & 1 )) = 1 ] && level='{vddrx}'
+        echo "Vc$bit pi$bit 0 $level"
+    done
+    cat <<EOF
 
-.tran 1p 1.4n 0 1p
+.option rshunt=1e9
+.tran 1p 1.4n 0 2p
 .control
 set num_threads=1
-let code = 0
-while code < 64
-  alter vc0 dc = $vddrx * (code % 2)
-  alter vc1 dc = $vddrx * (floor(code / 2) % 2)
-  alter vc2 dc = $vddrx * (floor(code / 4) % 2)
-  alter vc3 dc = $vddrx * (floor(code / 8) % 2)
-  alter vc4 dc = $vddrx * (floor(code / 16) % 2)
-  alter vc5 dc = $vddrx * (floor(code / 32) % 2)
-  run
-  meas tran edge when v(clk)=$half_rx rise=last
-  echo "edge \$&code \$&edge"
-  destroy all
-  let code = code + 1
-end
+run
+meas tran edge when v(clk)=$half_rx rise=last
+echo "edge $code \$&edge"
 echo deck_done
 .endc
 .end
 EOF
-} >interp_sweep.sp
-spice interp_sweep.sp
+}
+
+# run_codes CODE...: one run a code, in parallel, edges appended to edges.txt
+run_codes() {
+    local code pids=()
+    for code in "$@"; do
+        interp_deck "$code" >"interp_$code.sp"
+        spice "interp_$code.sp" &
+        pids+=($!)
+    done
+    for code in "${pids[@]}"; do
+        wait "$code" || fail "interpolator run failed"
+    done
+    for code in "$@"; do
+        grep -E '^edge [0-9]+ ' "interp_$code.log" >>edges.txt || fail "no edge in interp_$code.log"
+    done
+}
+
+choose() {
+    "$bin/choose_code" --edges "$1" --clock-phase "$clock_phase_ps" --origin "$t0_ps" \
+        --eye-centre "$eye_centre_ps" --ui "$ui" >choice.txt || fail "code choice failed"
+}
+
+# first guess from code 0's phase and the nominal step
+echo "edge 0 0" >guess.txt
+choose guess.txt
+guess=$(figure next_code choice.txt)
+: >edges.txt
+if [ "$guess" = 0 ]; then run_codes 0; else run_codes 0 "$guess"; fi
+for step in 1 2 3; do
+    choose edges.txt
+    next=$(figure next_code choice.txt)
+    grep -q "^edge $next " edges.txt && break
+    run_codes "$next"
+done
+choose edges.txt
 
 # ----------------------------------------------------------------------------
 # Phase choice
 # ----------------------------------------------------------------------------
-# The even slicer samples on the rising edge of clk. The code whose edge lands
-# nearest the centre of a bit's eye is taken.
-"$bin/choose_code" --sweep interp_sweep.log --clock-phase "$clock_phase_ps" --origin "$t0_ps" \
-    --eye-centre "$eye_centre_ps" --ui "$ui" >choice.txt || fail "code choice failed"
 code=${LANE_CODE:-$(figure pi_code choice.txt)}
+predicted_error_ps=$(figure predicted_error_ps choice.txt)
 
 # ----------------------------------------------------------------------------
 # Whole transistor lane
 # ----------------------------------------------------------------------------
-amplitude=${LANE_RIPPLE_AMPLITUDE:-0.031}
+# Source amplitude (peak) for about 31.5 mVpp of 510 MHz at the die: the
+# package transfer that the supply_ring deck prints at each corner, raised by
+# the 4.6% that the lane's own load took off at tt.
+case "$corner" in
+    ss) amplitude=0.0286 ;;
+    ff) amplitude=0.0320 ;;
+    *)  amplitude=0.0303 ;;
+esac
+amplitude=${LANE_RIPPLE_AMPLITUDE:-$amplitude}
 {
     deck_head "lane at $corner"
     supplies "$amplitude"
@@ -385,7 +440,8 @@ amplitude=${LANE_RIPPLE_AMPLITUDE:-0.031}
     receiver_data
     control "$stop" wave_lane.txt 'v(prep)' 'v(pren)' 'v(clk)' 'v(clkb)' 'v(rx_clk1p25)' \
         'v(rx0)' 'v(rx1)' 'v(rx2)' 'v(rx3)' 'v(rx4)' 'v(rx5)' 'v(rx6)' 'v(rx7)' 'v(vddrx_die)' \
-        'v(vddtx)' 'i(vm_txd)' 'i(vm_txc)' 'i(vm_rxd)' 'i(vm_rxc)' 'i(vm_sh)' 'i(vm_ld)' 'i(vm_nb)'
+        'v(vddtx)' 'i(vm_ser)' 'i(vm_drv)' 'i(vm_txc)' 'i(vm_term)' 'i(vm_pre)' 'i(vm_slc)' 'i(vm_div)' \
+        'i(vm_dmx)' 'i(vm_pi)' 'i(vm_c2c)' 'i(vm_ckrx)' 'i(vm_ckbuf)' 'i(vm_bias)'
 } >lane.sp
 spice lane.sp
 
@@ -414,11 +470,19 @@ spice lane.sp
 # path is charged to the lane; the other lanes' interpolator inputs and the
 # neighbours' terminations are not.
 "$bin/energy" --wave wave_lane.txt --from "$settle" --to "$judge_to" --bitrate 10e9 \
-    --meter 'tx_data:v(vddtx):i(vm_txd)' \
-    --meter 'tx_clock:v(vddtx):i(vm_txc):0.0625' \
-    --meter 'rx_data:v(vddrx_die):i(vm_rxd)' \
-    --meter 'rx_clock:v(vddrx_die):i(vm_rxc)' \
-    --meter 'shared_clock:v(vddrx_die):i(vm_sh):0.0625' >energy.txt || fail "energy measurement failed"
+    --meter 'tx_serializer:v(vddtx):i(vm_ser)' \
+    --meter 'tx_driver:v(vddtx):i(vm_drv)' \
+    --meter 'rx_term:v(vddrx_die):i(vm_term)' \
+    --meter 'rx_preamp:v(vddrx_die):i(vm_pre)' \
+    --meter 'rx_slicers:v(vddrx_die):i(vm_slc)' \
+    --meter 'rx_divider:v(vddrx_die):i(vm_div)' \
+    --meter 'rx_demux:v(vddrx_die):i(vm_dmx)' \
+    --meter 'clk_interp:v(vddrx_die):i(vm_pi)' \
+    --meter 'clk_c2c:v(vddrx_die):i(vm_c2c)' \
+    --meter 'clock_drivers_share:v(vddtx):i(vm_txc):0.0625' \
+    --meter 'clk_rx_share:v(vddrx_die):i(vm_ckrx):0.0625' \
+    --meter 'clk_buffers_share:v(vddrx_die):i(vm_ckbuf):0.0625' \
+    --meter 'bias_share:v(vddrx_die):i(vm_bias):0.0625' >energy.txt || fail "energy measurement failed"
 
 # ----------------------------------------------------------------------------
 # Report
@@ -443,6 +507,8 @@ centring=$(awk -v eye="$eye_abs" -v t0="$t0_ps" -v even="$even_phase" -v odd="$o
 echo "pi_code = $code"
 echo "data_eye_centre_ps = $eye_centre_ps"
 echo "clock_phase_code0_ps = $clock_phase_ps"
+echo "predicted_error_ps = $predicted_error_ps"
+echo "codes_measured = $(figure codes_measured choice.txt)"
 echo "bit_errors = $(figure bit_errors compare.txt)"
 echo "bits = $(figure bits compare.txt)"
 echo "eye_height_mv = $(figure eye_height_mv eye_lane.txt)"
@@ -454,3 +520,6 @@ echo "ripple_mvpp = $(figure ripple_mvpp ripple.txt)"
 echo "ripple_raw_mvpp = $(figure ripple_raw_mvpp ripple.txt)"
 grep -E '^power_' energy.txt
 echo "energy_pj = $(figure energy_pj energy.txt)"
+}
+
+main "$@"; exit "$?"

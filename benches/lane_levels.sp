@@ -5,10 +5,10 @@
 * ----------------------------------------------------------------------------
 * Transmitter lane
 * ----------------------------------------------------------------------------
-.subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 clk5 clk2p5 clk1p25 idle pad vdd vss
-Xser   d0 d1 d2 d3 d4 d5 d6 d7 clk5 clk2p5 clk1p25 dout vdd vss tx_serializer
-Xdrv   dout idle pad vdd vss tx_driver
-Xpad   pad vdd vss pad_esd
+.subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 clk5 clk2p5 clk1p25 idle pad vdd_ser vdd_drv vss
+Xser   d0 d1 d2 d3 d4 d5 d6 d7 clk5 clk2p5 clk1p25 dout vdd_ser vss tx_serializer
+Xdrv   dout idle pad vdd_drv vss tx_driver
+Xpad   pad vdd_drv vss pad_esd
 Cw_dout dout vss {0.15f*wire_scale*cscale}
 .ends tx_lane
 
@@ -29,13 +29,13 @@ Xpadn  padn vdd vss pad_esd
 * the lane under test at its far tap, side b the other eight lanes.
 .subckt rx_clock_phase padp padn a1p a1n a2p a2n a3p a3n a4p a4n a5p a5n a6p a6n
 + a7p a7n a8p a8n b1p b1n b2p b2n b3p b3n b4p b4n b5p b5n b6p b6n b7p b7n b8p b8n
-+ nbias vdd vss
-Xpadp  padp vdd vss pad_esd
-Xpadn  padn vdd vss pad_esd
-Xrx    padp padn r0p r0n nbias vdd vss clk_rx
-Xbuf1  r0p r0n r1p r1n nbias vdd vss clk_buffer
-Xbuf2  r1p r1n r2p r2n nbias vdd vss clk_buffer
-Xbuf3  r2p r2n sp sn nbias vdd vss clk_buffer
++ nbias vdd_rx vdd_buf vss
+Xpadp  padp vdd_rx vss pad_esd
+Xpadn  padn vdd_rx vss pad_esd
+Xrx    padp padn r0p r0n nbias vdd_rx vss clk_rx
+Xbuf1  r0p r0n r1p r1n nbias vdd_buf vss clk_buffer scale=1
+Xbuf2  r1p r1n r2p r2n nbias vdd_buf vss clk_buffer scale=2
+Xbuf3  r2p r2n sp sn nbias vdd_buf vss clk_buffer scale=5
 Xsap   sp a1p a2p a3p a4p a5p a6p a7p a8p vss clk_spine
 Xsan   sn a1n a2n a3n a4n a5n a6n a7n a8n vss clk_spine
 Xsbp   sp b1p b2p b3p b4p b5p b6p b7p b8p vss clk_spine
@@ -76,9 +76,9 @@ Xb8 b8ip b8in b8qp b8qn nbias vdd vss clk_interp_load
 * ----------------------------------------------------------------------------
 * Lane clock: interpolator and converter
 * ----------------------------------------------------------------------------
-.subckt rx_lane_clock ip in qp qn code0 code1 code2 code3 code4 code5 clk clkb nbias vdd vss
-Xpi    ip in qp qn code0 code1 code2 code3 code4 code5 pip pin nbias vdd vss clk_interp
-Xc2c   pip pin clk clkb nbias vdd vss clk_c2c
+.subckt rx_lane_clock ip in qp qn code0 code1 code2 code3 code4 code5 clk clkb nbias vdd_pi vdd_c2c vss
+Xpi    ip in qp qn code0 code1 code2 code3 code4 code5 pip pin nbias vdd_pi vss clk_interp
+Xc2c   pip pin clk clkb nbias vdd_c2c vss clk_c2c
 Cw_pip pip vss {0.15f*wire_scale*cscale}
 Cw_pin pin vss {0.15f*wire_scale*cscale}
 .ends rx_lane_clock
@@ -87,15 +87,15 @@ Cw_pin pin vss {0.15f*wire_scale*cscale}
 * Receiver lane data path
 * ----------------------------------------------------------------------------
 .subckt rx_lane_data pad clk clkb te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 rst_n
-+ d0 d1 d2 d3 d4 d5 d6 d7 rxclk prep pren nbias vdd vss
-Xpad   pad vdd vss pad_esd
-Xterm  pad ref vdd vss rx_term
-Xpre   pad ref prep pren nbias vdd vss rx_preamp
-Xeven  prep pren clk te0 te1 te2 te3 te4 te5 even evenb vdd vss rx_slicer
-Xodd   prep pren clkb to0 to1 to2 to3 to4 to5 odd oddb vdd vss rx_slicer
-Xdiv   clk rst_n div2 div2b div4 div4b vdd vss rx_divider
-Xdmx   even odd clk clkb div2 div2b div4 div4b d0 d1 d2 d3 d4 d5 d6 d7 vdd vss rx_demux
-Xclko  vss vdd div4 rxclk BUFx2_ASAP7_75t_R
++ d0 d1 d2 d3 d4 d5 d6 d7 rxclk prep pren nbias vdd_term vdd_pre vdd_slc vdd_div vdd_dmx vss
+Xpad   pad vdd_term vss pad_esd
+Xterm  pad ref vdd_term vss rx_term
+Xpre   pad ref prep pren nbias vdd_pre vss rx_preamp
+Xeven  prep pren clk te0 te1 te2 te3 te4 te5 even evenb vdd_slc vss rx_slicer
+Xodd   prep pren clkb to0 to1 to2 to3 to4 to5 odd oddb vdd_slc vss rx_slicer
+Xdiv   clk rst_n div2 div2b div4 div4b vdd_div vss rx_divider
+Xdmx   even odd clk clkb div2 div2b div4 div4b d0 d1 d2 d3 d4 d5 d6 d7 vdd_dmx vss rx_demux
+Xclko  vss vdd_div div4 rxclk BUFx2_ASAP7_75t_R
 Cw_ref   ref   vss {0.15f*wire_scale*cscale}
 Cw_prep  prep  vss {0.15f*wire_scale*cscale}
 Cw_pren  pren  vss {0.15f*wire_scale*cscale}

@@ -56,7 +56,7 @@ Xt    ti tb clkin 0 0 0 0 0 vdd qt qtb vdut vdd 0 trimmed
 * ----------------------------------------------------------------------------
 * Offset slicers, one a code
 * ----------------------------------------------------------------------------
-* Each input pair is set to +-vd/2 about cm by the bisection in .control.
+* Each input pair is set to +-vd/2 about cm by the bisection below.
 
 Vp0   p0  cm  dc 0
 Vn0   cm  n0  dc 0
@@ -100,7 +100,10 @@ Rp63  p63 i63 {rsrc}
 Rn63  n63 b63 {rsrc}
 X63   i63 b63 clkin vdd vdd vdd vdd vdd vdd q63 qb63 vdd vdd 0 trimmed
 
-.options method=gear
+
+* Every transient starts from uic, because the SR latches sit metastable at
+* the operating point and eight of them together stop it from converging. The
+* first 100 ps of precharge bring every node up before the first edge.
 
 .control
 set num_threads=1
@@ -109,18 +112,22 @@ set num_threads=1
 * Clock to q and power
 * ----------------------------------------------------------------------------
 
-tran 0.5p 1000p
-let half = vdd/2
-meas tran t_rise_clk when v(xt.clk)=half rise=2
-meas tran t_rise_q   when v(qt)=half rise=1
-meas tran t_fall_clk when v(xt.clk)=half rise=3
-meas tran t_fall_q   when v(qt)=half fall=1
+tran 0.5p 1000p uic
+meas tran v_sup find v(vdut) at=50p
+let half = v_sup/2
+meas tran t_rise_clk when v(xt.clk)=half rise=1 td=250p
+meas tran t_rise_q   when v(qt)=half rise=1 td=250p
+meas tran t_fall_clk when v(xt.clk)=half rise=1 td=450p
+meas tran t_fall_q   when v(qt)=half fall=1 td=450p
 meas tran i_dut avg i(vdut) from=400p to=800p
 let clk_to_q_rise_ps = (t_rise_q - t_rise_clk)*1e12
 let clk_to_q_fall_ps = (t_fall_q - t_fall_clk)*1e12
 let clk_to_q_ps = max(clk_to_q_rise_ps, clk_to_q_fall_ps)
-let power_uw = -i_dut*vdd*1e6
-print clk_to_q_rise_ps clk_to_q_fall_ps clk_to_q_ps power_uw
+let power_uw = -i_dut*v_sup*1e6
+print clk_to_q_rise_ps
+print clk_to_q_fall_ps
+print clk_to_q_ps
+print power_uw
 destroy all
 
 * ----------------------------------------------------------------------------
@@ -130,23 +137,24 @@ destroy all
 * cycles are run at each step and the second decision is read.
 
 foreach code 0 16 31 32 33 48 63
-  let lo_$code = -150m
-  let hi_$code = 150m
+  let lo_$code = -250m
+  let hi_$code = 250m
 end
 
 let iteration = 0
-while iteration < 14
+while iteration < 15
   foreach code 0 16 31 32 33 48 63
     let mid = (lo_$code + hi_$code)/2
     let halfmid = mid/2
     alter vp$code dc = $&halfmid
     alter vn$code dc = $&halfmid
   end
-  tran 0.5p 490p
+  tran 0.5p 490p uic
+  meas tran v_sup find v(vdd) at=480p
   foreach code 0 16 31 32 33 48 63
     meas tran qd find v(q$code) at=480p
     let mid = (lo_$code + hi_$code)/2
-    if qd > vdd/2
+    if qd > v_sup/2
       let hi_$code = mid
     else
       let lo_$code = mid
@@ -164,7 +172,10 @@ let trim_step_mv = max(offset_33 - offset_32, offset_32 - offset_31)
 let trim_reach_pos_mv = offset_63 - offset_32
 let trim_reach_neg_mv = offset_32 - offset_0
 print offset_0 offset_16 offset_31 offset_32 offset_33 offset_48 offset_63
-print offset_mv trim_step_mv trim_reach_pos_mv trim_reach_neg_mv
+print offset_mv
+print trim_step_mv
+print trim_reach_pos_mv
+print trim_reach_neg_mv
 .endc
 
 .end

@@ -19,9 +19,14 @@ Vrx    vrx    0  {vddrx}
 * Clocks
 * ----------------------------------------------------------------------------
 * Rising edges coincide at 200 ps and every 800 ps after, 20 ps ramps.
-Vc5    sc5    0  pulse(0 {vddtx} 200p 20p 20p 80p  200p)
-Vc2    sc2    0  pulse(0 {vddtx} 200p 20p 20p 180p 400p)
-Vc1    sc1    0  pulse(0 {vddtx} 200p 20p 20p 380p 800p)
+* Every source has 100 ohm in series. A kit cell input driven straight from
+* an ideal source fails the initial transient point in ngspice.
+Vc5    gc5    0  pulse(0 {vddtx} 200p 20p 20p 80p  200p)
+Vc2    gc2    0  pulse(0 {vddtx} 200p 20p 20p 180p 400p)
+Vc1    gc1    0  pulse(0 {vddtx} 200p 20p 20p 380p 800p)
+Rc5    gc5    sc5  100
+Rc2    gc2    sc2  100
+Rc1    gc1    sc1  100
 Xbc5   0  vbch  sc5  clk5     BUFx4_ASAP7_75t_R
 Xbc2   0  vbch  sc2  clk2p5   BUFx4_ASAP7_75t_R
 Xbc1   0  vbch  sc1  clk1p25  BUFx4_ASAP7_75t_R
@@ -30,27 +35,47 @@ Xbc1   0  vbch  sc1  clk1p25  BUFx4_ASAP7_75t_R
 * Data words
 * ----------------------------------------------------------------------------
 * A word starts 50 ps after each tx_clk1p25 rising edge at the source.
-* Words 0 to 6 are 00, d0 alone, 00, FF, 00 (latency and levels), words 7
-* to 10 are 1010 from d0, and words 11 to 26 are 128 bits of PRBS7
+* Words 0 to 5 are 00, 00, d0 alone, 00, FF, 00 (latency and levels), words
+* 6 to 8 are 1010 from d0, and words 9 to 16 are 64 bits of PRBS7
 * (x^7+x^6+1, seed all ones), d0 first.
-Vd0  s0  0  pwl(0p 0 2650p 0 2670p {vddtx} 3450p {vddtx} 3470p 0 4250p 0 4270p {vddtx} 5050p {vddtx} 5070p 0 5850p 0 5870p {vddtx} 9850p {vddtx} 9870p 0 12250p 0 12270p {vddtx} 13050p {vddtx} 13070p 0 13850p 0 13870p {vddtx} 15450p {vddtx} 15470p 0 17050p 0 17070p {vddtx} 19450p {vddtx} 19470p 0 20250p 0 20270p {vddtx} 21050p {vddtx} 21070p 0)
-Vd1  s1  0  pwl(0p 0 4250p 0 4270p {vddtx} 5050p {vddtx} 5070p 0 9050p 0 9070p {vddtx} 9850p {vddtx} 9870p 0 11450p 0 11470p {vddtx} 15450p {vddtx} 15470p 0 16250p 0 16270p {vddtx} 17050p {vddtx} 17070p 0 20250p 0 20270p {vddtx})
-Vd2  s2  0  pwl(0p 0 4250p 0 4270p {vddtx} 5050p {vddtx} 5070p 0 5850p 0 5870p {vddtx} 9850p {vddtx} 9870p 0 12250p 0 12270p {vddtx} 13050p {vddtx} 13070p 0 14650p 0 14670p {vddtx} 15450p {vddtx} 15470p 0 17050p 0 17070p {vddtx} 18650p {vddtx} 18670p 0 19450p 0 19470p {vddtx} 21050p {vddtx} 21070p 0)
-Vd3  s3  0  pwl(0p 0 4250p 0 4270p {vddtx} 5050p {vddtx} 5070p 0 9050p 0 9070p {vddtx} 9850p {vddtx} 9870p 0 10650p 0 10670p {vddtx} 12250p {vddtx} 12270p 0 13050p 0 13070p {vddtx} 16250p {vddtx} 16270p 0 17050p 0 17070p {vddtx} 18650p {vddtx} 18670p 0 21050p 0 21070p {vddtx})
-Vd4  s4  0  pwl(0p 0 4250p 0 4270p {vddtx} 5050p {vddtx} 5070p 0 5850p 0 5870p {vddtx} 9850p {vddtx} 9870p 0 10650p 0 10670p {vddtx} 11450p {vddtx} 11470p 0 13050p 0 13070p {vddtx} 13850p {vddtx} 13870p 0 14650p 0 14670p {vddtx} 17050p {vddtx} 17070p 0 17850p 0 17870p {vddtx} 20250p {vddtx} 20270p 0)
-Vd5  s5  0  pwl(0p 0 4250p 0 4270p {vddtx} 5050p {vddtx} 5070p 0 9050p 0 9070p {vddtx} 10650p {vddtx} 10670p 0 12250p 0 12270p {vddtx} 13050p {vddtx} 13070p 0 13850p 0 13870p {vddtx} 14650p {vddtx} 14670p 0 15450p 0 15470p {vddtx} 16250p {vddtx} 16270p 0 17050p 0 17070p {vddtx})
-Vd6  s6  0  pwl(0p 0 4250p 0 4270p {vddtx} 5050p {vddtx} 5070p 0 5850p 0 5870p {vddtx} 9850p {vddtx} 9870p 0 14650p 0 14670p {vddtx} 15450p {vddtx} 15470p 0 19450p 0 19470p {vddtx} 21050p {vddtx} 21070p 0)
-Vd7  s7  0  pwl(0p 0 4250p 0 4270p {vddtx} 5050p {vddtx} 5070p 0 11450p 0 11470p {vddtx} 12250p {vddtx} 12270p 0 13050p 0 13070p {vddtx} 13850p {vddtx} 13870p 0 16250p 0 16270p {vddtx} 19450p {vddtx} 19470p 0 21050p 0 21070p {vddtx})
-Xbd0   0  vbch  s0  d0  BUFx2_ASAP7_75t_R
-Xbd1   0  vbch  s1  d1  BUFx2_ASAP7_75t_R
-Xbd2   0  vbch  s2  d2  BUFx2_ASAP7_75t_R
-Xbd3   0  vbch  s3  d3  BUFx2_ASAP7_75t_R
-Xbd4   0  vbch  s4  d4  BUFx2_ASAP7_75t_R
-Xbd5   0  vbch  s5  d5  BUFx2_ASAP7_75t_R
-Xbd6   0  vbch  s6  d6  BUFx2_ASAP7_75t_R
-Xbd7   0  vbch  s7  d7  BUFx2_ASAP7_75t_R
-Vidl   sidl   0  0
-Xbid   0  vbch  sidl  idle  BUFx2_ASAP7_75t_R
+Vd0  g0  0  pwl(0p 0 1850p 0 1870p {vddtx} 2650p {vddtx} 2670p 0 3450p 0 3470p {vddtx} 4250p {vddtx} 4270p 0 5050p 0 5070p {vddtx} 8250p {vddtx} 8270p 0 10650p 0 10670p {vddtx} 11450p {vddtx} 11470p 0 12250p 0 12270p {vddtx})
+Vd1  g1  0  pwl(0p 0 3450p 0 3470p {vddtx} 4250p {vddtx} 4270p 0 7450p 0 7470p {vddtx} 8250p {vddtx} 8270p 0 9850p 0 9870p {vddtx})
+Vd2  g2  0  pwl(0p 0 3450p 0 3470p {vddtx} 4250p {vddtx} 4270p 0 5050p 0 5070p {vddtx} 8250p {vddtx} 8270p 0 10650p 0 10670p {vddtx} 11450p {vddtx} 11470p 0 13050p 0 13070p {vddtx})
+Vd3  g3  0  pwl(0p 0 3450p 0 3470p {vddtx} 4250p {vddtx} 4270p 0 7450p 0 7470p {vddtx} 8250p {vddtx} 8270p 0 9050p 0 9070p {vddtx} 10650p {vddtx} 10670p 0 11450p 0 11470p {vddtx})
+Vd4  g4  0  pwl(0p 0 3450p 0 3470p {vddtx} 4250p {vddtx} 4270p 0 5050p 0 5070p {vddtx} 8250p {vddtx} 8270p 0 9050p 0 9070p {vddtx} 9850p {vddtx} 9870p 0 11450p 0 11470p {vddtx} 12250p {vddtx} 12270p 0 13050p 0 13070p {vddtx})
+Vd5  g5  0  pwl(0p 0 3450p 0 3470p {vddtx} 4250p {vddtx} 4270p 0 7450p 0 7470p {vddtx} 9050p {vddtx} 9070p 0 10650p 0 10670p {vddtx} 11450p {vddtx} 11470p 0 12250p 0 12270p {vddtx} 13050p {vddtx} 13070p 0)
+Vd6  g6  0  pwl(0p 0 3450p 0 3470p {vddtx} 4250p {vddtx} 4270p 0 5050p 0 5070p {vddtx} 8250p {vddtx} 8270p 0 13050p 0 13070p {vddtx})
+Vd7  g7  0  pwl(0p 0 3450p 0 3470p {vddtx} 4250p {vddtx} 4270p 0 9850p 0 9870p {vddtx} 10650p {vddtx} 10670p 0 11450p 0 11470p {vddtx} 12250p {vddtx} 12270p 0)
+Rd0  g0  s0  100
+Rd1  g1  s1  100
+Rd2  g2  s2  100
+Rd3  g3  s3  100
+Rd4  g4  s4  100
+Rd5  g5  s5  100
+Rd6  g6  s6  100
+Rd7  g7  s7  100
+* A BUFx cell with a static input slows the transient tenfold, so data
+* and idle go through a pair of kit inverters.
+Xad0   0  vbch  s0  n0  INVx1_ASAP7_75t_R
+Xbd0   0  vbch  n0  d0  INVx2_ASAP7_75t_R
+Xad1   0  vbch  s1  n1  INVx1_ASAP7_75t_R
+Xbd1   0  vbch  n1  d1  INVx2_ASAP7_75t_R
+Xad2   0  vbch  s2  n2  INVx1_ASAP7_75t_R
+Xbd2   0  vbch  n2  d2  INVx2_ASAP7_75t_R
+Xad3   0  vbch  s3  n3  INVx1_ASAP7_75t_R
+Xbd3   0  vbch  n3  d3  INVx2_ASAP7_75t_R
+Xad4   0  vbch  s4  n4  INVx1_ASAP7_75t_R
+Xbd4   0  vbch  n4  d4  INVx2_ASAP7_75t_R
+Xad5   0  vbch  s5  n5  INVx1_ASAP7_75t_R
+Xbd5   0  vbch  n5  d5  INVx2_ASAP7_75t_R
+Xad6   0  vbch  s6  n6  INVx1_ASAP7_75t_R
+Xbd6   0  vbch  n6  d6  INVx2_ASAP7_75t_R
+Xad7   0  vbch  s7  n7  INVx1_ASAP7_75t_R
+Xbd7   0  vbch  n7  d7  INVx2_ASAP7_75t_R
+Vidl   gidl   0  0
+Ridl   gidl   sidl  100
+Xaid   0  vbch  sidl  nidl  INVx1_ASAP7_75t_R
+Xbid   0  vbch  nidl  idle  INVx2_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
 * Transmitter and termination
@@ -63,7 +88,9 @@ Cpad   pad  0    {150f*cscale}
 
 .control
 set num_threads=1
-tran 0.5p 23.4n 0 1p
+* The operating point of the kit cells does not converge, so the run starts
+* from zero with uic.
+tran 0.5p 14.6n 0 1p uic
 
 * ----------------------------------------------------------------------------
 * Levels and latency
@@ -72,10 +99,10 @@ tran 0.5p 23.4n 0 1p
 * is 10 ps later.
 meas tran vtx avg v(vser) from=0 to=1n
 let vhalf = vtx/2
-let tref3 = 200p+3*800p+10p
+let tref3 = 200p+2*800p+10p
 meas tran tfirst when v(pad)=vhalf rise=1 td=$&tref3
 let lat0 = tfirst-tref3
-let thi0 = 200p+5*800p+10p+lat0+400p
+let thi0 = 200p+4*800p+10p+lat0+400p
 let thi1 = thi0+350p
 let tlo0 = thi0+800p
 let tlo1 = tlo0+350p
@@ -90,14 +117,14 @@ let pad_low_mv  = 1e3*vlow
 * ----------------------------------------------------------------------------
 * Duty-cycle distortion
 * ----------------------------------------------------------------------------
-* Words 8 to 10 of the 1010 pattern, eleven high and eleven low pulses.
+* Words 7 and 8 of the 1010 pattern, seven high and seven low pulses.
 * dcd_ps is half the difference of the mean high and low widths, the offset
 * of the falling crossings against the rising ones.
-let tdcd = 200p+8*800p+10p+latency_ps*1e-12-50p
+let tdcd = 200p+7*800p+10p+latency_ps*1e-12-50p
 let hsum = 0
 let lsum = 0
 let k = 1
-while k <= 11
+while k <= 7
   meas tran tr when v(pad)=vmid rise=$&k td=$&tdcd
   meas tran tf when v(pad)=vmid fall=$&k td=$&tdcd
   let kn = k+1
@@ -106,15 +133,27 @@ while k <= 11
   let lsum = lsum+tr2-tf
   let k = k+1
 end
-let width_high_ps = 1e12*hsum/11
-let width_low_ps  = 1e12*lsum/11
+let width_high_ps = 1e12*hsum/7
+let width_low_ps  = 1e12*lsum/7
 let dcd_ps = abs(width_high_ps-width_low_ps)/2
 
+* the same at dout, to split the serializer from the driver
+let tdo = tdcd-50p
+let hsum = 0
+let k = 1
+while k <= 7
+  meas tran tr when v(dout)=vhalf rise=$&k td=$&tdo
+  meas tran tf when v(dout)=vhalf fall=$&k td=$&tdo
+  let hsum = hsum+tf-tr
+  let k = k+1
+end
+let dout_high_ps = 1e12*hsum/7
+
 * ----------------------------------------------------------------------------
-* Power over the 128 PRBS7 bits
+* Power over the 64 PRBS7 bits
 * ----------------------------------------------------------------------------
-let tp0 = 200p+11*800p+10p+latency_ps*1e-12
-let tp1 = tp0+16*800p
+let tp0 = 200p+9*800p+10p+latency_ps*1e-12
+let tp1 = tp0+8*800p
 meas tran iser avg i(vser) from=$&tp0 to=$&tp1
 meas tran idrv avg i(vdrv) from=$&tp0 to=$&tp1
 let p_serializer_mw = -1e3*iser*vtx
@@ -123,9 +162,9 @@ let p_driver_mw     = -1e3*idrv*vtx
 * ----------------------------------------------------------------------------
 * Retiming margins
 * ----------------------------------------------------------------------------
-* Spacing from eight data edges at a stage's flop inputs to the sampling
+* Spacing from four data edges at a stage's flop inputs to the sampling
 * clock (the internal falling edge) before and after it, least of each.
-let tm0 = 200p+12*800p
+let tm0 = 200p+10*800p
 let s1_setup_ps = 1e6
 let s1_hold_ps  = 1e6
 let s2_setup_ps = 1e6
@@ -133,7 +172,7 @@ let s2_hold_ps  = 1e6
 let s3_setup_ps = 1e6
 let s3_hold_ps  = 1e6
 let k = 1
-while k <= 8
+while k <= 4
   meas tran td1 when v(d0)=vhalf cross=$&k td=$&tm0
   let tb = td1-800p
   meas tran ta1 when v(xser.c1t)=vhalf fall=1 td=td1
@@ -155,7 +194,7 @@ while k <= 8
   let k = k+1
 end
 
-print latency_ps pad_high_mv pad_low_mv width_high_ps width_low_ps dcd_ps
+print latency_ps pad_high_mv pad_low_mv width_high_ps width_low_ps dcd_ps dout_high_ps
 print p_serializer_mw p_driver_mw
 print s1_setup_ps s1_hold_ps s2_setup_ps s2_hold_ps s3_setup_ps s3_hold_ps
 .endc

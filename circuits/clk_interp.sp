@@ -114,12 +114,14 @@ Xt15 vss vdd t15b t15 INVxp33_ASAP7_75t_R
 * Weighted tails
 * ----------------------------------------------------------------------------
 * Unit j goes to the next phase when code3:0 > j. Unequal units give equal
-* phase steps, W(k) = sin(a)/(sin(a) + cos(a)) with a = k*pi/32.
-* nbias sets 25 uA a fin; about 19 uA a fin flows at the pair source voltage.
+* phase steps.
+* nbias sets 25 uA a fin; about 17 uA a fin flows at the pair source voltage.
+* The sizes were fitted to simulated phase, since the lightly loaded pair
+* moves the phase about twice as far per fin as the sine model predicts.
 
-* unit 0, 4 fins
-MTI0   srci  gti0   vss  vss  nmos_lvt l=20n nfin=4   $ 4 fins: step 0->1 of the weight table
-MTQ0   srcq  gtq0   vss  vss  nmos_lvt l=20n nfin=4
+* unit 0, 1 fins
+MTI0   srci  gti0   vss  vss  nmos_lvt l=20n nfin=1   $ 1 fin fitted for a 3.1 ps phase step at weight step 0
+MTQ0   srcq  gtq0   vss  vss  nmos_lvt l=20n nfin=1
 MUI0an rail0  t1b    gti0   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI0ap rail0  t1     gti0   vdd  pmos_lvt l=20n nfin=1
 MUI0bn rail1  t1     gti0   vss  nmos_lvt l=20n nfin=1
@@ -129,9 +131,9 @@ MUQ0ap rail1  t1     gtq0   vdd  pmos_lvt l=20n nfin=1
 MUQ0bn rail0  t1     gtq0   vss  nmos_lvt l=20n nfin=1
 MUQ0bp rail0  t1b    gtq0   vdd  pmos_lvt l=20n nfin=1
 
-* unit 1, 3 fins
-MTI1   srci  gti1   vss  vss  nmos_lvt l=20n nfin=3   $ 3 fins: step 1->2 of the weight table
-MTQ1   srcq  gtq1   vss  vss  nmos_lvt l=20n nfin=3
+* unit 1, 1 fins
+MTI1   srci  gti1   vss  vss  nmos_lvt l=20n nfin=1   $ 1 fin fitted for a 3.1 ps phase step at weight step 1
+MTQ1   srcq  gtq1   vss  vss  nmos_lvt l=20n nfin=1
 MUI1an rail0  t2b    gti1   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI1ap rail0  t2     gti1   vdd  pmos_lvt l=20n nfin=1
 MUI1bn rail1  t2     gti1   vss  nmos_lvt l=20n nfin=1
@@ -141,9 +143,9 @@ MUQ1ap rail1  t2     gtq1   vdd  pmos_lvt l=20n nfin=1
 MUQ1bn rail0  t2     gtq1   vss  nmos_lvt l=20n nfin=1
 MUQ1bp rail0  t2b    gtq1   vdd  pmos_lvt l=20n nfin=1
 
-* unit 2, 3 fins
-MTI2   srci  gti2   vss  vss  nmos_lvt l=20n nfin=3   $ 3 fins: step 2->3 of the weight table
-MTQ2   srcq  gtq2   vss  vss  nmos_lvt l=20n nfin=3
+* unit 2, 2 fins
+MTI2   srci  gti2   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins fitted for a 3.1 ps phase step at weight step 2
+MTQ2   srcq  gtq2   vss  vss  nmos_lvt l=20n nfin=2
 MUI2an rail0  t3b    gti2   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI2ap rail0  t3     gti2   vdd  pmos_lvt l=20n nfin=1
 MUI2bn rail1  t3     gti2   vss  nmos_lvt l=20n nfin=1
@@ -154,7 +156,7 @@ MUQ2bn rail0  t3     gtq2   vss  nmos_lvt l=20n nfin=1
 MUQ2bp rail0  t3b    gtq2   vdd  pmos_lvt l=20n nfin=1
 
 * unit 3, 2 fins
-MTI3   srci  gti3   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 3->4 of the weight table
+MTI3   srci  gti3   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins fitted for a 3.1 ps phase step at weight step 3
 MTQ3   srcq  gtq3   vss  vss  nmos_lvt l=20n nfin=2
 MUI3an rail0  h1b    gti3   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI3ap rail0  h1     gti3   vdd  pmos_lvt l=20n nfin=1
@@ -166,7 +168,7 @@ MUQ3bn rail0  h1     gtq3   vss  nmos_lvt l=20n nfin=1
 MUQ3bp rail0  h1b    gtq3   vdd  pmos_lvt l=20n nfin=1
 
 * unit 4, 2 fins
-MTI4   srci  gti4   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 4->5 of the weight table
+MTI4   srci  gti4   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins fitted for a 3.1 ps phase step at weight step 4
 MTQ4   srcq  gtq4   vss  vss  nmos_lvt l=20n nfin=2
 MUI4an rail0  t5b    gti4   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI4ap rail0  t5     gti4   vdd  pmos_lvt l=20n nfin=1
@@ -177,9 +179,9 @@ MUQ4ap rail1  t5     gtq4   vdd  pmos_lvt l=20n nfin=1
 MUQ4bn rail0  t5     gtq4   vss  nmos_lvt l=20n nfin=1
 MUQ4bp rail0  t5b    gtq4   vdd  pmos_lvt l=20n nfin=1
 
-* unit 5, 2 fins
-MTI5   srci  gti5   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 5->6 of the weight table
-MTQ5   srcq  gtq5   vss  vss  nmos_lvt l=20n nfin=2
+* unit 5, 3 fins
+MTI5   srci  gti5   vss  vss  nmos_lvt l=20n nfin=3   $ 3 fins fitted for a 3.1 ps phase step at weight step 5
+MTQ5   srcq  gtq5   vss  vss  nmos_lvt l=20n nfin=3
 MUI5an rail0  t6b    gti5   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI5ap rail0  t6     gti5   vdd  pmos_lvt l=20n nfin=1
 MUI5bn rail1  t6     gti5   vss  nmos_lvt l=20n nfin=1
@@ -189,9 +191,9 @@ MUQ5ap rail1  t6     gtq5   vdd  pmos_lvt l=20n nfin=1
 MUQ5bn rail0  t6     gtq5   vss  nmos_lvt l=20n nfin=1
 MUQ5bp rail0  t6b    gtq5   vdd  pmos_lvt l=20n nfin=1
 
-* unit 6, 2 fins
-MTI6   srci  gti6   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 6->7 of the weight table
-MTQ6   srcq  gtq6   vss  vss  nmos_lvt l=20n nfin=2
+* unit 6, 4 fins
+MTI6   srci  gti6   vss  vss  nmos_lvt l=20n nfin=4   $ 4 fins fitted for a 3.1 ps phase step at weight step 6
+MTQ6   srcq  gtq6   vss  vss  nmos_lvt l=20n nfin=4
 MUI6an rail0  t7b    gti6   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI6ap rail0  t7     gti6   vdd  pmos_lvt l=20n nfin=1
 MUI6bn rail1  t7     gti6   vss  nmos_lvt l=20n nfin=1
@@ -201,9 +203,9 @@ MUQ6ap rail1  t7     gtq6   vdd  pmos_lvt l=20n nfin=1
 MUQ6bn rail0  t7     gtq6   vss  nmos_lvt l=20n nfin=1
 MUQ6bp rail0  t7b    gtq6   vdd  pmos_lvt l=20n nfin=1
 
-* unit 7, 2 fins
-MTI7   srci  gti7   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 7->8 of the weight table
-MTQ7   srcq  gtq7   vss  vss  nmos_lvt l=20n nfin=2
+* unit 7, 4 fins
+MTI7   srci  gti7   vss  vss  nmos_lvt l=20n nfin=4   $ 4 fins fitted for a 3.1 ps phase step at weight step 7
+MTQ7   srcq  gtq7   vss  vss  nmos_lvt l=20n nfin=4
 MUI7an rail0  h2b    gti7   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI7ap rail0  code3  gti7   vdd  pmos_lvt l=20n nfin=1
 MUI7bn rail1  code3  gti7   vss  nmos_lvt l=20n nfin=1
@@ -213,9 +215,9 @@ MUQ7ap rail1  code3  gtq7   vdd  pmos_lvt l=20n nfin=1
 MUQ7bn rail0  code3  gtq7   vss  nmos_lvt l=20n nfin=1
 MUQ7bp rail0  h2b    gtq7   vdd  pmos_lvt l=20n nfin=1
 
-* unit 8, 2 fins
-MTI8   srci  gti8   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 8->9 of the weight table
-MTQ8   srcq  gtq8   vss  vss  nmos_lvt l=20n nfin=2
+* unit 8, 4 fins
+MTI8   srci  gti8   vss  vss  nmos_lvt l=20n nfin=4   $ 4 fins fitted for a 3.1 ps phase step at weight step 8
+MTQ8   srcq  gtq8   vss  vss  nmos_lvt l=20n nfin=4
 MUI8an rail0  t9b    gti8   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI8ap rail0  t9     gti8   vdd  pmos_lvt l=20n nfin=1
 MUI8bn rail1  t9     gti8   vss  nmos_lvt l=20n nfin=1
@@ -225,9 +227,9 @@ MUQ8ap rail1  t9     gtq8   vdd  pmos_lvt l=20n nfin=1
 MUQ8bn rail0  t9     gtq8   vss  nmos_lvt l=20n nfin=1
 MUQ8bp rail0  t9b    gtq8   vdd  pmos_lvt l=20n nfin=1
 
-* unit 9, 2 fins
-MTI9   srci  gti9   vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 9->10 of the weight table
-MTQ9   srcq  gtq9   vss  vss  nmos_lvt l=20n nfin=2
+* unit 9, 3 fins
+MTI9   srci  gti9   vss  vss  nmos_lvt l=20n nfin=3   $ 3 fins fitted for a 3.1 ps phase step at weight step 9
+MTQ9   srcq  gtq9   vss  vss  nmos_lvt l=20n nfin=3
 MUI9an rail0  t10b   gti9   vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI9ap rail0  t10    gti9   vdd  pmos_lvt l=20n nfin=1
 MUI9bn rail1  t10    gti9   vss  nmos_lvt l=20n nfin=1
@@ -238,7 +240,7 @@ MUQ9bn rail0  t10    gtq9   vss  nmos_lvt l=20n nfin=1
 MUQ9bp rail0  t10b   gtq9   vdd  pmos_lvt l=20n nfin=1
 
 * unit 10, 2 fins
-MTI10  srci  gti10  vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 10->11 of the weight table
+MTI10  srci  gti10  vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins fitted for a 3.1 ps phase step at weight step 10
 MTQ10  srcq  gtq10  vss  vss  nmos_lvt l=20n nfin=2
 MUI10an rail0  t11b   gti10  vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI10ap rail0  t11    gti10  vdd  pmos_lvt l=20n nfin=1
@@ -250,7 +252,7 @@ MUQ10bn rail0  t11    gtq10  vss  nmos_lvt l=20n nfin=1
 MUQ10bp rail0  t11b   gtq10  vdd  pmos_lvt l=20n nfin=1
 
 * unit 11, 2 fins
-MTI11  srci  gti11  vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 11->12 of the weight table
+MTI11  srci  gti11  vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins fitted for a 3.1 ps phase step at weight step 11
 MTQ11  srcq  gtq11  vss  vss  nmos_lvt l=20n nfin=2
 MUI11an rail0  h3b    gti11  vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI11ap rail0  h3     gti11  vdd  pmos_lvt l=20n nfin=1
@@ -262,7 +264,7 @@ MUQ11bn rail0  h3     gtq11  vss  nmos_lvt l=20n nfin=1
 MUQ11bp rail0  h3b    gtq11  vdd  pmos_lvt l=20n nfin=1
 
 * unit 12, 2 fins
-MTI12  srci  gti12  vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins: step 12->13 of the weight table
+MTI12  srci  gti12  vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins fitted for a 3.1 ps phase step at weight step 12
 MTQ12  srcq  gtq12  vss  vss  nmos_lvt l=20n nfin=2
 MUI12an rail0  t13b   gti12  vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI12ap rail0  t13    gti12  vdd  pmos_lvt l=20n nfin=1
@@ -273,9 +275,9 @@ MUQ12ap rail1  t13    gtq12  vdd  pmos_lvt l=20n nfin=1
 MUQ12bn rail0  t13    gtq12  vss  nmos_lvt l=20n nfin=1
 MUQ12bp rail0  t13b   gtq12  vdd  pmos_lvt l=20n nfin=1
 
-* unit 13, 3 fins
-MTI13  srci  gti13  vss  vss  nmos_lvt l=20n nfin=3   $ 3 fins: step 13->14 of the weight table
-MTQ13  srcq  gtq13  vss  vss  nmos_lvt l=20n nfin=3
+* unit 13, 2 fins
+MTI13  srci  gti13  vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins fitted for a 3.1 ps phase step at weight step 13
+MTQ13  srcq  gtq13  vss  vss  nmos_lvt l=20n nfin=2
 MUI13an rail0  t14b   gti13  vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI13ap rail0  t14    gti13  vdd  pmos_lvt l=20n nfin=1
 MUI13bn rail1  t14    gti13  vss  nmos_lvt l=20n nfin=1
@@ -285,9 +287,9 @@ MUQ13ap rail1  t14    gtq13  vdd  pmos_lvt l=20n nfin=1
 MUQ13bn rail0  t14    gtq13  vss  nmos_lvt l=20n nfin=1
 MUQ13bp rail0  t14b   gtq13  vdd  pmos_lvt l=20n nfin=1
 
-* unit 14, 3 fins
-MTI14  srci  gti14  vss  vss  nmos_lvt l=20n nfin=3   $ 3 fins: step 14->15 of the weight table
-MTQ14  srcq  gtq14  vss  vss  nmos_lvt l=20n nfin=3
+* unit 14, 2 fins
+MTI14  srci  gti14  vss  vss  nmos_lvt l=20n nfin=2   $ 2 fins fitted for a 3.1 ps phase step at weight step 14
+MTQ14  srcq  gtq14  vss  vss  nmos_lvt l=20n nfin=2
 MUI14an rail0  t15b   gti14  vss  nmos_lvt l=20n nfin=1   $ DC only, smallest device
 MUI14ap rail0  t15    gti14  vdd  pmos_lvt l=20n nfin=1
 MUI14bn rail1  t15    gti14  vss  nmos_lvt l=20n nfin=1
@@ -297,9 +299,9 @@ MUQ14ap rail1  t15    gtq14  vdd  pmos_lvt l=20n nfin=1
 MUQ14bn rail0  t15    gtq14  vss  nmos_lvt l=20n nfin=1
 MUQ14bp rail0  t15b   gtq14  vdd  pmos_lvt l=20n nfin=1
 
-* unit 15, 4 fins
-MTI15  srci  rail0  vss  vss  nmos_lvt l=20n nfin=4   $ 4 fins: step 15->16 of the weight table
-MTQ15  srcq  rail1  vss  vss  nmos_lvt l=20n nfin=4
+* unit 15, 1 fins
+MTI15  srci  rail0  vss  vss  nmos_lvt l=20n nfin=1   $ 1 fin fitted for a 3.1 ps phase step at weight step 15
+MTQ15  srcq  rail1  vss  vss  nmos_lvt l=20n nfin=1
 * the last unit never moves within a quadrant, so it sits on the rails
 
 * ----------------------------------------------------------------------------

@@ -136,7 +136,7 @@ Xo2lb  div4b o1l d7i vdd vss rx_demux_dff
 * falling-edge ones, and the div2b sample of each half is the older of a pair.
 Mb0a   d0n  d0i  vdd  vdd pmos_lvt l=20n nfin=1    $ 1 fin: light load on the flop
 Mb0b   d0n  d0i  vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: as Mb0a
-Mb0c   d0   d0n  vdd  vdd pmos_lvt l=20n nfin=4    $ 4 fins: route to the logic, 20 fF in 15 ps
+Mb0c   d0   d0n  vdd  vdd pmos_lvt l=20n nfin=4    $ 4 fins: route and flop input in the logic
 Mb0d   d0   d0n  vss  vss nmos_lvt l=20n nfin=2    $ 2 fins: half of Mb0c
 Mb1a   d1n  d1i  vdd  vdd pmos_lvt l=20n nfin=1    $ as Mb0a
 Mb1b   d1n  d1i  vss  vss nmos_lvt l=20n nfin=1    $ as Mb0b

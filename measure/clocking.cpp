@@ -67,11 +67,10 @@ std::vector<std::pair<double, double>> one_period(const std::vector<double>& tim
     return points;
 }
 
-std::vector<double> read_sweep(const std::string& path, int count) {
+std::map<int, double> read_edges(const std::string& path, int codes) {
     std::ifstream file(path);
     if (!file) throw std::runtime_error(path + ": cannot open");
-    std::vector<double> edges(static_cast<std::size_t>(count), 0.0);
-    std::vector<int> seen(static_cast<std::size_t>(count), 0);
+    std::map<int, double> edges;
     std::string line;
     while (std::getline(file, line)) {
         std::istringstream stream(line);
@@ -80,36 +79,36 @@ std::vector<double> read_sweep(const std::string& path, int count) {
         double code = 0.0;
         double time = 0.0;
         if (!(stream >> code >> time))
-            throw std::runtime_error(path + ": garbled sweep line '" + line + "'");
+            throw std::runtime_error(path + ": garbled edge line '" + line + "'");
         const int index = static_cast<int>(std::lround(code));
-        if (std::fabs(code - index) > 1e-9 || index < 0 || index >= count)
+        if (std::fabs(code - index) > 1e-9 || index < 0 || index >= codes)
             throw std::runtime_error(path + ": code out of range in '" + line + "'");
-        if (seen[static_cast<std::size_t>(index)]++)
+        if (!edges.emplace(index, time).second)
             throw std::runtime_error(path + ": code " + std::to_string(index) + " appears twice");
-        edges[static_cast<std::size_t>(index)] = time;
     }
-    for (int code = 0; code < count; ++code)
-        if (!seen[static_cast<std::size_t>(code)])
-            throw std::runtime_error(path + ": no edge for code " + std::to_string(code));
+    if (!edges.count(0)) throw std::runtime_error(path + ": no edge for the reference code 0");
     return edges;
 }
 
-Choice choose_code(const std::vector<double>& edges, double origin, double phase0, double eye_centre,
-                   double ui, double period) {
-    if (edges.empty()) throw std::runtime_error("choose_code: empty sweep");
+Choice choose_code(const std::map<int, double>& edges, double origin, double phase0, double eye_centre,
+                   double ui, double period, double step, int codes) {
+    if (!edges.count(0)) throw std::runtime_error("choose_code: code 0 was not measured");
+    if (!(step > 0.0)) throw std::runtime_error("choose_code: step must be positive");
     Choice choice;
-    double best = 0.0;
-    for (std::size_t code = 0; code < edges.size(); ++code) {
-        const double edge = origin + phase0 + wrap_positive(edges[code] - edges[0], period);
+    bool first = true;
+    for (const auto& [code, time] : edges) {
+        const double edge = origin + phase0 + wrap_positive(time - edges.at(0), period);
         const double error = wrap_centred(edge - eye_centre, ui);
-        choice.errors.push_back(error);
+        choice.errors[code] = error;
         // errors within a femtosecond tie, and the lower code wins
-        if (code == 0 || std::fabs(error) < best - 1e-15) {
-            best = std::fabs(error);
-            choice.code = static_cast<int>(code);
+        if (first || std::fabs(error) < std::fabs(choice.error) - 1e-15) {
+            choice.code = code;
             choice.error = error;
+            first = false;
         }
     }
+    const int move = static_cast<int>(std::lround(-choice.error / step));
+    choice.next = ((choice.code + move) % codes + codes) % codes;
     return choice;
 }
 

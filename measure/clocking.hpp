@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -27,19 +28,21 @@ Phase edge_phase(const std::vector<double>& edges, double origin, double period)
 std::vector<std::pair<double, double>> one_period(const std::vector<double>& time, const std::vector<double>& y,
                                                   double from, double period, double step);
 
-// Delay of the sampling edge for each code, from "edge CODE TIME" lines.
-// Every code from 0 to count-1 must appear exactly once.
-std::vector<double> read_sweep(const std::string& path, int count);
+// Sampling-edge times of the measured codes, from "edge CODE TIME" lines.
+// Code 0, the reference, must be among them, and no code may appear twice.
+std::map<int, double> read_edges(const std::string& path, int codes);
 
-// The code whose sampling edge lies nearest the centre of a bit's eye. The
-// edge of code c is at origin + phase0 + (edge[c] - edge[0]) modulo the
-// clock period; the eye of bit k is centred at eye_centre + k * ui.
+// Error of each measured code, and the best of them: the edge of code c lies
+// at origin + phase0 + (edge[c] - edge[0]) modulo the clock period, and the
+// eye of bit k is centred at eye_centre + k * ui. The next code to try is the
+// best one moved by its error over the nominal step per code.
 struct Choice {
     int code = 0;
     double error = 0.0;      // sampling edge minus eye centre, wrapped into one UI
-    std::vector<double> errors;
+    int next = 0;
+    std::map<int, double> errors;
 };
-Choice choose_code(const std::vector<double>& edges, double origin, double phase0, double eye_centre,
-                   double ui, double period);
+Choice choose_code(const std::map<int, double>& edges, double origin, double phase0, double eye_centre,
+                   double ui, double period, double step, int codes);
 
 }  // namespace measure

@@ -6,17 +6,19 @@
 
 int main(int argc, char** argv) {
     return measure::run_tool("choose_code", [&] {
-        const measure::Options options(argc, argv, {"sweep", "clock-phase", "eye-centre", "ui", "origin", "period"});
+        const measure::Options options(argc, argv, {"edges", "clock-phase", "eye-centre", "ui", "origin", "period",
+                                                    "step", "codes"});
         const double ui = options.number("ui");
         const double period = options.number("period", 2.0 * ui);
-        const auto edges = measure::read_sweep(options.text("sweep"), 64);
+        const int codes = static_cast<int>(options.integer("codes", 64));
+        const auto edges = measure::read_edges(options.text("edges"), codes);
         const auto choice = measure::choose_code(edges, options.number("origin", 0.0) * 1e-12,
                                                  options.number("clock-phase") * 1e-12,
-                                                 options.number("eye-centre") * 1e-12, ui, period);
+                                                 options.number("eye-centre") * 1e-12, ui, period,
+                                                 options.number("step", period / codes), codes);
         measure::print_figure("pi_code", choice.code);
         measure::print_figure("predicted_error_ps", choice.error * 1e12);
-        for (std::size_t code = 0; code < edges.size(); ++code)
-            measure::print_figure("sweep_delay_ps_" + std::to_string(code),
-                                  measure::wrap_positive(edges[code] - edges[0], period) * 1e12);
+        measure::print_figure("next_code", choice.next);
+        measure::print_figure("codes_measured", static_cast<double>(edges.size()));
     });
 }

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -83,34 +84,53 @@ TEST_CASE(one_period_of_a_ramp_is_resampled_and_closed) {
     CHECK_THROWS(measure::one_period(time, y, 900e-12, 200e-12, 2e-12));
 }
 
-// sweep and choice
+// measured codes and choice
 
-TEST_CASE(reads_a_sweep_and_rejects_gaps) {
-    const auto edges = measure::read_sweep(write_file("sweep_ok.txt", linear_sweep(3.125)), 64);
+TEST_CASE(reads_edges_and_rejects_bad_lines) {
+    const auto edges = measure::read_edges(write_file("sweep_ok.txt", linear_sweep(3.125)), 64);
     CHECK(edges.size() == 64);
-    CHECK_NEAR(edges[63] - edges[0], 63 * 3.125e-12, 1e-15);
+    CHECK_NEAR(edges.at(63) - edges.at(0), 63 * 3.125e-12, 1e-15);
 
-    std::string missing = linear_sweep(3.125);
-    missing.erase(missing.find("edge 5 "), missing.find('\n', missing.find("edge 5 ")) - missing.find("edge 5 ") + 1);
-    CHECK_THROWS(measure::read_sweep(write_file("sweep_gap.txt", missing), 64));
-    CHECK_THROWS(measure::read_sweep(write_file("sweep_bad.txt", "edge 3 x\n"), 64));
-    CHECK_THROWS(measure::read_sweep(write_file("sweep_twice.txt", linear_sweep(3.125) + "edge 2 1e-9\n"), 64));
-    CHECK_THROWS(measure::read_sweep("build/no_such_sweep.txt", 64));
+    CHECK(measure::read_edges(write_file("sweep_two.txt", "edge 0 1e-9\nedge 17 1.05e-9\n"), 64).size() == 2);
+    CHECK_THROWS(measure::read_edges(write_file("sweep_noref.txt", "edge 5 1e-9\n"), 64));
+    CHECK_THROWS(measure::read_edges(write_file("sweep_bad.txt", "edge 0 1e-9\nedge 3 x\n"), 64));
+    CHECK_THROWS(measure::read_edges(write_file("sweep_range.txt", "edge 0 1e-9\nedge 64 1e-9\n"), 64));
+    CHECK_THROWS(measure::read_edges(write_file("sweep_twice.txt", linear_sweep(3.125) + "edge 2 1e-9\n"), 64));
+    CHECK_THROWS(measure::read_edges("build/no_such_sweep.txt", 64));
 }
 
 TEST_CASE(chooses_the_code_nearest_the_eye_centre) {
     // 3.125 ps a code; code 0 samples 40 ps after the origin, the eye centre
     // sits 65 ps after it, so code 8 (25 ps later) is exact, and so is code 40
     // one UI later; the lower code wins the tie.
-    const auto edges = measure::read_sweep(write_file("sweep_choice.txt", linear_sweep(3.125)), 64);
-    const auto choice = measure::choose_code(edges, 0.0, 40e-12, 65e-12, 100e-12, 200e-12);
+    const auto edges = measure::read_edges(write_file("sweep_choice.txt", linear_sweep(3.125)), 64);
+    const auto choice = measure::choose_code(edges, 0.0, 40e-12, 65e-12, 100e-12, 200e-12, 3.125e-12, 64);
     CHECK(choice.code == 8);
     CHECK_NEAR(choice.error, 0.0, 1e-15);
+    CHECK(choice.next == 8);
 
     // an eye centre earlier than the code-0 edge wraps round the UI
-    const auto early = measure::choose_code(edges, 0.0, 40e-12, 15e-12 + 100e-12 * 7, 100e-12, 200e-12);
+    const auto early = measure::choose_code(edges, 0.0, 40e-12, 15e-12 + 100e-12 * 7, 100e-12, 200e-12,
+                                            3.125e-12, 64);
     CHECK(early.code == 24);
-    CHECK_NEAR(early.errors[0], 25e-12, 1e-15);
+    CHECK_NEAR(early.errors.at(0), 25e-12, 1e-15);
+}
+
+TEST_CASE(next_code_steps_towards_the_centre_from_either_side) {
+    // only codes 0 and 4 measured; the centre lies 10 codes past code 0
+    std::map<int, double> edges{{0, 1000e-12}, {4, 1012.5e-12}};
+    const auto late = measure::choose_code(edges, 0.0, 40e-12, 71.25e-12, 100e-12, 200e-12, 3.125e-12, 64);
+    CHECK(late.code == 4);
+    CHECK_NEAR(late.error, -18.75e-12, 1e-15);
+    CHECK(late.next == 10);
+
+    // centre 2 codes below code 0: the step wraps to code 62
+    std::map<int, double> only{{0, 1000e-12}};
+    const auto wrapped = measure::choose_code(only, 0.0, 40e-12, 33.75e-12, 100e-12, 200e-12, 3.125e-12, 64);
+    CHECK_NEAR(wrapped.error, 6.25e-12, 1e-15);
+    CHECK(wrapped.next == 62);
+    CHECK_THROWS(measure::choose_code(std::map<int, double>{{3, 1e-9}}, 0.0, 0.0, 0.0, 100e-12, 200e-12,
+                                      3.125e-12, 64));
 }
 
 TEST_MAIN("clocking")

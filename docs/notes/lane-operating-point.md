@@ -1,0 +1,13 @@
+# Lane: operating point of the whole lane
+
+## 1. Failure
+
+The operating point of the data-path and clock-path decks failed. Gmin stepping and source stepping both ended with NaN node voltages, and the transient stopped at its first time point ("trouble with node xpkg.mid").
+
+## 2. Cause
+
+Each block found its operating point alone. Together, two things stopped Newton: nodes held only by off devices and capacitors (the transmit pads of the forwarded clock before the channel, the other lanes' interpolator inputs), and the slicers of a quiet lane, whose inputs were exactly balanced with their clock high, so the StrongARM latch started at its metastable point.
+
+## 3. Fix
+
+Every lane deck sets `.option rshunt=1e9`, 1 Gohm from each node to ground, which draws under 1 nA a node. In the clock-path deck the quiet data pad is held 20 mV above the reference, and the slicers that load the interpolator runs get a 20 mV input, so no latch starts balanced.
