@@ -41,7 +41,7 @@ ui=100e-12
 t0_ps=200                    # first rising edge of the bench clocks
 t0=${t0_ps}e-12
 words=42                     # 336 bits sent
-settle=4e-9                  # 40 bits: clock chain, divider reset, package ring
+settle=6e-9                  # 60 bits: start-up, divider reset, package ring
 stop=34e-9
 judge_to=33.6e-9
 
@@ -90,20 +90,32 @@ $1
 EOF
 }
 
-# control STOP TABLE VECTORS...: transient, table of the vectors, end marker.
-# Every node gets 1 Gohm to ground, because without it the operating point of
-# the whole lane finds no solution by gmin or source stepping.
+# control STOP TABLE [op FILE] VECTORS...: transient, table of the vectors,
+# end marker; with "op FILE" the operating point is also written as .ic lines,
+# and with start=uic in the caller's environment the transient starts from
+# the .ic lines instead of its own operating point.
+# Every node gets 10 Mohm to ground (70 nA at most), because without it the
+# operating point of the whole lane finds no solution by gmin or source
+# stepping; 100 Mohm was not enough at ff. The slicers' SR latches are
+# bistable with their clock low, so a nodeset starts them in one state.
 control() {
-    local stop_time=$1 table=$2
+    local stop_time=$1 table=$2 save_op=""
     shift 2
+    if [ "$1" = op ]; then
+        save_op="op
+wrnodev $2"
+        shift 2
+    fi
     cat <<EOF
 
-.option rshunt=1e9
-.tran 1p $stop_time 0 2p
+.option rshunt=1e7
+.nodeset v(xrxd.even)=0 v(xrxd.evenb)=$vddrx v(xrxd.odd)=0 v(xrxd.oddb)=$vddrx
+.tran 1p $stop_time 0 2p ${start:-}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+$save_op
 run
 wrdata $table $*
 echo deck_done
@@ -277,7 +289,7 @@ Xbias nbias vnb 0 bias
 EOF
     transmitter_and_channel
     receiver_data
-    control 10e-9 wave_data.txt 'v(prep)' 'v(pren)'
+    control 10e-9 wave_data.txt op op_data.txt 'v(prep)' 'v(pren)'
 } >data_path.sp
 
 # ----------------------------------------------------------------------------
@@ -299,7 +311,7 @@ EOF
     echo "Rs_quiet s_quiet rxpad 50"
     clock_path
     receiver_data
-    control 4e-9 wave_clock.txt 'v(clk)' 'v(clkb)' 'v(ia8p)' 'v(ia8n)' 'v(qa8p)' 'v(qa8n)'
+    control 4e-9 wave_clock.txt op op_clock.txt 'v(clk)' 'v(clkb)' 'v(ia8p)' 'v(ia8n)' 'v(qa8p)' 'v(qa8n)'
 } >clock_path.sp
 
 spice data_path.sp &
@@ -308,6 +320,17 @@ spice clock_path.sp &
 clock_job=$!
 wait "$data_job" || fail "data path run failed"
 wait "$clock_job" || fail "clock path run failed"
+
+# The whole lane's operating point does not converge at every corner, even
+# from nodesets, while each block run's does. The lane therefore starts from
+# the block runs' operating points, less their bench-only nodes, as initial
+# conditions; the package inductor starts without current, and its ring has
+# decayed before the judged window.
+for file in op_data.txt op_clock.txt; do
+    grep -q '^\.ic ' "$file" 2>/dev/null || fail "no operating point in $file"
+done
+cat op_data.txt op_clock.txt | grep '^\.ic ' \
+    | grep -vE '^\.ic v\((s_clk|s_clkb|s_quiet|vnb|xb_clk\.[^)]*|xb_clkb\.[^)]*)\)' >op_start.sp
 
 # centre of bit 0's eye at the preamp output, absolute time
 "$bin/eye_measure" --wave wave_data.txt --signal 'v(prep)' --minus 'v(pren)' --bits sent_victim.txt \
@@ -360,7 +383,8 @@ EOF
     done
     cat <<EOF
 
-.option rshunt=1e9
+.option rshunt=1e7
+.nodeset v(q0)=0 v(q0b)=$vddrx v(q1)=0 v(q1b)=$vddrx
 .tran 1p 1.4n 0 2p
 .control
 set num_threads=1
@@ -428,6 +452,7 @@ esac
 amplitude=${LANE_RIPPLE_AMPLITUDE:-$amplitude}
 {
     deck_head "lane at $corner"
+    echo ".include op_start.sp"
     supplies "$amplitude"
     bench_clocks
     data_sources
@@ -438,7 +463,7 @@ amplitude=${LANE_RIPPLE_AMPLITUDE:-$amplitude}
     transmitter_and_channel
     clock_path
     receiver_data
-    control "$stop" wave_lane.txt 'v(prep)' 'v(pren)' 'v(clk)' 'v(clkb)' 'v(rx_clk1p25)' \
+    start=uic control "$stop" wave_lane.txt 'v(prep)' 'v(pren)' 'v(clk)' 'v(clkb)' 'v(rx_clk1p25)' \
         'v(rx0)' 'v(rx1)' 'v(rx2)' 'v(rx3)' 'v(rx4)' 'v(rx5)' 'v(rx6)' 'v(rx7)' 'v(vddrx_die)' \
         'v(vddtx)' 'i(vm_ser)' 'i(vm_drv)' 'i(vm_txc)' 'i(vm_term)' 'i(vm_pre)' 'i(vm_slc)' 'i(vm_div)' \
         'i(vm_dmx)' 'i(vm_pi)' 'i(vm_c2c)' 'i(vm_ckrx)' 'i(vm_ckbuf)' 'i(vm_bias)'

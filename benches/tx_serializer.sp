@@ -27,9 +27,14 @@ Vc1    gc1    0  pulse(0 {vddtx} 200p 20p 20p 380p 800p)
 Rc5    gc5    sc5  100
 Rc2    gc2    sc2  100
 Rc1    gc1    sc1  100
-Xbc5   0  vbch  sc5  clk5     BUFx4_ASAP7_75t_R
-Xbc2   0  vbch  sc2  clk2p5   BUFx4_ASAP7_75t_R
-Xbc1   0  vbch  sc1  clk1p25  BUFx4_ASAP7_75t_R
+* Each clock passes two equal INVx3 so that their edge asymmetries cancel.
+* A BUFx4 here stretched the high time of tx_clk5 by 5.4 ps at ss.
+Xac5   0  vbch  sc5  nc5      INVx3_ASAP7_75t_R
+Xbc5   0  vbch  nc5  clk5     INVx3_ASAP7_75t_R
+Xac2   0  vbch  sc2  nc2      INVx3_ASAP7_75t_R
+Xbc2   0  vbch  nc2  clk2p5   INVx3_ASAP7_75t_R
+Xac1   0  vbch  sc1  nc1      INVx3_ASAP7_75t_R
+Xbc1   0  vbch  nc1  clk1p25  INVx3_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
 * Data words
@@ -54,8 +59,8 @@ Rd4  g4  s4  100
 Rd5  g5  s5  100
 Rd6  g6  s6  100
 Rd7  g7  s7  100
-* A BUFx cell with a static input slows the transient tenfold, so data
-* and idle go through a pair of kit inverters.
+* Data and idle pass an INVx1 and INVx2 pair. A BUFx cell with a static
+* input slowed the transient tenfold.
 Xad0   0  vbch  s0  n0  INVx1_ASAP7_75t_R
 Xbd0   0  vbch  n0  d0  INVx2_ASAP7_75t_R
 Xad1   0  vbch  s1  n1  INVx1_ASAP7_75t_R
@@ -88,7 +93,7 @@ Cpad   pad  0    {150f*cscale}
 
 .control
 set num_threads=1
-* The operating point of the kit cells does not converge, so the run starts
+* The operating point with the kit cells does not converge, so the run starts
 * from zero with uic.
 tran 0.5p 14.6n 0 1p uic
 
@@ -99,9 +104,9 @@ tran 0.5p 14.6n 0 1p uic
 * is 10 ps later.
 meas tran vtx avg v(vser) from=0 to=1n
 let vhalf = vtx/2
-let tref3 = 200p+2*800p+10p
-meas tran tfirst when v(pad)=vhalf rise=1 td=$&tref3
-let lat0 = tfirst-tref3
+let tref = 200p+2*800p+10p
+meas tran tfirst when v(pad)=vhalf rise=1 td=$&tref
+let lat0 = tfirst-tref
 let thi0 = 200p+4*800p+10p+lat0+400p
 let thi1 = thi0+350p
 let tlo0 = thi0+800p
@@ -109,8 +114,8 @@ let tlo1 = tlo0+350p
 meas tran vhigh avg v(pad) from=$&thi0 to=$&thi1
 meas tran vlow  avg v(pad) from=$&tlo0 to=$&tlo1
 let vmid = (vhigh+vlow)/2
-meas tran tlat when v(pad)=vmid rise=1 td=$&tref3
-let latency_ps = 1e12*(tlat-tref3)
+meas tran tlat when v(pad)=vmid rise=1 td=$&tref
+let latency_ps = 1e12*(tlat-tref)
 let pad_high_mv = 1e3*vhigh
 let pad_low_mv  = 1e3*vlow
 
@@ -149,6 +154,11 @@ while k <= 7
 end
 let dout_high_ps = 1e12*hsum/7
 
+* high time of tx_clk5 at the serializer pin
+meas tran tr when v(clk5)=vhalf rise=1 td=$&tdo
+meas tran tf when v(clk5)=vhalf fall=1 td=tr
+let clk5_high_ps = 1e12*(tf-tr)
+
 * ----------------------------------------------------------------------------
 * Power over the 64 PRBS7 bits
 * ----------------------------------------------------------------------------
@@ -162,8 +172,8 @@ let p_driver_mw     = -1e3*idrv*vtx
 * ----------------------------------------------------------------------------
 * Retiming margins
 * ----------------------------------------------------------------------------
-* Spacing from four data edges at a stage's flop inputs to the sampling
-* clock (the internal falling edge) before and after it, least of each.
+* Spacing from four data edges at a stage's latch inputs to the sampling
+* edge (falling edge of the internal clock) before and after, least of each.
 let tm0 = 200p+10*800p
 let s1_setup_ps = 1e6
 let s1_hold_ps  = 1e6
@@ -195,6 +205,7 @@ while k <= 4
 end
 
 print latency_ps pad_high_mv pad_low_mv width_high_ps width_low_ps dcd_ps dout_high_ps
+print clk5_high_ps
 print p_serializer_mw p_driver_mw
 print s1_setup_ps s1_hold_ps s2_setup_ps s2_hold_ps s3_setup_ps s3_hold_ps
 .endc

@@ -275,9 +275,9 @@ Muor    od      uom     vss     vss  nmos_lvt l=20n nfin=2            $ 2 fins: 
 * 2:1 stage at 5 GHz
 * ----------------------------------------------------------------------------
 * clock split
-Mc3a    c3n     clk5    vdd     vdd  pmos_lvt l=20n nfin=4            $ 4 fins: small load on the bench buffer
+Mc3a    c3n     clk5    vdd     vdd  pmos_lvt l=20n nfin=3            $ 3 fins: small load on the bench buffer
 Mc3b    c3n     clk5    vss     vss  nmos_lvt l=20n nfin=2            $ 2 fins: pmos over nmos near 1.5 for equal edges
-Mc3c    c3t     c3n     vdd     vdd  pmos_lvt l=20n nfin=4            $ 4 fins: 1 mux, 8 clock gates each
+Mc3c    c3t     c3n     vdd     vdd  pmos_lvt l=20n nfin=4            $ 4 fins: 8 clock gates of one mux
 Mc3d    c3t     c3n     vss     vss  nmos_lvt l=20n nfin=3            $ 3 fins: pmos over nmos near 1.5 for equal edges
 Mc3e    c3b     vdd     c3n     vss  nmos_lvt l=20n nfin=2            $ 2 fins: pass gate matches the delay of Mc3c
 Mc3f    c3b     vss     c3n     vdd  pmos_lvt l=20n nfin=2            $ 2 fins: other half of the pass gate

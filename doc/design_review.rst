@@ -46,8 +46,8 @@ The findings of the first reading are listed in the table below.
      - The even slicer and the divider both switch about 25 ps after the rising edge, so the even half's first demux stage samples on a race that flips between ss and ff.
      - high
      - The even slicer's output passes a latch transparent on the low clock, so both halves change after the falling edge. Budget of 15 ps setup and hold slack.
-     - rx_demux bench with the real slicers and divider, printing setup and hold slack of both stages and halves for full-scale and 1 mV inputs.
-     - covered at the corners recorded in the datasheet.
+     - rx_demux bench with the real slicers and divider, printing setup and hold slack of both stages and halves for full-scale and 1 mV inputs (rows demux_slack and demux_words at tt).
+     - covered at tt; at ss and ff the full-scale slack holds (46 ps least) but the 1 mV case gave word errors, so those corners are open.
    * - DR-5
      - An eye search that waits for the checker to relock never finishes at a code inside the crossing, because noiseless PRBS7 repeats its errors every 127 bits.
      - high
@@ -64,8 +64,8 @@ The findings of the first reading are listed in the table below.
      - A reference made from VDDRX alone sits 17.5 mV off the data's mean when the chiplets' supplies sit at opposite ends of the band, and no corner shows it.
      - medium
      - Decks carry vddtx and vddrx as separate parameters. The reference was later moved to a VDDRX divider (SR-1), so the 17.5 mV is kept as a charged error instead.
-     - make target lane-supplies runs the lane with the supplies apart both ways; results recorded in the datasheet.
-     - covered by the make target; the model case waits.
+     - make target lane-supplies runs the lane with the supplies apart both ways.
+     - open: the make target exists but has not been run yet; the model case waits.
    * - DR-8
      - The margin is twice the distance to the nearer bathtub edge, and each end of the clean run can lie a step inside the true edge, so the centring error reaches 0.089 UI with 4.5 ps steps.
      - medium
@@ -105,7 +105,7 @@ The findings of the second reading are listed in the table below. Each of them h
      - high
      - The reference comes from a separate, filtered VDDRX divider that does not see the data. The 17.5 mV supply error of DR-7 is charged to the eye budget.
      - rx_term_drift deck: 2048 zeros at the pad, printing the reference's drift (own row ref_drift).
-     - fixed.
+     - fixed; 0 mV of drift at tt.
    * - SR-2
      - With a pad-derived reference, offset calibration starts while the reference still lags the pad's step at tx_idle by 89 mV, beyond the trim reach, so it trims to a wrong code.
      - high

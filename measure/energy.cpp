@@ -4,6 +4,7 @@
 #include "energy.hpp"
 
 #include "waveform.hpp"
+#include "options.hpp"
 
 #include <algorithm>
 #include <cstdio>
@@ -14,12 +15,6 @@ namespace measure {
 
 namespace {
 
-// time or frequency for a message
-std::string text_of(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%g", value);
-    return buffer;
-}
 
 }  // namespace
 

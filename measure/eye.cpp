@@ -4,6 +4,7 @@
 #include "eye.hpp"
 
 #include "waveform.hpp"
+#include "options.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -16,12 +17,6 @@ namespace measure {
 
 namespace {
 
-// time or frequency for a message
-std::string text_of(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%g", value);
-    return buffer;
-}
 
 void check_setup(const std::vector<double>& time, const std::vector<double>& v, const std::vector<int>& bits,
                  const EyeSetup& setup) {

@@ -4,6 +4,7 @@
 #include "fourier.hpp"
 
 #include "waveform.hpp"
+#include "options.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -16,12 +17,6 @@ namespace measure {
 
 namespace {
 
-// time or frequency for a message
-std::string text_of(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%g", value);
-    return buffer;
-}
 
 constexpr double pi = 3.14159265358979323846;
 

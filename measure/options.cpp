@@ -109,4 +109,10 @@ int run_tool(const char* tool, const std::function<void()>& body) {
     }
 }
 
+std::string text_of(double value) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%g", value);
+    return buffer;
+}
+
 }  // namespace measure

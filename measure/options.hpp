@@ -35,6 +35,9 @@ std::vector<std::string> split_list(const std::string& text, char separator);
 
 void print_figure(const std::string& name, double value);
 
+// A number as %g, for messages.
+std::string text_of(double value);
+
 // Runs a tool's body and turns any exception into a message and exit code 1.
 int run_tool(const char* tool, const std::function<void()>& body);
 

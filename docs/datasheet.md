@@ -48,4 +48,96 @@ The package channel is a coupled RLGC ladder of three 12 mm traces (two neighbou
 | Near-end crosstalk, worst up to 10 GHz | | -27.4 dB |
 | Group delay at 5 GHz, skew 0 | | 79.8 ps |
 
+The channel's insertion loss is plotted in docs/plots/channel_loss.png (channel bench at tt, made by tools/plots.sh).
+
 The data channel of the lane under test is 35 ps longer than the clock pairs. The clock pair is 82 ohm differential against the 100 ohm termination of clk_rx, and its odd mode arrives about 5 ps ahead of the data, so training removes about 40 ps of skew.
+
+## 5. Whole lane on transistors
+
+The lane run (bench lane, benches/lane.sh) first measures the data path's latency from the bench transmit clock to the eye centre at the preamp output, and the clock path's phase at the slicer clock pins for interpolator code 0, through the whole shared clock path with the other fifteen lanes' interpolator inputs on the spine. It then finds the interpolator code whose edge lands on the eye centre in two or three runs of the lane clock alone, and runs the whole transistor lane with that code and mid trim codes: PRBS7 on the victim, PRBS9 and PRBS11 on the neighbours behind 50 ohm with 20 ps edges, the bench clocks and data through kit buffers, and 510 MHz ripple on VDDRX through the package model. The received words are compared bit for bit after 6 ns (60 bits) of settling.
+
+The figures of the recorded runs are listed below. Each run compared 280 or 296 bits (the count is in the table), so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient. The ss and ff columns come from `signoff sim signoff/lane.toml lane --corner ss` (and ff) on the circuits of this release, before the lane deck's start-up was changed from its own operating point to the block runs' operating points (section 5.1); the tt column comes from the run after that change, and the doubled-wire column from an earlier run at tt.
+
+| Figure | Limit | tt | ss | ff | tt, wires doubled |
+|---|---|---|---|---|---|
+| Bit errors | 0 | 0 | 0 | 0 | 0 |
+| Bits compared | at least 254 | 280 | 296 | 296 | 296 |
+| Eye height at the preamp output | at least 45 mVppd | 216.5 mV | 215.0 mV | 224.0 mV | 237.0 mV |
+| Eye width at the preamp output | at least 0.55 UI | 0.933 UI | 0.768 UI | 0.952 UI | 0.858 UI |
+| Centring error of the chosen code | at most 0.1 UI | 0.021 UI | 0.022 UI | 0.016 UI | 0.048 UI |
+| Interpolator code chosen | | 7 | 3 | 10 | 61 |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp | 31.5 mVpp | 31.7 mVpp | 30.1 mVpp |
+| Raw ripple, peak-to-peak | | 38.3 mVpp | 37.7 mVpp | 39.3 mVpp | 37.3 mVpp |
+| Energy | at most 2.1 pJ/bit | 0.561 pJ/bit | 0.456 pJ/bit | 0.711 pJ/bit | 0.576 pJ/bit |
+
+The eye of the tt run over two UI, from 6 ns on, is plotted in docs/plots/eye_tt.png (made by tools/plots.sh from that run's waveform).
+
+The doubled-wire run used a ripple source 4.6% weaker than the present one and the earlier grouping of the supply meters.
+
+### 5.1 Start-up
+
+The whole lane's operating point did not converge at every corner, even with 10 Mohm from every node to ground and nodesets, while each block run's did. The lane run therefore writes the operating points of the data-path and clock-path runs as initial conditions and starts the lane's transient from them. The package inductor then starts without its DC current, and the supply rings for a few nanoseconds, so the comparison, the eye and the ripple are judged from 6 ns (60 bits) on.
+
+## 6. Power
+
+The energy figure counts the transmitter's serializer and data driver, the receiver's termination, preamp, slicers, divider and demux, the lane's interpolator and converter, and a sixteenth of the forwarded clock's four drivers, both clock receivers, the six chain stages and the bias block. The other lanes' interpolator inputs on the spine and the neighbours' terminations are not counted. Each block has its own supply meter in the lane deck. The table gives the average power over the compared bits of the tt lane run (0.561 pJ/bit).
+
+| Block | Power (mW) |
+|---|---|
+| tx_serializer | 0.045 |
+| tx_driver (data) | 1.461 |
+| rx_term | 2.444 |
+| rx_preamp | 0.101 |
+| rx_slicer, both | 0.077 |
+| rx_divider and rx_clk1p25 buffer | 0.022 |
+| rx_demux | 0.051 |
+| clk_interp | 0.384 |
+| clk_c2c | 0.048 |
+| tx_driver (four clock lines), a sixteenth | 0.480 |
+| clk_rx (both), a sixteenth | 0.048 |
+| clk_buffer (six), a sixteenth | 0.444 |
+| bias, a sixteenth | 0.004 |
+| Total | 5.608 |
+
+The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The shared clock path costs about 8.5 mW for both phases, of which a sixteenth is charged to the lane.
+
+## 7. Blocks
+
+The figures below come from the blocks' own decks, run by signoff sim at the corners named.
+
+| Block | Figure | tt | ss | ff | Deck |
+|---|---|---|---|---|---|
+| tx_driver | output resistance, worse leg | 50.0 ohm | 60.5 ohm | 41.7 ohm | tx_driver_rout |
+| tx_serializer | duty-cycle distortion at 10 Gb/s | 0.41 ps | 1.23 ps | 0.27 ps | tx_serializer (design.toml) |
+| tx_serializer, tx_driver | pad high and low | 525 / 175 mV | 495 / 169 mV | 553 / 183 mV | tx_serializer (design.toml) |
+| pad_esd | capacitance at VDD/2 | 149.8 fF | 164.1 fF | 135.4 fF | pad_esd_ac (design.toml) |
+| rx_preamp | gain | 1.72 | 1.60 | 1.90 | rx_preamp_ac |
+| rx_preamp | bandwidth | 20.0 GHz | 16.1 GHz | 25.8 GHz | rx_preamp_ac |
+| rx_preamp | input capacitance | 1.98 fF | 1.83 fF | 2.20 fF | rx_preamp_ac |
+| rx_preamp | tail headroom | 89 mV | 66 mV | 109 mV | rx_preamp_ac |
+| decap with package | 510 MHz transfer, board to die | 0.545 | 0.577 | 0.516 | supply_ring |
+| decap with package | ring below a tenth of the ripple | 1.2 ns | 1.1 ns | 3.0 ns | supply_ring |
+| rx_slicer | clock to q, 10 mV input | 76 ps | not run | not run | rx_slicer (design.toml) |
+| rx_demux | least setup or hold slack, full-scale input | 43.3 ps | 46.2 ps | 53.3 ps | rx_demux |
+| rx_demux | rx_data delay after the falling edge of rx_clk1p25 | 31 to 45 ps | 47 to 68 ps | 23 to 34 ps | rx_demux |
+| clk_rx, clk_buffer | swing at the far spine tap | 617 mVppd | 523 mVppd | 676 mVppd | clk_chain (design.toml) |
+| clk_rx, clk_buffer | delay sensitivity to VDD | 0.001 ps/mV | 0.001 ps/mV | 0.002 ps/mV | clk_chain (design.toml) |
+| clk_interp | largest step over 64 codes | 5.24 ps | not run | not run | clk_interp (design.toml) |
+| clk_interp | reversals over 64 codes and the wrap | 1 | not run | not run | clk_interp (design.toml) |
+| clk_c2c | duty-cycle error at code 24 | 1.3 ps | not run | not run | clk_interp (design.toml) |
+
+The slicer's trim transfer at tt, as the input offset at which q switches, is listed below. The trim is monotonic at these codes, but its steps grow above code 32, where they exceed the 3 mV limit referred to the preamp input, and the reach below code 32 is short of the 80 mV at the slicer's input that a 45 mV reach at the preamp input needs.
+
+| Code | 0 | 16 | 31 | 32 | 33 | 48 | 63 |
+|---|---|---|---|---|---|---|---|
+| Offset (mV) | -82.1 | -48.9 | -2.2 | 0.6 | 4.5 | 80.1 | 225.4 |
+
+The interpolator's steps are even inside each quadrant (1.9 to 4.5 ps), but the inverted phases arrive about 4 ps late, which makes the steps at the quadrant boundaries and the wrap too large. At ss and ff the demux's 1 mV case gave word errors, because the bench's search for the slicer's own threshold did not settle; the full-scale case was clean.
+
+## 8. Wire loads doubled
+
+The lane was rerun at tt with every local wire load and the spine's R and C doubled (wire_scale = 2), as the stand-in for layout. The eye at the preamp output is as tall as at tt with normal wires (237 mV in that earlier run), and its width fell from 0.93 to 0.86 UI. The chain alone (clk_chain deck) swings 367 mVppd at the far tap at tt and 273 mVppd at ss with doubled wires, which misses the 300 mVppd budget at ss; the spine's own RC takes the swing, so a wider spine wire or a repeater at its middle is the fix.
+
+## 9. Open items
+
+Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The main ones are the offset, return-loss, interpolator and clock-ripple benches, the bit-by-bit model, the training logic and its flow, and the four planted faults.

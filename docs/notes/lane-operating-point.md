@@ -10,4 +10,6 @@ Each block found its operating point alone. Together, two things stopped Newton:
 
 ## 3. Fix
 
-Every lane deck sets `.option rshunt=1e9`, 1 Gohm from each node to ground, which draws under 1 nA a node. In the clock-path deck the quiet data pad is held 20 mV above the reference, and the slicers that load the interpolator runs get a 20 mV input, so no latch starts balanced.
+Every lane deck sets `.option rshunt=1e7`, 10 Mohm from each node to ground, which draws at most 70 nA a node and moves the bias block's microampere reference by about 1%. 1 Gohm was enough at tt and ss, but the whole lane at ff needed 10 Mohm. In the clock-path deck the quiet data pad is held 20 mV above the reference, and the slicers that load the interpolator runs get a 20 mV input, so no latch starts balanced.
+
+The whole lane at ff still failed now and then, depending on the run's stop time, because the SR latches behind the StrongARM slicers are bistable while their clock is low and the operating point started them at their metastable balance. A `.nodeset` that starts each slicer's q low and qb high made the operating point converge in under a minute at every attempt.
