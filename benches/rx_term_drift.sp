@@ -36,8 +36,8 @@ Vs_din   s_din  0  pwl(0 0
 + 18600p 0 18620p {vdd} 18800p {vdd} 18820p 0 19000p 0 19020p {vdd} 19200p {vdd} 19220p 0
 + 19400p 0 19420p {vdd} 19600p {vdd} 19620p 0 19800p 0 19820p {vdd} 20000p {vdd} 20020p 0)
 Vs_idle  s_idle 0  pwl(0 0 225n 0 225.02n {vdd})
-Xb_din   0 vdd s_din  din BUFx2_ASAP7_75t_R
-Xb_idle  0 vdd s_idle idle    BUFx2_ASAP7_75t_R
+Rs_din   s_din  din  100
+Rs_idle  s_idle idle 100
 
 * transmitter, channel with quiet neighbours, receiver end
 Xdrv     din idle txpad vdd 0 tx_driver

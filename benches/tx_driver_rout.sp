@@ -13,20 +13,16 @@ tx_driver output resistance and idle leakage
 Vdd   vdd  0  {vddtx}
 
 * ----------------------------------------------------------------------------
-* Static inputs through kit inverter pairs
+* Static inputs through 100 ohm
 * ----------------------------------------------------------------------------
-Vone   gone   0  {vddtx}
-Vzero  gzero  0  0
-Rone   gone   one   100
-Rzero  gzero  zero  100
-Xah    0  vdd  one   nhi    INVx1_ASAP7_75t_R
-Xbh    0  vdd  nhi   dhi    INVx2_ASAP7_75t_R
-Xal    0  vdd  zero  nlo    INVx1_ASAP7_75t_R
-Xbl    0  vdd  nlo   dlo    INVx2_ASAP7_75t_R
-Xai    0  vdd  one   nih    INVx1_ASAP7_75t_R
-Xbi    0  vdd  nih   idh    INVx2_ASAP7_75t_R
-Xae    0  vdd  zero  nil    INVx1_ASAP7_75t_R
-Xbe    0  vdd  nil   idl    INVx2_ASAP7_75t_R
+Vdhi   sdhi   0  {vddtx}
+Rdhi   sdhi   dhi  100
+Vdlo   sdlo   0  0
+Rdlo   sdlo   dlo  100
+Vidh   sidh   0  {vddtx}
+Ridh   sidh   idh  100
+Vidl   sidl   0  0
+Ridl   sidl   idl  100
 
 * ----------------------------------------------------------------------------
 * Drivers

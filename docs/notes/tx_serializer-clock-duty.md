@@ -10,4 +10,4 @@ The final 2:1 stage switches on both edges of tx_clk5, so the high time of that 
 
 ## 3. Fix
 
-The bench drives each clock through two equal INVx3, whose rise and fall delays cancel. The high time at the pin is then 100.6 ps at tt, 100.9 ps at ss and 100.6 ps at ff, and the pad distortion is 0.4, 1.2 and 0.3 ps. The lane deck must drive the clocks the same way. The first inverter of the 5 GHz clock split was briefly widened to compensate the BUFx4 at tt and was returned to 3 fins, because no fixed ratio holds over corners.
+The bench drives each clock through two equal INVx3, whose rise and fall delays cancel. The high time at the pin is then 100.6 ps at tt, 100.9 ps at ss and 100.6 ps at ff, and the pad distortion is 0.4, 1.2 and 0.3 ps. The lane deck still drives its transmit clocks through BUFx4, which is listed in signoff/pending. The first inverter of the 5 GHz clock split was briefly widened to compensate the BUFx4 at tt and was returned to 3 fins, because no fixed ratio holds over corners.
