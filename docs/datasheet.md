@@ -62,8 +62,8 @@ The figures of the recorded runs are listed below. Each run compared 280 or 296 
 |---|---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | at least 254 | 280 | 296 | 296 | 296 |
-| Eye height at the preamp output | at least 45 mVppd | 216.5 mV | 215.0 mV | 224.0 mV | 237.0 mV |
-| Eye width at the preamp output | at least 0.55 UI | 0.933 UI | 0.768 UI | 0.952 UI | 0.858 UI |
+| Eye height at the preamp output | at least 45 mVppd | 216.5 mV | 215.0 mV | 224.0 mV | 217.2 mV |
+| Eye width at the preamp output | at least 0.55 UI | 0.933 UI | 0.768 UI | 0.952 UI | 0.846 UI |
 | Centring error of the chosen code | at most 0.1 UI | 0.021 UI | 0.022 UI | 0.016 UI | 0.048 UI |
 | Interpolator code chosen | | 7 | 3 | 10 | 61 |
 | 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp | 31.5 mVpp | 31.7 mVpp | 30.1 mVpp |
@@ -72,7 +72,7 @@ The figures of the recorded runs are listed below. Each run compared 280 or 296 
 
 The eye of the tt run over two UI, from 6 ns on, is plotted in docs/plots/eye_tt.png (made by tools/plots.sh from that run's waveform).
 
-The doubled-wire run used a ripple source 4.6% weaker than the present one and the earlier grouping of the supply meters.
+In the doubled-wire column, the bit errors, eye height and eye width come from the first whole `signoff run` of this release; the other figures of that column come from an earlier run at tt, which used a ripple source 4.6% weaker than the present one and the earlier grouping of the supply meters.
 
 ### 5.1 Start-up
 
@@ -136,8 +136,12 @@ The interpolator's steps are even inside each quadrant (1.9 to 4.5 ps), but the 
 
 ## 8. Wire loads doubled
 
-The lane was rerun at tt with every local wire load and the spine's R and C doubled (wire_scale = 2), as the stand-in for layout. The eye at the preamp output is as tall as at tt with normal wires (237 mV in that earlier run), and its width fell from 0.93 to 0.86 UI. The chain alone (clk_chain deck) swings 367 mVppd at the far tap at tt and 273 mVppd at ss with doubled wires, which misses the 300 mVppd budget at ss; the spine's own RC takes the swing, so a wider spine wire or a repeater at its middle is the fix.
+The lane was rerun at tt with every local wire load and the spine's R and C doubled (wire_scale = 2), as the stand-in for layout. In the whole `signoff run` the eye at the preamp output stood 217.2 mV tall and 0.846 UI wide with doubled wires, against 216.5 mV and 0.933 UI with normal wires, and no bit was in error. The chain alone (clk_chain deck) swings 367 mVppd at the far tap at tt and 273 mVppd at ss with doubled wires, which misses the 300 mVppd budget at ss; the spine's own RC takes the swing, so a wider spine wire or a repeater at its middle is the fix.
 
-## 9. Open items
+## 9. Run time
+
+The first whole run of .ci/run on this release took 28 minutes of wall time and 118 CPU minutes on 8 cores, most of it in the four whole-lane runs (tt, ss, ff and tt with doubled wires), each about 25 minutes of wall time for its block runs and 34 ns of lane. A run on 2 cores has not been made.
+
+## 10. Open items
 
 Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The main ones are the offset, return-loss, interpolator and clock-ripple benches, the bit-by-bit model, the training logic and its flow, and the four planted faults.
