@@ -22,17 +22,17 @@ The table below gives the figures of the last recorded runs. "Schematic" means a
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| PRBS7 bit errors, whole lane | 0 | 0 of 280 at tt, 0 of 296 at ss and ff | schematic, lane bench |
-| Eye height at the preamp output | at least 45 mVppd | 216 mV tt, 215 mV ss, 224 mV ff | schematic, lane bench |
+| PRBS7 bit errors, whole lane | 0 | 0 of 280 at tt, ss and ff | schematic, lane bench |
+| Eye height at the preamp output | at least 45 mVppd | 216 mV tt, 215 mV ss, 226 mV ff | schematic, lane bench |
 | Eye width at the preamp output | at least 0.55 UI | 0.93 UI tt, 0.77 UI ss, 0.95 UI ff | schematic, lane bench |
-| Centring error of the chosen code | at most 0.1 UI | 0.021 UI tt, 0.022 UI ss, 0.016 UI ff | schematic, lane bench |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp tt, 31.5 ss, 31.7 ff | schematic, lane bench |
+| Centring error of the chosen code | at most 0.1 UI | 0.021 UI tt, 0.022 UI ss, 0.015 UI ff | schematic, lane bench |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp tt, 31.3 ss, 31.5 ff | schematic, lane bench |
 | Energy | at most 2.1 pJ/bit | 0.561 pJ/bit at tt | schematic, lane bench |
 | Channel loss at 5 GHz | 5.0 to 5.3 dB | 5.15 dB | channel model, channel bench at tt |
 | Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
 | Channel pulse against inverse FFT of S21 | at most 5% | 0.013% | channel model, channel bench at tt |
 
-The lane bench's runs above are `signoff sim signoff/lane.toml lane` at each corner; their bits are compared after 60 settling bits. The timing margin, model agreement, interpolator step, slicer offset, return loss and ripple jitter rows, the logic and its flow are not built yet and stand in signoff/pending. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, and the power block by block.
+The lane figures above come from one whole run of .ci/run (`signoff run signoff/lane.toml`, SIGNOFF OPEN); the bits are compared after 60 settling bits. The timing margin, model agreement, interpolator step, slicer offset, return loss and ripple jitter rows, the logic and its flow are not built yet and stand in signoff/pending. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, and the power block by block.
 
 ## 3. Set-up and commands
 

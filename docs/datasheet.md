@@ -56,23 +56,21 @@ The data channel of the lane under test is 35 ps longer than the clock pairs. Th
 
 The lane run (bench lane, benches/lane.sh) first measures the data path's latency from the bench transmit clock to the eye centre at the preamp output, and the clock path's phase at the slicer clock pins for interpolator code 0, through the whole shared clock path with the other fifteen lanes' interpolator inputs on the spine. It then finds the interpolator code whose edge lands on the eye centre in two or three runs of the lane clock alone, and runs the whole transistor lane with that code and mid trim codes: PRBS7 on the victim, PRBS9 and PRBS11 on the neighbours behind 50 ohm with 20 ps edges, the bench clocks and data through kit buffers, and 510 MHz ripple on VDDRX through the package model. The received words are compared bit for bit after 6 ns (60 bits) of settling.
 
-The figures of the recorded runs are listed below. Each run compared 280 or 296 bits (the count is in the table), so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient. The ss and ff columns come from `signoff sim signoff/lane.toml lane --corner ss` (and ff) on the circuits of this release, before the lane deck's start-up was changed from its own operating point to the block runs' operating points (section 5.1); the tt column comes from the run after that change, and the doubled-wire column from an earlier run at tt.
+The figures below come from the second whole run of .ci/run on this release (`signoff run signoff/lane.toml`, bench lane, on the schematic). Each corner compared 280 bits, so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient.
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 | 0 |
-| Bits compared | at least 254 | 280 | 296 | 296 | 296 |
-| Eye height at the preamp output | at least 45 mVppd | 216.5 mV | 215.0 mV | 224.0 mV | 217.2 mV |
+| Bits compared | at least 254 | 280 | 280 | 280 | 280 |
+| Eye height at the preamp output | at least 45 mVppd | 216.5 mV | 215.2 mV | 225.8 mV | 217.2 mV |
 | Eye width at the preamp output | at least 0.55 UI | 0.933 UI | 0.768 UI | 0.952 UI | 0.846 UI |
-| Centring error of the chosen code | at most 0.1 UI | 0.021 UI | 0.022 UI | 0.016 UI | 0.048 UI |
-| Interpolator code chosen | | 7 | 3 | 10 | 61 |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp | 31.5 mVpp | 31.7 mVpp | 30.1 mVpp |
-| Raw ripple, peak-to-peak | | 38.3 mVpp | 37.7 mVpp | 39.3 mVpp | 37.3 mVpp |
-| Energy | at most 2.1 pJ/bit | 0.561 pJ/bit | 0.456 pJ/bit | 0.711 pJ/bit | 0.576 pJ/bit |
+| Centring error of the chosen code | at most 0.1 UI | 0.021 UI | 0.022 UI | 0.015 UI | 0.066 UI |
+| Interpolator code chosen | | 7 | 3 | 10 | 57 |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp | 31.3 mVpp | 31.5 mVpp | 31.6 mVpp |
+| Raw ripple, peak-to-peak | | 38.3 mVpp | 37.6 mVpp | 38.3 mVpp | 38.4 mVpp |
+| Energy | at most 2.1 pJ/bit | 0.561 pJ/bit | 0.455 pJ/bit | 0.711 pJ/bit | 0.567 pJ/bit |
 
-The eye of the tt run over two UI, from 6 ns on, is plotted in docs/plots/eye_tt.png (made by tools/plots.sh from that run's waveform).
-
-In the doubled-wire column, the bit errors, eye height and eye width come from the first whole `signoff run` of this release; the other figures of that column come from an earlier run at tt, which used a ripple source 4.6% weaker than the present one and the earlier grouping of the supply meters.
+The eye of the tt run over two UI, from 6 ns on, is plotted in docs/plots/eye_tt.png (made by tools/plots.sh from the same lane run made with signoff sim before that CI run).
 
 ### 5.1 Start-up
 
@@ -80,7 +78,7 @@ The whole lane's operating point did not converge at every corner, even with 10 
 
 ## 6. Power
 
-The energy figure counts the transmitter's serializer and data driver, the receiver's termination, preamp, slicers, divider and demux, the lane's interpolator and converter, and a sixteenth of the forwarded clock's four drivers, both clock receivers, the six chain stages and the bias block. The other lanes' interpolator inputs on the spine and the neighbours' terminations are not counted. Each block has its own supply meter in the lane deck. The table gives the average power over the compared bits of the tt lane run (0.561 pJ/bit).
+The energy figure counts the transmitter's serializer and data driver, the receiver's termination, preamp, slicers, divider and demux, the lane's interpolator and converter, and a sixteenth of the forwarded clock's four drivers, both clock receivers, the six chain stages and the bias block. The other lanes' interpolator inputs on the spine and the neighbours' terminations are not counted. Each block has its own supply meter in the lane deck. The table gives the average power over the compared bits of a tt lane run made with signoff sim before the CI run (0.561 pJ/bit, the same as in the CI run).
 
 | Block | Power (mW) |
 |---|---|
@@ -136,11 +134,11 @@ The interpolator's steps are even inside each quadrant (1.9 to 4.5 ps), but the 
 
 ## 8. Wire loads doubled
 
-The lane was rerun at tt with every local wire load and the spine's R and C doubled (wire_scale = 2), as the stand-in for layout. In the whole `signoff run` the eye at the preamp output stood 217.2 mV tall and 0.846 UI wide with doubled wires, against 216.5 mV and 0.933 UI with normal wires, and no bit was in error. The chain alone (clk_chain deck) swings 367 mVppd at the far tap at tt and 273 mVppd at ss with doubled wires, which misses the 300 mVppd budget at ss; the spine's own RC takes the swing, so a wider spine wire or a repeater at its middle is the fix.
+The lane was rerun at tt with every local wire load and the spine's R and C doubled (wire_scale = 2), as the stand-in for layout. The eye at the preamp output stood 217.2 mV tall and 0.846 UI wide with doubled wires, against 216.5 mV and 0.933 UI with normal wires, no bit was in error, and the centring error grew from 0.021 to 0.066 UI (section 5). The chain alone (clk_chain deck) swings 367 mVppd at the far tap at tt and 273 mVppd at ss with doubled wires, which misses the 300 mVppd budget at ss; the spine's own RC takes the swing, so a wider spine wire or a repeater at its middle is the fix.
 
 ## 9. Run time
 
-The first whole run of .ci/run on this release took 28 minutes of wall time and 118 CPU minutes on 8 cores, most of it in the four whole-lane runs (tt, ss, ff and tt with doubled wires), each about 25 minutes of wall time for its block runs and 34 ns of lane. A run on 2 cores has not been made.
+The second whole run of .ci/run on this release took 30 minutes of wall time and 127 CPU minutes on 8 cores, most of it in the four whole-lane runs (tt, ss, ff and tt with doubled wires), each about 25 minutes of wall time for its block runs and 34 ns of lane. A run on 2 cores has not been made.
 
 ## 10. Open items
 
