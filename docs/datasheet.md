@@ -116,7 +116,7 @@ The figures below come from the blocks' own decks, run by signoff sim at the cor
 | decap with package | 510 MHz transfer, board to die | 0.545 | 0.577 | 0.516 | supply_ring |
 | decap with package | ring below a tenth of the ripple | 1.2 ns | 1.1 ns | 3.0 ns | supply_ring |
 | rx_slicer | clock to q, 10 mV input | 76 ps | not run | not run | rx_slicer (design.toml) |
-| rx_demux | least setup or hold slack, full-scale input | 43.3 ps | 46.2 ps | 53.3 ps | rx_demux |
+| rx_demux | least setup or hold slack, both input sizes at tt, full-scale at ss and ff | 50.2 ps | 46.2 ps | 53.3 ps | rx_demux |
 | rx_demux | rx_data delay after the falling edge of rx_clk1p25 | 31 to 45 ps | 47 to 68 ps | 23 to 34 ps | rx_demux |
 | clk_rx, clk_buffer | swing at the far spine tap | 617 mVppd | 523 mVppd | 676 mVppd | clk_chain (design.toml) |
 | clk_rx, clk_buffer | delay sensitivity to VDD | 0.001 ps/mV | 0.001 ps/mV | 0.002 ps/mV | clk_chain (design.toml) |
