@@ -20,4 +20,8 @@ The unit sizes were fitted to the simulated phase instead of the sine law: 1 to 
 | 1 1 1 1 2 3 5 6 6 5 3 2 1 1 1 1 | 5.95 | -0.42 |
 | 1 1 2 2 2 3 4 4 4 3 2 2 2 2 2 1 | 5.24 | -0.41 |
 
-With the fitted sizes every step inside a quadrant lies between 1.9 and 4.5 ps at tt. The remaining outliers sit at the quadrant boundaries (codes 15 to 16, 31 to 33, 39 to 40 and the wrap). They come from the inverted phases landing late (-I arrives 104.9 ps after I and -Q 103.2 ps after Q) and from a slow memory of about 2.7 ps in the bench (code 0 differs by that much between its first window and the wrap). Both are open.
+With the fitted sizes every step inside a quadrant lay between 1.9 and 4.5 ps at tt. The remaining outliers sat at the quadrant boundaries (codes 15 to 16, 31 to 33, 39 to 40 and the wrap). They came from the inverted phases landing late (-I arrived 104.9 ps after I and -Q 103.2 ps after Q) and from a slow memory of about 2.7 ps in the bench (code 0 differed by that much between its first window and the wrap).
+
+## 4. Later change
+
+The pass gates that inverted the phases were replaced by crossed pairs, and the unit sizes were fitted again on the new stage (clk_interp: crossed pairs in place of polarity pass gates). The per-fin behaviour described in section 2 still holds, and the sizes in the table above apply only to the first stage.
