@@ -2,6 +2,38 @@
 * rx_slicer.sp  StrongARM slicer with SR latch and offset trim
 * ----------------------------------------------------------------------------
 
+* ----------------------------------------------------------------------------
+* Trim cell
+* ----------------------------------------------------------------------------
+* A series capacitor from an integrating node to a net that a PMOS ties to
+* vdd while bit is high. Switching the far end changes the load by less than
+* a unit capacitor with its own 0.15 fF wire load would. The idle net floats
+* between vdd and about vdd/2 with the node, and a switch to vss in its place
+* was turned on when the falling node pulled that net below vss.
+* A cell of weight k is k unit cells wide (k fins, k unit capacitors, k unit
+* wire loads), so the parasitics keep the binary weighting.
+* Each cell drives its own switch gate, because the node's edge couples into
+* that gate and both sides must see the same driver.
+
+.subckt rx_slicer_trim node bit vdd vss weight=1 unit=0.3f
+Mgp    gate bit  vdd  vdd pmos_lvt l=20n nfin=1 m={weight}    $ one fin a unit
+Mgn    gate bit  vss  vss nmos_lvt l=20n nfin=1 m={weight}    $ one fin a unit
+Msw    far  gate vdd  vdd pmos_lvt l=20n nfin=1 m={weight}    $ one fin a unit
+Cs     node far  {weight*unit*cscale}
+Cw_far far  vss  {weight*0.15f*wire_scale*cscale}
+Cw_gt  gate vss  {weight*0.15f*wire_scale*cscale}
+.ends rx_slicer_trim
+
+* ----------------------------------------------------------------------------
+* Trim bit inverter
+* ----------------------------------------------------------------------------
+
+.subckt rx_slicer_inverter in out vdd vss
+Mp     out  in   vdd  vdd pmos_lvt l=20n nfin=1          $ static level, one fin
+Mn     out  in   vss  vss nmos_lvt l=20n nfin=1
+Cw_out out  vss  {0.15f*wire_scale*cscale}
+.ends rx_slicer_inverter
+
 .subckt rx_slicer inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 
 * ----------------------------------------------------------------------------
@@ -9,9 +41,9 @@
 * ----------------------------------------------------------------------------
 
 * tail and input pair
-Mtail  tail clk vss  vss nmos_lvt  l=20n nfin=8    $ 8 fins: tail current for 1 mV in 100 ps at ss
-Minp   xp   inp tail vss nmos_slvt l=20n nfin=6    $ 6 fins: discharges the trim bank in 40 ps
-Minn   xn   inn tail vss nmos_slvt l=20n nfin=6    $ 6 fins: matches Minp
+Mtail  tail clk vss  vss nmos_lvt  l=20n nfin=16   $ 16 fins: decides the trim-loaded nodes within 70 ps at ss
+Minp   xp   inp tail vss nmos_slvt l=20n nfin=16   $ 16 fins: low overdrive keeps the trim linear
+Minn   xn   inn tail vss nmos_slvt l=20n nfin=16   $ 16 fins: matches Minp
 
 * regeneration
 Mnp    outn outp xp  vss nmos_lvt  l=20n nfin=3    $ 3 fins: fast regeneration, light load on xp
@@ -22,63 +54,39 @@ Mpn    outp outn vdd vdd pmos_lvt  l=20n nfin=3    $ 3 fins: matches Mpp
 * precharge
 Mrop   outp clk  vdd vdd pmos_lvt  l=20n nfin=2    $ 2 fins: resets outputs within 30 ps
 Mron   outn clk  vdd vdd pmos_lvt  l=20n nfin=2    $ 2 fins: matches Mrop
-Mrxp   xp   clk  vdd vdd pmos_lvt  l=20n nfin=6    $ 6 fins: resets xp and its trim bank within 60 ps
-Mrxn   xn   clk  vdd vdd pmos_lvt  l=20n nfin=6    $ 6 fins: matches Mrxp
+Mrxp   xp   clk  vdd vdd pmos_lvt  l=20n nfin=10   $ 10 fins: resets xp and its trim bank within 80 ps at ss
+Mrxn   xn   clk  vdd vdd pmos_lvt  l=20n nfin=10   $ 10 fins: matches Mrxp
 
 * ----------------------------------------------------------------------------
 * Offset trim
 * ----------------------------------------------------------------------------
-* Binary-weighted capacitors hang on the integrating nodes behind PMOS
-* switches that conduct while their trim bit is low. xn carries 63-code units
-* and xp a fixed 31, so at code 32 both nodes see the same devices in the same
-* states, and each code above 32 moves one unit of excess load to xp, which
-* raises the threshold (inp-inn) by one step.
-* A bit of weight k is k unit cells wide: its switches have k fins and its
-* net carries k unit wire loads, so the parasitics keep the binary weighting.
-* An idle capacitor is parked at vss, because a floating node stops the
-* operating point from converging.
+* xp carries the code and xn its complement, plus one fixed unit on xn, so
+* the two nodes always carry 64 units between them and code 32 balances
+* them. Each code step moves one unit from xn to xp.
 
-.param ctrim = 0.02f
+Xtp0   xp   trim0  vdd vss rx_slicer_trim weight=1
+Xtp1   xp   trim1  vdd vss rx_slicer_trim weight=2
+Xtp2   xp   trim2  vdd vss rx_slicer_trim weight=4
+Xtp3   xp   trim3  vdd vss rx_slicer_trim weight=8
+Xtp4   xp   trim4  vdd vss rx_slicer_trim weight=16
+Xtp5   xp   trim5  vdd vss rx_slicer_trim weight=32
+Xtpf   xp   vss    vdd vss rx_slicer_trim weight=1     $ never on: matches Xtnf
 
-* switched bank on xn
-Msn0   xn   trim0 cn0 vdd pmos_lvt l=20n nfin=1    $ 1 fin: one unit cell
-Msn1   xn   trim1 cn1 vdd pmos_lvt l=20n nfin=2    $ 2 fins: binary weight
-Msn2   xn   trim2 cn2 vdd pmos_lvt l=20n nfin=4    $ 4 fins: binary weight
-Msn3   xn   trim3 cn3 vdd pmos_lvt l=20n nfin=8    $ 8 fins: binary weight
-Msn4   xn   trim4 cn4 vdd pmos_lvt l=20n nfin=16   $ 16 fins: binary weight
-Msn5   xn   trim5 cn5 vdd pmos_lvt l=20n nfin=32   $ 32 fins: binary weight
-Mkn0   cn0  trim0 vss vss nmos_lvt l=20n nfin=1    $ 1 fin: parks an idle unit
-Mkn1   cn1  trim1 vss vss nmos_lvt l=20n nfin=2    $ 2 fins: parks an idle unit
-Mkn2   cn2  trim2 vss vss nmos_lvt l=20n nfin=4    $ 4 fins: parks an idle unit
-Mkn3   cn3  trim3 vss vss nmos_lvt l=20n nfin=8    $ 8 fins: parks an idle unit
-Mkn4   cn4  trim4 vss vss nmos_lvt l=20n nfin=16   $ 16 fins: parks an idle unit
-Mkn5   cn5  trim5 vss vss nmos_lvt l=20n nfin=32   $ 32 fins: parks an idle unit
-Cn0    cn0  vss {1*ctrim*cscale}
-Cn1    cn1  vss {2*ctrim*cscale}
-Cn2    cn2  vss {4*ctrim*cscale}
-Cn3    cn3  vss {8*ctrim*cscale}
-Cn4    cn4  vss {16*ctrim*cscale}
-Cn5    cn5  vss {32*ctrim*cscale}
+Xtn0   xn   trimb0 vdd vss rx_slicer_trim weight=1
+Xtn1   xn   trimb1 vdd vss rx_slicer_trim weight=2
+Xtn2   xn   trimb2 vdd vss rx_slicer_trim weight=4
+Xtn3   xn   trimb3 vdd vss rx_slicer_trim weight=8
+Xtn4   xn   trimb4 vdd vss rx_slicer_trim weight=16
+Xtn5   xn   trimb5 vdd vss rx_slicer_trim weight=32
+Xtnf   xn   vdd    vdd vss rx_slicer_trim weight=1     $ always on: centres code 32
 
-* fixed bank on xp, held at code 32
-Msp0   xp   vss   cp0 vdd pmos_lvt l=20n nfin=1    $ copy of Msn0, on
-Msp1   xp   vss   cp1 vdd pmos_lvt l=20n nfin=2    $ copy of Msn1, on
-Msp2   xp   vss   cp2 vdd pmos_lvt l=20n nfin=4    $ copy of Msn2, on
-Msp3   xp   vss   cp3 vdd pmos_lvt l=20n nfin=8    $ copy of Msn3, on
-Msp4   xp   vss   cp4 vdd pmos_lvt l=20n nfin=16   $ copy of Msn4, on
-Msp5   xp   vdd   cp5 vdd pmos_lvt l=20n nfin=32   $ copy of Msn5, off
-Mkp0   cp0  vss   vss vss nmos_lvt l=20n nfin=1    $ copy of Mkn0, off
-Mkp1   cp1  vss   vss vss nmos_lvt l=20n nfin=2    $ copy of Mkn1, off
-Mkp2   cp2  vss   vss vss nmos_lvt l=20n nfin=4    $ copy of Mkn2, off
-Mkp3   cp3  vss   vss vss nmos_lvt l=20n nfin=8    $ copy of Mkn3, off
-Mkp4   cp4  vss   vss vss nmos_lvt l=20n nfin=16   $ copy of Mkn4, off
-Mkp5   cp5  vdd   vss vss nmos_lvt l=20n nfin=32   $ copy of Mkn5, on
-Cp0    cp0  vss {1*ctrim*cscale}
-Cp1    cp1  vss {2*ctrim*cscale}
-Cp2    cp2  vss {4*ctrim*cscale}
-Cp3    cp3  vss {8*ctrim*cscale}
-Cp4    cp4  vss {16*ctrim*cscale}
-Cp5    cp5  vss {32*ctrim*cscale}
+* complement bits
+Xi0    trim0 trimb0 vdd vss rx_slicer_inverter
+Xi1    trim1 trimb1 vdd vss rx_slicer_inverter
+Xi2    trim2 trimb2 vdd vss rx_slicer_inverter
+Xi3    trim3 trimb3 vdd vss rx_slicer_inverter
+Xi4    trim4 trimb4 vdd vss rx_slicer_inverter
+Xi5    trim5 trimb5 vdd vss rx_slicer_inverter
 
 * ----------------------------------------------------------------------------
 * SR latch
@@ -116,17 +124,5 @@ Cw_qs   qs   vss {0.15f*wire_scale*cscale}
 Cw_sp   sp   vss {0.15f*wire_scale*cscale}
 Cw_sn   sn   vss {0.15f*wire_scale*cscale}
 Cw_bs   bs   vss {0.15f*wire_scale*cscale}
-Cw_cn0  cn0  vss {1*0.15f*wire_scale*cscale}
-Cw_cn1  cn1  vss {2*0.15f*wire_scale*cscale}
-Cw_cn2  cn2  vss {4*0.15f*wire_scale*cscale}
-Cw_cn3  cn3  vss {8*0.15f*wire_scale*cscale}
-Cw_cn4  cn4  vss {16*0.15f*wire_scale*cscale}
-Cw_cn5  cn5  vss {32*0.15f*wire_scale*cscale}
-Cw_cp0  cp0  vss {1*0.15f*wire_scale*cscale}
-Cw_cp1  cp1  vss {2*0.15f*wire_scale*cscale}
-Cw_cp2  cp2  vss {4*0.15f*wire_scale*cscale}
-Cw_cp3  cp3  vss {8*0.15f*wire_scale*cscale}
-Cw_cp4  cp4  vss {16*0.15f*wire_scale*cscale}
-Cw_cp5  cp5  vss {32*0.15f*wire_scale*cscale}
 
 .ends rx_slicer

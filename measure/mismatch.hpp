@@ -1,0 +1,31 @@
+// ----------------------------------------------------------------------------
+// mismatch.hpp  seeded threshold offsets for the transistors of a cell
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <vector>
+
+namespace measure {
+
+// One transistor below a cell, named by its instance path inside the cell
+// ("nmtail", "xtn0.nmsw") with its total fins (nfin times m).
+struct Transistor {
+    std::string path;
+    double fins = 0;
+};
+
+// Every transistor of a subcircuit of a flat SPICE netlist, through the
+// subcircuits that it instantiates. nfin and m may be numbers or {name} of a
+// subcircuit parameter. Throws on a missing cell or an unreadable size.
+std::vector<Transistor> transistors_of(const std::string& netlist, const std::string& cell);
+
+// Standard normal number number 'index' of stream 'seed'; the same on every
+// machine, because it draws from splitmix64 through Box-Muller.
+double standard_normal(std::uint64_t seed, std::uint64_t index);
+
+// Threshold shift of a device: sigma at one fin, scaled by 1/sqrt(fins).
+double threshold_shift(double sigma_one_fin, double fins, std::uint64_t seed, std::uint64_t index);
+
+}  // namespace measure

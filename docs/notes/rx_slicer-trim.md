@@ -11,17 +11,21 @@ failed). The trim was changed to ideal capacitors behind PMOS switches.
 ## 2. Floating capacitor nodes
 
 A capacitor behind an open switch floats at DC, and with several slicers in
-one deck the operating point returned NaN. Each idle capacitor is now parked
-at vss by an NMOS gated by the same trim bit.
+one deck the operating point returned NaN. The first bank therefore parked
+each idle capacitor at vss with an NMOS gated by the same trim bit. The
+present bank, described in the note on the complement trim, has a series
+capacitor whose far net is tied to vdd while connected. At DC the idle net
+is held at vdd by the leakage of its open PMOS, and the operating point
+converges with it.
 
 ## 3. Binary weighting and wire loads
 
 Every local net carries a 0.15 fF wire load. With one net per trim bit, that
-load adds the same amount to every bit and breaks the binary weighting, since
-the unit step needs only a few hundredths of a femtofarad. A bit of weight k
-is therefore drawn as k unit cells: its switches have k fins and its net
-carries k unit wire loads. The cost is a large bank (about 8.5 fF on each of
-xp and xn at code 32), which slows the latch.
+load adds the same amount to every bit and breaks the binary weighting. A
+bit of weight k is therefore built as k unit cells: its devices have k fins
+in parallel (m = k), and its nets carry k unit capacitors and k unit wire
+loads. The 0.3 fF series units put an estimated 13 fF on each of xp and xn,
+so the tail and the input pair are 16 fins and the precharge devices 10.
 
 ## 4. Hysteresis through the SR latch
 
