@@ -1,0 +1,115 @@
+// ----------------------------------------------------------------------------
+// test_model_margin.cpp  bathtub, margin and worst-case picks
+// ----------------------------------------------------------------------------
+#include "check.hpp"
+#include "margin.hpp"
+
+#include <cmath>
+#include <filesystem>
+
+namespace {
+
+std::string synthetic_folder() {
+    return (std::filesystem::path(__FILE__).parent_path() / ".." / "cases" / "model_synthetic").string();
+}
+
+double erfc_tail(double x) {
+    return 0.5 * std::erfc(x / std::sqrt(2.0));
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Gaussian tails
+// ----------------------------------------------------------------------------
+
+TEST_CASE(q_at_1e12_is_7_03) {
+    const double q = model::q_inverse(1e-12);
+    CHECK_NEAR(q, 7.0345, 0.001);
+    CHECK_NEAR(erfc_tail(q) / 1e-12, 1.0, 1e-6);
+    CHECK_NEAR(model::q_function(1.0), 0.158655, 1e-6);
+}
+
+TEST_CASE(margin_of_a_known_gaussian) {
+    const model::Span span{-40, 40};
+    const auto margin = model::margin_of(span, 1.0, 1e-12);
+    CHECK_NEAR(margin.left_edge_ps, -40 + 7.0345, 0.001);
+    CHECK_NEAR(margin.right_edge_ps, 40 - 7.0345, 0.001);
+    CHECK_NEAR(margin.margin_ui, 2 * (40 - 7.0345) / 100, 1e-5);
+    CHECK_NEAR(margin.centre_ps, 0, 1e-9);
+    CHECK_NEAR(model::bathtub_ber(margin.left_edge_ps, span, 1.0) / 1e-12, 1.0, 1e-3);
+    CHECK_NEAR(model::bathtub_ber(0, span, 1.0), 2 * erfc_tail(40), 1e-300);
+}
+
+TEST_CASE(nearer_edge_sets_the_margin_either_side) {
+    const auto left_near = model::margin_of({-30, 50}, 2.0, 1e-12);
+    const auto right_near = model::margin_of({-50, 30}, 2.0, 1e-12);
+    const double expected = 2 * (30 - 2 * 7.0345) / 100;
+    CHECK_NEAR(left_near.margin_ui, expected, 1e-4);
+    CHECK_NEAR(right_near.margin_ui, expected, 1e-4);
+    CHECK_NEAR(left_near.centre_ps, 10, 1e-9);
+    CHECK_NEAR(right_near.centre_ps, -10, 1e-9);
+}
+
+TEST_CASE(closed_eye_gives_a_negative_margin) {
+    const auto margin = model::margin_of({5, 40}, 0.25, 1e-12);
+    CHECK(margin.margin_ui < 0);
+    CHECK_NEAR(margin.margin_ui, -2 * (5 + 0.25 * 7.0345) / 100, 1e-5);
+}
+
+// ----------------------------------------------------------------------------
+// Worst cases, both orders
+// ----------------------------------------------------------------------------
+
+TEST_CASE(worse_slicer_either_order) {
+    model::Margin wide;
+    wide.margin_ui = 0.4;
+    model::Margin narrow;
+    narrow.margin_ui = 0.3;
+    CHECK(&model::worse_slicer(wide, narrow) == &narrow);
+    CHECK(&model::worse_slicer(narrow, wide) == &narrow);
+}
+
+TEST_CASE(worst_lane_either_order) {
+    CHECK(model::worst_lane({0.4, 0.3, 0.5}) == 1);
+    CHECK(model::worst_lane({0.3, 0.4, 0.5}) == 0);
+    CHECK(model::worst_lane({0.5, 0.4, 0.3}) == 2);
+    CHECK(model::farthest_lane({-5, 3}) == 0);
+    CHECK(model::farthest_lane({3, -5}) == 1);
+}
+
+// ----------------------------------------------------------------------------
+// Deterministic spans of the closed-form single-pole channel
+// ----------------------------------------------------------------------------
+// Threshold at mid-level, unity preamp: the eye opens tau ln 2 into the bit
+// and closes tau ln(2 (1 - exp(-ui/tau))) past its end.
+TEST_CASE(single_pole_spans) {
+    auto inputs = model::load_corner(synthetic_folder());
+    for (auto& value : inputs.pulses.left_mv) value = 0;
+    for (auto& value : inputs.pulses.right_mv) value = 0;
+    inputs.levels.supply_gain = 0;
+    inputs.clock_scalars.ripple_mvpp = 0;
+    inputs.clock_scalars.duty_error_ps = 0;
+    inputs.preamp_dc = model::Curve{{-1000, 1000}, {-1000, 1000}};
+    inputs.preamp_step = model::Curve{{0, 300}, {1, 1}};
+    inputs.slicer.even_mv = model::Curve{{0, 32, 63}, {-51.2, 0, 49.6}};
+    inputs.slicer.odd_mv = inputs.slicer.even_mv;
+
+    const double tau = 40;
+    const double open = tau * std::log(2.0);
+    const double close = 100 + tau * std::log(2 * (1 - std::exp(-100 / tau)));
+    const double early = 150 + 40;
+    inputs.clock.even_ps[3] = early;
+    inputs.clock.odd_ps[3] = early - 100;
+
+    model::StatisticalSetup setup;
+    setup.victim_order = 11;
+    setup.victim_start = 0x7ff;
+    const auto spans = model::deterministic_spans(inputs, {}, {3, 32, 32}, {}, setup);
+    CHECK_NEAR(spans.even.left_ps, 150 + open - early, 0.3);
+    CHECK_NEAR(spans.even.right_ps, 150 + close - early, 0.3);
+    CHECK_NEAR(spans.odd.left_ps, spans.even.left_ps, 0.3);
+    CHECK(spans.decisions > 1900);
+}
+
+TEST_MAIN("model_margin")
