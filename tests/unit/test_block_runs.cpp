@@ -1,0 +1,282 @@
+// ----------------------------------------------------------------------------
+// test_block_runs.cpp  model inputs from the block runs
+// ----------------------------------------------------------------------------
+#include "block_runs.hpp"
+#include "check.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double ps = 1e-12;
+
+struct Wave {
+    std::vector<double> time;
+    std::vector<double> v;
+};
+
+// uneven grid of 0.7, 1.9 and 1.3 ps steps, as a simulator's would be
+Wave sampled(const std::function<double(double)>& signal, double end) {
+    const double steps[] = {0.7 * ps, 1.9 * ps, 1.3 * ps};
+    Wave wave;
+    double t = 0.0;
+    for (std::size_t n = 0; t <= end; ++n) {
+        wave.time.push_back(t);
+        wave.v.push_back(signal(t));
+        t += steps[n % 3];
+    }
+    return wave;
+}
+
+const double period = 200 * ps;
+
+double clock_like(double t) {
+    return 0.5 + 0.1 * std::cos(2 * pi * t / period + 0.3) + 0.02 * std::cos(2 * pi * 3 * t / period - 1.0);
+}
+
+std::string temporary(const std::string& name) {
+    return "/tmp/test_block_runs_" + name;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Periodic sources
+// ----------------------------------------------------------------------------
+
+TEST_CASE(series_recovers_mean_harmonics_and_phase_from_the_window_start) {
+    const auto wave = sampled(clock_like, 3 * period);
+    const double from = 0.7 * period;
+    const auto series = measure::periodic_series(wave.time, wave.v, from, period, 4);
+    CHECK_NEAR(series.mean, 0.5, 1e-4);
+    CHECK(series.harmonics.size() == 4);
+    CHECK_NEAR(series.harmonics[0].amplitude, 0.1, 1e-4);
+    CHECK_NEAR(series.harmonics[1].amplitude, 0.0, 1e-4);
+    CHECK_NEAR(series.harmonics[2].amplitude, 0.02, 1e-4);
+    // the first harmonic's phase moves by 0.7 of a turn with the window
+    CHECK_NEAR(std::remainder(series.harmonics[0].phase - (0.3 + 2 * pi * 0.7), 2 * pi), 0.0, 1e-3);
+    for (double t : {0.0, 37 * ps, 110 * ps, 199 * ps})
+        CHECK_NEAR(measure::series_value(series, t), clock_like(from + t), 2e-4);
+}
+
+TEST_CASE(series_rejects_bad_requests) {
+    const auto wave = sampled(clock_like, 3 * period);
+    CHECK_THROWS(measure::periodic_series(wave.time, wave.v, 0.0, period, 0));
+    CHECK_THROWS(measure::periodic_series(wave.time, wave.v, 2.5 * period, period, 3));
+    CHECK_THROWS(measure::periodic_series(wave.time, wave.v, 0.0, -period, 3));
+}
+
+// ----------------------------------------------------------------------------
+// Code schedule
+// ----------------------------------------------------------------------------
+
+measure::ScheduleSetup setup_for_tests() {
+    measure::ScheduleSetup setup;
+    setup.period = period;
+    setup.codes = 64;
+    setup.settle = 1.6e-9;
+    setup.even_phase = 50 * ps;
+    setup.lead = 40 * ps;
+    setup.step_periods = 2;
+    setup.long_periods = 5;
+    setup.long_codes = {16, 32, 48};
+    setup.sensitivity_codes = {8, 16, 24, 32, 40, 48, 56, 0};
+    setup.supply_step = 0.015;
+    return setup;
+}
+
+TEST_CASE(schedule_windows_have_the_planned_lengths) {
+    const auto windows = measure::code_schedule(setup_for_tests());
+    CHECK(windows.size() == 1 + 63 + 1 + 16);
+    CHECK(windows[0].kind == "settle");
+    CHECK_NEAR(windows[0].end, 1690 * ps, 1e-3 * ps);
+    CHECK(windows[1].kind == "plus" && windows[1].code == 0);
+    CHECK_NEAR(windows[1].supply_step, 0.015, 1e-12);
+    CHECK(windows[2].kind == "minus" && windows[2].code == 0);
+    CHECK_NEAR(windows[2].supply_step, -0.015, 1e-12);
+    CHECK_NEAR(windows[2].end - windows[2].start, 400 * ps, 1e-3 * ps);
+    CHECK(windows[3].kind == "step" && windows[3].code == 1);
+    CHECK_NEAR(windows[3].end - windows[3].start, 403.125 * ps, 1e-3 * ps);
+    // code 8 is followed by its supply steps, code 16 gets five periods
+    CHECK(windows[10].code == 8 && windows[11].kind == "plus" && windows[12].kind == "minus");
+    CHECK(windows[20].code == 16);
+    CHECK_NEAR(windows[20].end - windows[20].start, 1003.125 * ps, 1e-3 * ps);
+    CHECK(windows[72].kind == "minus" && windows[72].code == 56);
+    CHECK(windows[79].kind == "step" && windows[79].code == 63);
+    CHECK(windows[80].kind == "repeat" && windows[80].code == 0);
+    CHECK_NEAR(windows[80].end - windows[80].start, 1003.125 * ps, 1e-3 * ps);
+    for (std::size_t i = 1; i < windows.size(); ++i) CHECK_NEAR(windows[i].start, windows[i - 1].end, 1e-6 * ps);
+}
+
+// An ideal interpolator whose phase rises T/64 a code keeps every judged
+// edge exactly `lead` ahead of its window's end.
+TEST_CASE(schedule_keeps_the_judged_edge_in_place) {
+    const auto setup = setup_for_tests();
+    const auto windows = measure::code_schedule(setup);
+    for (const auto& window : windows) {
+        const double phase = setup.even_phase + window.code * period / 64;
+        std::vector<double> edges;
+        for (int k = -2; k < 200; ++k) edges.push_back(phase + k * period);
+        const double judged = measure::last_edge(edges, window.start, window.end + 40 * ps);
+        CHECK_NEAR(window.end - judged, setup.lead, 1e-3 * ps);
+    }
+}
+
+TEST_CASE(schedule_rejects_bad_setups) {
+    auto setup = setup_for_tests();
+    setup.lead = 250 * ps;
+    CHECK_THROWS(measure::code_schedule(setup));
+    setup = setup_for_tests();
+    setup.sensitivity_codes = {64};
+    CHECK_THROWS(measure::code_schedule(setup));
+    setup = setup_for_tests();
+    setup.step_periods = 0;
+    CHECK_THROWS(measure::code_schedule(setup));
+    setup = setup_for_tests();
+    setup.long_periods = 0;
+    CHECK_THROWS(measure::code_schedule(setup));
+}
+
+TEST_CASE(windows_round_trip_and_garbled_files_fail) {
+    const auto windows = measure::code_schedule(setup_for_tests());
+    const auto path = temporary("windows.txt");
+    measure::write_windows(path, windows);
+    const auto back = measure::read_windows(path);
+    CHECK(back.size() == windows.size());
+    CHECK(back[11].kind == "plus" && back[11].code == 8);
+    CHECK_NEAR(back[11].start, windows[11].start, 1e-6 * ps);
+
+    std::ofstream(temporary("garbled.txt")) << "step 3 1e-9 oops 0\n";
+    CHECK_THROWS(measure::read_windows(temporary("garbled.txt")));
+    std::ofstream(temporary("backwards.txt")) << "step 3 2e-9 1e-9 0\n";
+    CHECK_THROWS(measure::read_windows(temporary("backwards.txt")));
+    std::ofstream(temporary("empty.txt")) << "# nothing\n";
+    CHECK_THROWS(measure::read_windows(temporary("empty.txt")));
+    CHECK_THROWS(measure::read_windows(temporary("missing.txt")));
+}
+
+TEST_CASE(last_edge_picks_the_latest_inside_the_window) {
+    const std::vector<double> edges{10 * ps, 210 * ps, 410 * ps};
+    CHECK_NEAR(measure::last_edge(edges, 0.0, 300 * ps), 210 * ps, 1e-6 * ps);
+    CHECK_NEAR(measure::last_edge(edges, 210 * ps, 410 * ps), 410 * ps, 1e-6 * ps);
+    CHECK_THROWS(measure::last_edge(edges, 420 * ps, 600 * ps));
+}
+
+// ----------------------------------------------------------------------------
+// Slicer sampling instant
+// ----------------------------------------------------------------------------
+
+TEST_CASE(boundary_lies_between_the_last_early_and_first_late_crossing) {
+    std::vector<measure::DecisionSample> samples;
+    for (int k = 0; k < 34; ++k) {
+        const double offset = (-50.0 + 3.0 * k) * ps;
+        samples.push_back({offset, offset < 12 * ps});
+    }
+    // order of the samples must not matter
+    std::reverse(samples.begin(), samples.end());
+    std::rotate(samples.begin(), samples.begin() + 11, samples.end());
+    const auto boundary = measure::decision_boundary(samples);
+    CHECK_NEAR(boundary.at, 11.5 * ps, 1e-3 * ps);
+    CHECK_NEAR(boundary.gap, 3 * ps, 1e-3 * ps);
+    CHECK(boundary.misplaced == 0);
+    CHECK(boundary.samples == 34);
+
+    // a boundary at -20 ps is found as well, so the sign is not assumed
+    for (auto& sample : samples) sample.before = sample.offset < -20 * ps;
+    CHECK_NEAR(measure::decision_boundary(samples).at, -21.5 * ps, 1e-3 * ps);
+}
+
+TEST_CASE(boundary_counts_a_misplaced_decision) {
+    std::vector<measure::DecisionSample> samples;
+    for (int k = 0; k < 20; ++k) samples.push_back({(k - 10) * ps, k < 10});
+    samples[3].before = false;
+    const auto boundary = measure::decision_boundary(samples);
+    CHECK(boundary.misplaced == 1);
+    CHECK_NEAR(boundary.at, -0.5 * ps, 1e-3 * ps);
+}
+
+TEST_CASE(boundary_needs_both_kinds_of_decision) {
+    std::vector<measure::DecisionSample> samples{{-5 * ps, true}, {5 * ps, true}};
+    CHECK_THROWS(measure::decision_boundary(samples));
+    samples = {{-5 * ps, false}, {5 * ps, false}};
+    CHECK_THROWS(measure::decision_boundary(samples));
+    CHECK_THROWS(measure::decision_boundary({}));
+}
+
+// ----------------------------------------------------------------------------
+// Pulses and steps
+// ----------------------------------------------------------------------------
+
+// triangle of 100 mV peaking 300 ps after the bit's launch at 2.6 ns, on a
+// baseline that repeats every 800 ps
+double triangle(double t) {
+    const double tau = t - 2.6e-9 - 300 * ps;
+    return std::max(0.0, 0.1 * (1.0 - std::fabs(tau) / (100 * ps)));
+}
+
+double baseline(double t) {
+    return -0.175 + 0.003 * std::sin(2 * pi * t / (800 * ps)) + 0.001 * std::cos(2 * pi * t / (200 * ps));
+}
+
+TEST_CASE(pulse_is_recovered_from_a_repeating_baseline) {
+    const auto wave = sampled([](double t) { return baseline(t) + triangle(t); }, 4.5e-9);
+    const auto pulse = measure::pulse_response(wave.time, wave.v, 1.4e-9, 800 * ps, 2.6e-9, 100 * ps, 1800 * ps, 1 * ps);
+    CHECK(pulse.size() == 1901);
+    CHECK_NEAR(pulse.front().first, -100 * ps, 1e-6 * ps);
+    double peak = 0.0;
+    double peak_time = 0.0;
+    for (const auto& [tau, value] : pulse) {
+        CHECK_NEAR(value, triangle(2.6e-9 + tau), 1e-3);
+        if (value > peak) {
+            peak = value;
+            peak_time = tau;
+        }
+    }
+    CHECK_NEAR(peak, 0.1, 2e-3);
+    CHECK_NEAR(peak_time, 300 * ps, 2 * ps);
+}
+
+TEST_CASE(pulse_windows_must_be_covered) {
+    const auto wave = sampled(baseline, 4.0e-9);
+    CHECK_THROWS(measure::pulse_response(wave.time, wave.v, 3.5e-9, 800 * ps, 2.6e-9, 100 * ps, 1800 * ps, 1 * ps));
+    CHECK_THROWS(measure::pulse_response(wave.time, wave.v, 1.4e-9, 800 * ps, 2.6e-9, 100 * ps, 1800 * ps, 1 * ps));
+    CHECK_THROWS(measure::pulse_response(wave.time, wave.v, 1.4e-9, 800 * ps, 1.0e-9, 100 * ps, 500 * ps, 0.0));
+}
+
+TEST_CASE(window_mean_of_a_ramp) {
+    const auto wave = sampled([](double t) { return 2.0 * t / (100 * ps); }, 1e-9);
+    CHECK_NEAR(measure::window_mean(wave.time, wave.v, 100 * ps, 300 * ps), 4.0, 1e-9);
+    CHECK_THROWS(measure::window_mean(wave.time, wave.v, 300 * ps, 100 * ps));
+    CHECK_THROWS(measure::window_mean(wave.time, wave.v, 900 * ps, 1100 * ps));
+}
+
+// a falling first-order step of 20 mV with a 10 ps time constant
+TEST_CASE(step_is_normalised_to_its_final_value) {
+    const double at = 100 * ps;
+    const auto wave = sampled([&](double t) {
+        return t < at ? 0.3 : 0.3 - 0.02 * (1.0 - std::exp(-(t - at) / (10 * ps)));
+    }, 600 * ps);
+    const auto step = measure::normalised_step(wave.time, wave.v, at, 20 * ps, 400 * ps, 1 * ps);
+    CHECK_NEAR(step.front().second, 0.0, 1e-3);
+    CHECK_NEAR(step.back().second, 1.0, 1e-6);
+    for (const auto& [tau, value] : step)
+        if (std::fabs(tau - 10 * ps) < 0.1 * ps) CHECK_NEAR(value, 1.0 - std::exp(-1.0), 0.01);
+
+    const auto flat = sampled([](double) { return 0.3; }, 600 * ps);
+    CHECK_THROWS(measure::normalised_step(flat.time, flat.v, at, 20 * ps, 400 * ps, 1 * ps));
+}
+
+TEST_CASE(latency_unwraps_to_the_nearest_whole_period) {
+    CHECK_NEAR(measure::unwrap_latency(30 * ps, 235 * ps, period), 230 * ps, 1e-6 * ps);
+    CHECK_NEAR(measure::unwrap_latency(30 * ps, 120 * ps, period), 30 * ps, 1e-6 * ps);
+    CHECK_NEAR(measure::unwrap_latency(190 * ps, 10 * ps, period), -10 * ps, 1e-6 * ps);
+}
+
+TEST_MAIN("block_runs")
