@@ -22,6 +22,8 @@ STDCELLS := BUFx2_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R INVx2_ASAP7_75
 STDCELL_VIEWS := $(patsubst %,$(BUILD)/stdcells/%.sp,$(STDCELLS))
 
 .PHONY: all build stdcells test unit signoff lane lane-supplies demux-corners design-benches clean
+.PHONY: logic-lib
+.PHONY: model-speed
 
 all: build
 
@@ -49,6 +51,48 @@ $(BIN)/test_%: tests/unit/test_%.cpp tests/unit/check.hpp $(BUILD)/libmeasure.a 
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure -Itests/unit $< $(BUILD)/libmeasure.a -o $@
 
+# training logic, verilated for the model
+LOGIC_SOURCES := $(wildcard rtl/*.sv)
+LOGIC_BUILD   := $(BUILD)/logic
+
+logic-lib: $(LOGIC_BUILD)/Vlink_logic__ALL.a
+
+$(LOGIC_BUILD)/Vlink_logic__ALL.a: $(LOGIC_SOURCES)
+	@mkdir -p $(LOGIC_BUILD)
+	verilator --cc --build -j 2 --top-module link_logic --Mdir $(LOGIC_BUILD) $(LOGIC_SOURCES)
+
+# link model, its tools and its unit tests, on the verilated logic
+VERILATOR_ROOT := $(shell verilator -getenv VERILATOR_ROOT 2>/dev/null)
+MODEL_SOURCES  := $(wildcard model/*.cpp)
+MODEL_OBJECTS  := $(patsubst model/%.cpp,$(BUILD)/obj/model/%.o,$(MODEL_SOURCES))
+MODEL_HEADERS  := $(wildcard model/*.hpp)
+MODEL_TOOLS    := $(patsubst model/tools/%.cpp,$(BIN)/%,$(wildcard model/tools/*.cpp))
+MODEL_TESTS    := $(patsubst tests/unit/%.cpp,$(BIN)/%,$(wildcard tests/unit/test_model*.cpp))
+MODEL_INCLUDES := -Imodel -Imeasure -isystem $(LOGIC_BUILD) -isystem $(VERILATOR_ROOT)/include \
+                  -isystem $(VERILATOR_ROOT)/include/vltstd
+MODEL_LINK     := $(MODEL_OBJECTS) $(BUILD)/libmeasure.a $(LOGIC_BUILD)/Vlink_logic__ALL.a \
+                  $(LOGIC_BUILD)/libverilated.a -pthread
+
+build: $(MODEL_TOOLS)
+
+$(MODEL_OBJECTS): $(BUILD)/obj/model/%.o: model/%.cpp $(MODEL_HEADERS) $(LIB_HEADERS) $(LOGIC_BUILD)/Vlink_logic__ALL.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -c $< -o $@
+
+$(MODEL_TOOLS): $(BIN)/%: model/tools/%.cpp $(MODEL_OBJECTS) $(BUILD)/libmeasure.a $(MODEL_HEADERS) $(LIB_HEADERS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) $< $(MODEL_LINK) -o $@
+
+$(MODEL_TESTS): $(BIN)/test_model%: tests/unit/test_model%.cpp tests/unit/check.hpp $(MODEL_OBJECTS) \
+                                    $(BUILD)/libmeasure.a $(MODEL_HEADERS) $(LIB_HEADERS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itests/unit $< $(MODEL_LINK) -o $@
+
+# speed of sixteen lanes training, a benchmark and not a test
+MODEL_SPEED_INPUTS ?= $(firstword $(wildcard tests/cases/model_inputs_tt) tests/cases/model_synthetic)
+model-speed: $(BIN)/model_speed
+	$(BIN)/model_speed --inputs $(MODEL_SPEED_INPUTS)
+
 # unit tests of the measurements
 unit: build
 	@bash tests/run_unit.sh $(TESTS)
@@ -57,14 +101,14 @@ unit: build
 signoff: build
 	signoff run signoff/lane.toml
 
-# the lane at the typical corner
+# the lane at the typical corner, normal wire loads only
 lane: build
-	signoff sim signoff/lane.toml lane --corner tt
+	signoff sim signoff/lane.toml lane --corner tt --at wire_scale=1
 
 # supplies at opposite ends of the band, both ways, at tt
 lane-supplies: build
-	LANE_VDDTX=0.735 LANE_VDDRX=0.665 signoff sim signoff/lane.toml lane --corner tt --out build/signoff/lane_tx_high
-	LANE_VDDTX=0.665 LANE_VDDRX=0.735 signoff sim signoff/lane.toml lane --corner tt --out build/signoff/lane_rx_high
+	LANE_VDDTX=0.735 LANE_VDDRX=0.665 signoff sim signoff/lane.toml lane --corner tt --at wire_scale=1 --out build/signoff/lane_tx_high
+	LANE_VDDTX=0.665 LANE_VDDRX=0.735 signoff sim signoff/lane.toml lane --corner tt --at wire_scale=1 --out build/signoff/lane_rx_high
 
 # demux timing at the slow and fast corners
 demux-corners: build

@@ -28,8 +28,8 @@ The findings of the first reading are listed in the table below.
      - A 6-bit trim has 31 steps on the short side of mid code. A step capped at 1.5 mV gives 38.8 mV of reach at ff, where the preamp gain is 1.8 against 1.5 at ss, so a 42 mV offset times out.
      - high
      - Step between 1.6 and 3 mV input-referred at every corner and seed, reach designed for 50 mV at the highest preamp gain.
-     - offset bench at every corner (trim_reach_mv, step_max_mv); logic case with a 44 mV offset that must train.
-     - open: the slicer's trim is built and its first-cut transfer is in the datasheet; the offset bench and the logic wait.
+     - offset bench at every corner (trim_reach_mv, step_max_mv, step_min_mv); logic bench case offset_44mv, which must train.
+     - covered: the reach holds at every corner (56.7 mV least, at ss) and the 44 mV case trains; the step window of 1.6 to 3 mV is not held at every corner and stays open (see LR-2).
    * - DR-2
      - A 100 pF decap puts the package resonance at 712 MHz and doubles the ripple at the die. With 1 nF the package rings for about 10 ns, so a raw peak-to-peak over the first bits reads the ring.
      - high
@@ -40,8 +40,8 @@ The findings of the first reading are listed in the table below.
      - The model had the interpolator's relative phases but no absolute latency of the data and clock paths, which move by tens of ps between ss and ff, so the trained code can sample 0.15 UI off centre.
      - high
      - The model takes both latencies from block runs at the corner. Locked row phase_centring.
-     - lane prints centring_error_ui at every corner; a circuit fault that slows the chain must move it.
-     - covered for the lane with the code chosen from block runs; the model and the fault wait.
+     - lane prints centring_error_ui at every corner with the code that the logic trained on the model; the fault chain_spine_buffer_scale moves the clock latency that the model takes by 21 ps at tt.
+     - covered: the model takes the data path's pulse at the pad from the bench clock and the clock path's absolute latency at every code; the fault is caught at the interp bench.
    * - DR-4
      - The even slicer and the divider both switch about 25 ps after the rising edge, so the even half's first demux stage samples on a race that flips between ss and ff.
      - high
@@ -52,8 +52,8 @@ The findings of the first reading are listed in the table below.
      - An eye search that waits for the checker to relock never finishes at a code inside the crossing, because noiseless PRBS7 repeats its errors every 127 bits.
      - high
      - Wait a fixed count of word cycles after each step, then count; a code whose checker is out of sync at the end fails.
-     - logic cases with code 0 inside the crossing and with the clean run across the wrap.
-     - open: the logic is later work.
+     - logic bench cases crossing_at_code0 and wrap_run, each in PRBS7 and PRBS31.
+     - covered.
    * - DR-6
      - CI time reaches 175 to 210 CPU minutes with 64 decisions a search step on transistors and faults on long benches.
      - high on 2 cores
@@ -70,8 +70,8 @@ The findings of the first reading are listed in the table below.
      - The margin is twice the distance to the nearer bathtub edge, and each end of the clean run can lie a step inside the true edge, so the centring error reaches 0.089 UI with 4.5 ps steps.
      - medium
      - Budget two of the largest steps and centre at half-code resolution.
-     - logic case with an even clean run and unequal edges; model prints centring_ps.
-     - open: the logic and model are later work.
+     - logic bench case even_run_unequal_edges and the Icarus eye_search test; model bench prints centring_ps.
+     - covered.
    * - DR-9
      - A 50 ohm driver within 15% at every corner is impossible, since the series resistor alone is +15% at ss.
      - medium
@@ -82,8 +82,8 @@ The findings of the first reading are listed in the table below.
      - About 7.5 mVpp of ripple reaches the preamp input, because the pad follows VDDRX through the termination and the filtered reference does not. The model eye then stands 7 mV taller.
      - medium
      - The model takes the 510 MHz transfer from VDDRX to pad against reference.
-     - model_error_pct at ss with and without that term.
-     - open: the model is later work.
+     - model bench prints eye_height_mv and eye_height_no_supply_mv, and the lane prints model_error_pct and model_error_no_supply_pct, at every corner.
+     - covered.
 
 3. Findings of the second reading
 =================================
@@ -110,14 +110,14 @@ The findings of the second reading are listed in the table below. Each of them h
      - With a pad-derived reference, offset calibration starts while the reference still lags the pad's step at tx_idle by 89 mV, beyond the trim reach, so it trims to a wrong code.
      - high
      - The reference no longer follows the pad (SR-1). The logic will also wait six slow-corner reference time constants after tx_idle changes before its first decision, and the model will carry the reference's settling.
-     - rx_term_drift deck prints the reference's step when the transmitter goes idle after constant zeros (own row ref_step); a logic case starting from constant zeros.
-     - fixed in the circuit; the logic case is open.
+     - rx_term_drift deck prints the reference's step when the transmitter goes idle after constant zeros (own row ref_step); logic bench case start_after_zeros checks that offset_cal's first decision comes at least 24 word cycles after tx_idle.
+     - covered.
    * - SR-3
      - With the data wire open, both slicers can read constant zero. A checker seeded from all-zero bits predicts zeros for PRBS7 and PRBS31, so every code looks clean and training ends in done.
      - high
      - An all-zero seed, or a window without ones, is out of sync.
-     - logic case with received data stuck at zero that must end in window_timeout.
-     - open: the logic is later work.
+     - logic bench case dead_lane, which must end in window_timeout.
+     - covered.
    * - SR-4
      - Mismatch is applied only in the offset bench. Six CML stages near unity gain give about 5.2 ps sigma of duty-cycle error at the slicer clock, against a 3 ps budget, and the slicers use opposite edges.
      - high
@@ -136,3 +136,83 @@ The findings of the second reading are listed in the table below. Each of them h
      - rx_data changes on the falling edge of rx_clk1p25 and is sampled on the rising edge. Its delay is measured at each corner and used as the flow's input delay.
      - rx_demux bench prints data_delay_min_ps and data_delay_max_ps.
      - fixed in the circuit; the flow's input delays wait for the flow.
+
+4. Findings of the reading of the first lane
+============================================
+
+The first transistor lane was read as a design: its netlists, its lane script, its eye at tt and its block figures. The findings are listed in the table below. None of them changes a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - LR-1
+     - clk_interp swapped each phase family's polarity with pass gates between the spine and the pairs' gates. The inverted phases arrived about 4 ps late, the steps reached 5.24 ps at the quadrant boundaries and the code reversed at the wrap.
+     - high
+     - Each phase drives two pairs with crossed drains, and the quadrant bits steer tail current between them through static switches on the tail gates. The weights were refitted.
+     - interp bench at every corner (step_max_ps, reversals, swing_far_mvppd).
+     - covered: no reversal at any corner and 4.06 ps at tt; the step is 7.9 ps at ss and 6.7 ps at ff, so interp_step stays open.
+   * - LR-2
+     - rx_slicer switched only xn while xp carried a fixed 31 units, so the trim was non-linear (-82 mV at code 0 against +225 mV at code 63 at the slicer input).
+     - high
+     - xp carries the code and xn its complement, as series-capacitor units written once as a cell.
+     - offset bench at every corner (trim_reach_mv, step_max_mv, step_min_mv).
+     - covered: reach and residual met at every corner; the step leaves the 1.6 to 3 mV window at the ends of the code range at tt and ff and across the middle carry at ss (seven attempts in the notes), so it stays open.
+   * - LR-3
+     - The preamp limits near +120 and -110 mV, so a model with a linear gain overstates the eye for large inputs.
+     - medium
+     - The model applies the preamp's measured DC transfer ahead of its linear step response.
+     - lane prints model_error_pct at every corner.
+     - covered.
+   * - LR-4
+     - A lane corner cost about 30 CPU minutes, and with the model, the block benches, doubled wires and faults CI would pass 300 CPU minutes.
+     - high on 2 cores
+     - Operating points in place of the block transients, a 10 ps step ceiling shown equal at tt, the model's inputs from short block runs, and a CPU table over every bench and fault.
+     - lane transient at both settings at tt (docs/notes); CPU table of the final CI run in the datasheet.
+     - open: the lane corner costs about 25 CPU minutes with the model's runs, and CI is above 200 CPU minutes; no run on 2 cores yet.
+   * - LR-5
+     - The eye width was taken where some threshold still separates ones from zeros, which can be wider than what a slicer with a fixed threshold sees.
+     - medium
+     - The lane also prints the width at the slicer's own threshold (eye_width_threshold_ui).
+     - eye_measure unit test fixed_threshold_narrows_the_eye (1.0 UI against 0.76 UI on known edges).
+     - covered.
+
+5. Findings of the review of the plan's changes
+================================================
+
+One reviewer read the plan's changed sections (interpolator, trim, reference, the logic's waits, the model's inputs, the CPU budget) against the specification. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - CR-1
+     - The clock path's latency and supply sensitivity at all 64 codes cost about a CPU minute a code, which eight model benches can't afford.
+     - high
+     - The whole clock path runs once at code 0 for the far tap's phase and waveform, and the lane clock steps through every code in one transient with its real loads; the supply sensitivity is taken at codes 0, 8 to 56, the worst applied at every code.
+     - model bench at every corner, CPU time in the datasheet's table.
+     - open: the model's block runs take about 12 CPU minutes a corner against 8.
+   * - CR-2
+     - The plan's own CPU table sums to about 212 CPU minutes, and a layout fault rerunning a 20-minute flow cannot finish within 15.
+     - medium
+     - Table every bench and fault; hold the flow to 15 CPU minutes; aim the second circuit fault at interp.
+     - CPU table from the final CI run; both circuit faults are aimed at the interp bench.
+     - open: the CPU total is above 200 minutes; the flow is later work.
+   * - CR-3
+     - The trim's strength falls at ss with the slicer's input common mode while the preamp's gain is least, so a trim sized at ff reaches only 39 to 45 mV at ss.
+     - medium
+     - Size the reach for about 50 mV at ss, then check the step at ff.
+     - offset bench at ss and ff.
+     - covered for the reach (56.7 mV at ss); the step at ff reaches 4.1 mV near code 0, so the step window stays open.

@@ -32,6 +32,28 @@ void check_setup(const std::vector<double>& time, const std::vector<double>& v, 
                                  + text_of(time.back()) + "] s");
 }
 
+struct Span {
+    double left = 0.0;
+    double right = 0.0;
+};
+
+// Grid span around `best` over which `value` stays positive, its ends
+// interpolated between grid points; empty where value(best) is not positive.
+template <typename Value>
+Span open_span(int count, int best, Value value) {
+    if (!(value(best) > 0.0)) return {static_cast<double>(best), static_cast<double>(best)};
+    int low = best;
+    int high = best;
+    while (low > 0 && value(low - 1) > 0.0) --low;
+    while (high < count - 1 && value(high + 1) > 0.0) ++high;
+    const auto edge = [&](int inside, int outside) {
+        const double a = value(inside);
+        const double b = value(outside);
+        return std::isfinite(b) ? a / (a - b) : 0.0;
+    };
+    return {low - (low > 0 ? edge(low, low - 1) : 0.0), high + (high < count - 1 ? edge(high, high + 1) : 0.0)};
+}
+
 }  // namespace
 
 Opening eye_opening(const std::vector<double>& time, const std::vector<double>& v, const std::vector<int>& bits,
@@ -61,6 +83,8 @@ Opening eye_opening(const std::vector<double>& time, const std::vector<double>& 
     }
     opening.height = (opening.ones && opening.zeros) ? least_one - greatest_zero
                                                      : -std::numeric_limits<double>::infinity();
+    opening.least_one = least_one;
+    opening.greatest_zero = greatest_zero;
     return opening;
 }
 
@@ -92,22 +116,22 @@ Eye measure_eye(const std::vector<double>& time, const std::vector<double>& v, c
     eye.bits = line[static_cast<std::size_t>(best)].ones + line[static_cast<std::size_t>(best)].zeros;
 
     // open span around the best phase
-    double left = best;
-    double right = best;
-    if (eye.height > 0.0) {
-        int low = best;
-        int high = best;
-        while (low > 0 && height(low - 1) > 0.0) --low;
-        while (high < count - 1 && height(high + 1) > 0.0) ++high;
-        const auto edge = [&](int inside, int outside) {
-            const double a = height(inside);
-            const double b = height(outside);
-            return std::isfinite(b) ? a / (a - b) : 0.0;
-        };
-        left = low - (low > 0 ? edge(low, low - 1) : 0.0);
-        right = high + (high < count - 1 ? edge(high, high + 1) : 0.0);
-        eye.width_ui = std::min((right - left) / steps, 1.0);
-    }
+    const Span span = open_span(count, best, height);
+    const double left = span.left;
+    const double right = span.right;
+    eye.width_ui = std::min((right - left) / steps, 1.0);
+
+    // open span of a slicer fixed at the threshold
+    const auto margin = [&](int n) {
+        const Opening& at = line[static_cast<std::size_t>(n)];
+        if (!at.ones || !at.zeros) return -std::numeric_limits<double>::infinity();
+        return std::min(at.least_one - setup.threshold, setup.threshold - at.greatest_zero);
+    };
+    int best_margin = steps;
+    for (int n = steps; n < count - steps; ++n)
+        if (margin(n) > margin(best_margin)) best_margin = n;
+    const Span fixed = open_span(count, best_margin, margin);
+    eye.width_threshold_ui = std::min((fixed.right - fixed.left) / steps, 1.0);
 
     // centre as an offset and a phase inside the bit
     const double middle = 0.5 * (left + right) * step + lowest * setup.ui;

@@ -12,7 +12,7 @@
 int main(int argc, char** argv) {
     return measure::run_tool("eye_measure", [&] {
         const measure::Options options(
-            argc, argv, {"wave", "signal", "minus", "bits", "ui", "t0", "from", "to", "max-offset", "phase-steps"});
+            argc, argv, {"wave", "signal", "minus", "bits", "ui", "t0", "from", "to", "max-offset", "phase-steps", "threshold"});
         const auto table = measure::read_table(options.text("wave"));
         auto v = table.column(options.text("signal"));
         if (options.has("minus")) {
@@ -32,10 +32,12 @@ int main(int argc, char** argv) {
         if (phase_steps < 4 || phase_steps > 100000) throw std::runtime_error("--phase-steps out of range");
         setup.max_offset = static_cast<int>(max_offset);
         setup.phase_steps = static_cast<int>(phase_steps);
+        if (options.has("threshold")) setup.threshold = options.number("threshold");
 
         const auto eye = measure::measure_eye(table.scale(), v, bits, setup);
         measure::print_figure("eye_height_mv", eye.height * 1e3);
         measure::print_figure("eye_width_ui", eye.width_ui);
+        measure::print_figure("eye_width_threshold_ui", eye.width_threshold_ui);
         measure::print_figure("eye_centre_ps", eye.centre * 1e12);
         measure::print_figure("eye_centre_abs_ps", eye.centre_time * 1e12);
         measure::print_figure("bit_offset", eye.bit_offset);

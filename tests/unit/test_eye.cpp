@@ -186,6 +186,32 @@ TEST_CASE(wrong_bit_closes_the_eye) {
 }
 
 // ----------------------------------------------------------------------------
+// Width at the slicer's own threshold
+// ----------------------------------------------------------------------------
+
+// Levels +100 and -50 mV with 40 ps edges: some threshold separates ones from
+// zeros at every phase, but a slicer fixed at +70 mV sees a rising one only
+// 32 ps into the bit and a falling one only until 8 ps into the next, so it
+// opens over 76 ps. At -70 mV it never opens.
+TEST_CASE(fixed_threshold_narrows_the_eye) {
+    const auto bits = measure::prbs(7, 0x7f, 300);
+    const auto wave = nrz(levels_of(bits, 0.1, -0.05), 1e-9, 40 * ps, 0.0, 0.0);
+    auto setup = setup_at(1e-9, 1);
+
+    setup.threshold = 0.07;
+    const auto eye = measure::measure_eye(wave.time, wave.v, bits, setup);
+    CHECK_NEAR(eye.width_ui, 1.0, 0.002);
+    CHECK_NEAR(eye.width_threshold_ui, 0.76, 0.003);
+    CHECK_NEAR(eye.height, 0.15, 1e-9);
+
+    setup.threshold = 0.025;
+    CHECK_NEAR(measure::measure_eye(wave.time, wave.v, bits, setup).width_threshold_ui, 1.0, 0.002);
+
+    setup.threshold = -0.07;
+    CHECK(measure::measure_eye(wave.time, wave.v, bits, setup).width_threshold_ui == 0.0);
+}
+
+// ----------------------------------------------------------------------------
 // Bad input
 // ----------------------------------------------------------------------------
 

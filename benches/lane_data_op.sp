@@ -1,0 +1,47 @@
+lane_data_op: operating point of the lane's data path
+* ----------------------------------------------------------------------------
+* lane_data_op.sp  data path operating point for the lane's start
+* ----------------------------------------------------------------------------
+* Transmitter, channel and receiver data path, with bench clocks at the
+* slicers. Run from the lane's run folder.
+
+.include lane_corner.sp
+.include lane_levels.sp
+.include ../channel/channel_data.sp
+.include ../channel/package_supply.sp
+
+.include lane_sources.sp
+.include lane_codes.sp
+.param ripple_amplitude = 0
+
+.lib lane_bench.sp supplies
+.lib lane_bench.sp clocks
+.lib lane_bench.sp codes
+.lib lane_bench.sp transmitter
+.lib lane_bench.sp receiver
+
+* bench clocks at the slicers and the bias block
+Vs_bench_clk  s_bench_clk  0 pulse(0 {vddrx} 190p 20p 20p 80p 200p)
+Vs_bench_clkb s_bench_clkb 0 pulse({vddrx} 0 190p 20p 20p 80p 200p)
+Xb_bench_clk  0 vbench s_bench_clk  clk  BUFx4_ASAP7_75t_R
+Xb_bench_clkb 0 vbench s_bench_clkb clkb BUFx4_ASAP7_75t_R
+Xbias nbias vrx_bias 0 bias
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+* 10 Mohm from every node to ground lets Newton settle nodes that are held
+* only by off devices. The SR latches behind the slicers are bistable while
+* their clock is low, so a nodeset starts them in one state.
+.option rshunt=1e7
+.nodeset v(xrxd.even)=0 v(xrxd.evenb)={vddrx} v(xrxd.odd)=0 v(xrxd.oddb)={vddrx}
+
+.control
+set num_threads=1
+op
+wrnodev lane_data_op.txt
+let supply_current = -i(vrx)
+echo "supply_current = $&supply_current"
+echo deck_done
+.endc
+.end

@@ -10,6 +10,10 @@ Each block found its operating point alone. Together, two things stopped Newton:
 
 ## 3. Fix
 
-Every lane deck sets `.option rshunt=1e7`, 10 Mohm from each node to ground, which draws at most 70 nA a node and moves the bias block's microampere reference by about 1%. 1 Gohm was enough at tt and ss, but the whole lane at ff needed 10 Mohm. In the clock-path deck the quiet data pad is held 20 mV above the reference, and the slicers that load the interpolator runs get a 20 mV input, so no latch starts balanced.
+Every lane deck sets `.option rshunt=1e7`, 10 Mohm from each node to ground, which draws at most 70 nA a node and moves the bias block's microampere reference by about 1%. 1 Gohm was enough at tt and ss, but the whole lane at ff needed 10 Mohm. The first clock-path deck also held its quiet data pad 20 mV above the reference, so that no slicer started balanced. The clock-path operating point now leaves the data path out, because the slicers load the lane clock only through gate capacitance.
 
-The whole lane at ff still failed now and then, depending on the run's stop time, because the SR latches behind the StrongARM slicers are bistable while their clock is low and the operating point started them at their metastable balance. A `.nodeset` that starts each slicer's q low and qb high made it converge at ff, but the whole lane at tt then failed in the same way, even with nodesets for every node taken from the block runs. The block decks keep the 10 Mohm shunts and the slicer nodesets, and the whole lane now starts its transient (uic) from the block runs' operating points written by `wrnodev`, so it needs no operating point of its own. The package inductor starts without its current and rings for a few nanoseconds, which the 60 settling bits cover.
+The whole lane at ff still failed now and then, depending on the run's stop time, because the SR latches behind the StrongARM slicers are bistable while their clock is low and the operating point started them at their metastable balance. A `.nodeset` that starts each slicer's q low and qb high made it converge at ff, but the whole lane at tt then failed in the same way, even with nodesets for every node taken from the block runs. The whole lane therefore does without an operating point of its own. Two small decks find the operating points of its halves: lane_data_op.sp (transmitter, channel and receiver data path, with bench clocks at the slicers and the slicer nodesets) and lane_clock_op.sp (forwarded clock drivers, clock channels, shared clock path and lane clock). Both keep the 10 Mohm shunts. Their node voltages, written by `wrnodev`, are the lane's initial conditions, and its transient starts from them with uic. The clock path's value is taken where both decks hold a node.
+
+## 4. Supply start-up
+
+Started from node voltages alone, the package inductor carried no current at the first time point, so the die supply dipped about 30 mV below its operating point and took about half a nanosecond to recover. Each operating-point deck prints the current it draws from the receiver supply, and the lane deck starts the package inductor with the sum of the two (`alter @l.xpkg.lpkg[ic]`). The die supply then starts within about 3 mV of its operating point, and the package adds no settling time to the run.
