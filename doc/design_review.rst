@@ -29,7 +29,7 @@ The findings of the first reading are listed in the table below.
      - high
      - Step between 1.6 and 3 mV input-referred at every corner and seed, reach designed for 50 mV at the highest preamp gain.
      - offset bench at every corner (trim_reach_mv, step_max_mv, step_min_mv); logic bench case offset_44mv, which must train.
-     - covered: the reach holds at every corner (56.7 mV least, at ss) and the 44 mV case trains; the step window of 1.6 to 3 mV is not held at every corner and stays open (see LR-2).
+     - covered: the reach holds at every corner (57.0 mV least, at ss) and the 44 mV case trains; the step window of 1.6 to 3 mV is not held at every corner and stays open (see LR-2).
    * - DR-2
      - A 100 pF decap puts the package resonance at 712 MHz and doubles the ripple at the die. With 1 nF the package rings for about 10 ns, so a raw peak-to-peak over the first bits reads the ring.
      - high
@@ -41,7 +41,7 @@ The findings of the first reading are listed in the table below.
      - high
      - The model takes both latencies from block runs at the corner. Locked row phase_centring.
      - lane prints centring_error_ui at every corner with the code that the logic trained on the model; the fault chain_spine_buffer_scale moves the clock latency that the model takes by 21 ps at tt.
-     - covered: the model takes the data path's pulse at the pad from the bench clock and the clock path's absolute latency at every code; the fault is caught at the interp bench.
+     - covered: the trained codes land 0.030, 0.012 and 0.047 UI from the transistor eye's centre at tt, ss and ff; the fault is caught at the interp bench.
    * - DR-4
      - The even slicer and the divider both switch about 25 ps after the rising edge, so the even half's first demux stage samples on a race that flips between ss and ff.
      - high
@@ -83,7 +83,7 @@ The findings of the first reading are listed in the table below.
      - medium
      - The model takes the 510 MHz transfer from VDDRX to pad against reference.
      - model bench prints eye_height_mv and eye_height_no_supply_mv, and the lane prints model_error_pct and model_error_no_supply_pct, at every corner.
-     - covered.
+     - covered: 11.7% with the term and 14.3% without it at ss.
 
 3. Findings of the second reading
 =================================
@@ -169,7 +169,7 @@ The first transistor lane was read as a design: its netlists, its lane script, i
      - medium
      - The model applies the preamp's measured DC transfer ahead of its linear step response.
      - lane prints model_error_pct at every corner.
-     - covered.
+     - covered: 10.9%, 11.7% and 11.7% at tt, ss and ff.
    * - LR-4
      - A lane corner cost about 30 CPU minutes, and with the model, the block benches, doubled wires and faults CI would pass 300 CPU minutes.
      - high on 2 cores
@@ -215,4 +215,4 @@ One reviewer read the plan's changed sections (interpolator, trim, reference, th
      - medium
      - Size the reach for about 50 mV at ss, then check the step at ff.
      - offset bench at ss and ff.
-     - covered for the reach (56.7 mV at ss); the step at ff reaches 4.1 mV near code 0, so the step window stays open.
+     - covered for the reach (57.0 mV at ss); the step at ff reaches 4.1 mV near code 0, so the step window stays open.

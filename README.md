@@ -18,34 +18,32 @@ The data path runs from left to right along the top row, and the forwarded clock
 
 ## 2. Results
 
-The table below gives the figures of the last recorded runs. "Schematic" means a transistor simulation of the hand-written netlists with estimated wire loads; nothing is drawn, and no figure comes from a layout. ngspice's devices are noiseless in transient, so a bit count proves no low error rate.
+The table below gives the figures of the final run of .ci/run on this release (`signoff run signoff/lane.toml`). "Schematic" means a transistor simulation of the hand-written netlists with estimated wire loads; nothing is drawn, and no figure comes from a layout. ngspice's devices are noiseless in transient, so a bit count proves no low error rate. A figure from the model is an estimate with the jitter that it names.
 
-| Figure | Limit | Value | Source and run |
-|---|---|---|---|
-| PRBS7 bit errors, whole lane | 0 | 0 of 280 at tt, ss and ff | schematic, lane bench |
-| Eye height at the preamp output | at least 45 mVppd | 216 mV tt, 215 mV ss, 226 mV ff | schematic, lane bench |
-| Eye width at the preamp output | at least 0.55 UI | 0.93 UI tt, 0.77 UI ss, 0.95 UI ff | schematic, lane bench |
-| Centring error of the chosen code | at most 0.1 UI | 0.021 UI tt, 0.022 UI ss, 0.015 UI ff | schematic, lane bench |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp tt, 31.3 ss, 31.5 ff | schematic, lane bench |
-| Energy | at most 2.1 pJ/bit | 0.561 pJ/bit at tt | schematic, lane bench |
-| Channel loss at 5 GHz | 5.0 to 5.3 dB | 5.15 dB | channel model, channel bench at tt |
-| Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
-| Channel pulse against inverse FFT of S21 | at most 5% | 0.013% | channel model, channel bench at tt |
+«README_TABLE»
 
-The lane figures above come from one whole run of .ci/run (`signoff run signoff/lane.toml`, SIGNOFF OPEN); the bits are compared after 60 settling bits. The timing margin, model agreement, interpolator step, slicer offset, return loss and ripple jitter rows, the logic and its flow are not built yet and stand in signoff/pending. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, and the power block by block.
+The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the return-loss and clock-ripple benches, the logic's OpenROAD flow and the layout fault, and the CPU budget of CI. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
 
 ## 3. Set-up and commands
 
-The project needs the ASAP7 PDK under $PDK_ROOT, ngspice 45 with OSDI, a C++17 compiler and `signoff`, the sign-off command installed on the design machines. `signoff` runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
+The project needs the ASAP7 PDK under $PDK_ROOT, ngspice 45 with OSDI, a C++17 compiler, Verilator 5, Icarus Verilog and `signoff`, the sign-off command installed on the design machines. `signoff` runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
 
-Two commands do all set-up on a fresh machine. The first runs the whole transistor lane at the typical corner, the second runs the tests (unit tests of the measurements, then `signoff run signoff/lane.toml` whole):
+Two commands do all set-up on a fresh machine. The first runs the whole transistor lane at the typical corner, the second runs the tests (unit tests of the measurements and the model, then `signoff run signoff/lane.toml` whole):
 
 ```
 make lane
 bash .ci/run
 ```
 
-`make test` is the test command that .ci/run runs after installing what it needs.
+`make test` is the test command that .ci/run runs after installing what it needs. Other make targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make lane` | the lane bench at tt with normal wire loads: the model's block runs, training on the model, the whole transistor lane |
+| `make lane-supplies` | the same with VDDTX and VDDRX at opposite ends of the 5% band, both ways |
+| `make model-speed` | times sixteen lanes training on the model and prints bits a second a core |
+| `make demux-corners` | the demux timing bench at ss and ff |
+| `make design-benches` | the blocks' design benches of benches/design.toml at every corner |
 
 ## 4. Repository
 
@@ -55,9 +53,11 @@ The folders are listed below.
 |---|---|
 | circuits/ | one leaf block a file, hand-written SPICE subcircuits |
 | channel/ | package channel and package supply models |
-| benches/ | ngspice decks, the lane levels and the lane script |
+| benches/ | ngspice decks, the lane levels, and the scripts of the command benches |
+| rtl/ | training logic, SystemVerilog |
+| model/ | bit-by-bit model around the Verilated logic, C++17 |
 | measure/ | C++17 measurements and their command-line tools |
 | tests/ | unit tests, cases/, fixtures/ and faults/ |
-| tools/ | build helpers |
+| tools/ | build and plot helpers |
 | signoff/ | lane.toml, the locked lane.limits.toml and pending |
 | docs/, doc/ | datasheet, changes, design notes and plots; the design review |

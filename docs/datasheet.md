@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-bidiereceiver is one lane of a sixteen-lane, 10 Gb/s NRZ chiplet-to-chiplet link across a 12 mm organic package, on the ASAP7 predictive PDK at 0.7 V. The transmitter serialises 8-bit words at 1.25 GHz through a tree of retimed 2:1 muxes into a source-series-terminated driver of 50 ohm. The receiver terminates the line with 100 ohm to each rail, compares the pad with a reference taken from its own divider of VDDRX in a CML preamp, and decides even and odd bits in two StrongARM slicers with 6-bit offset trim. A 1:4 demux per half and a local divider return 8-bit words with their 1.25 GHz clock.
+bidiereceiver is one lane of a sixteen-lane, 10 Gb/s NRZ chiplet-to-chiplet link across a 12 mm organic package, on the ASAP7 predictive PDK at 0.7 V. The transmitter serialises 8-bit words at 1.25 GHz through a tree of retimed 2:1 muxes into a source-series-terminated driver of 50 ohm. The receiver terminates the line with 100 ohm to each rail, compares the pad with a reference taken from its own divider of VDDRX in a CML preamp, and decides even and odd bits in two StrongARM slicers with 6-bit offset trim. A 1:4 demux per half and a local divider return 8-bit words with their 1.25 GHz clock. Synthesisable training logic for all sixteen lanes calibrates each slicer's offset and centres each lane's sampling phase, and a bit-by-bit C++ model built around the Verilated logic trains the lanes and estimates the timing margin (docs/logic.md).
 
 The receiver has no PLL. The 5 GHz root clock is forwarded as I and Q on two differential pairs of the same package model. Each phase passes a CML receiver and a three-stage CML chain that drives a spine shared by sixteen lanes. Each lane interpolates its own sampling phase from I and Q in 64 codes per 200 ps and converts it to complementary CMOS clocks for the two slicers.
 
@@ -54,54 +54,60 @@ The data channel of the lane under test is 35 ps longer than the clock pairs. Th
 
 ## 5. Whole lane on transistors
 
-The lane run (bench lane, benches/lane.sh) first measures the data path's latency from the bench transmit clock to the eye centre at the preamp output, and the clock path's phase at the slicer clock pins for interpolator code 0, through the whole shared clock path with the other fifteen lanes' interpolator inputs on the spine. It then finds the interpolator code whose edge lands on the eye centre in two or three runs of the lane clock alone, and runs the whole transistor lane with that code and mid trim codes: PRBS7 on the victim, PRBS9 and PRBS11 on the neighbours behind 50 ohm with 20 ps edges, the bench clocks and data through kit buffers, and 510 MHz ripple on VDDRX through the package model. The received words are compared bit for bit after 6 ns (60 bits) of settling.
+The lane bench (benches/lane.sh with the plain deck benches/lane.sp) first runs the model bench's steps at its corner: the short block runs that give the model its inputs (section 10), then the model, which trains sixteen lanes and a victim lane under the transistor lane's own conditions with the Verilated training logic. It then runs the whole transistor lane with the interpolator and trim codes that the logic found for the victim: PRBS7 on the victim, PRBS9 and PRBS11 on the neighbours behind 50 ohm with 20 ps edges, the bench clocks and data through kit buffers, the data channel 35 ps longer than the clock pairs, and 510 MHz ripple on VDDRX through the package model. The received words are compared bit for bit after 3.5 ns (35 bits) of settling.
 
-The figures below come from the second whole run of .ci/run on this release (`signoff run signoff/lane.toml`, bench lane, on the schematic). Each corner compared 280 bits, so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient.
+The figures below come from the whole run of .ci/run on this release (`signoff run signoff/lane.toml`, bench lane, on the schematic). Each corner compared 256 to 264 bits, so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient.
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 | 0 |
-| Bits compared | at least 254 | 280 | 280 | 280 | 280 |
-| Eye height at the preamp output | at least 45 mVppd | 216.5 mV | 215.2 mV | 225.8 mV | 217.2 mV |
-| Eye width at the preamp output | at least 0.55 UI | 0.933 UI | 0.768 UI | 0.952 UI | 0.846 UI |
-| Centring error of the chosen code | at most 0.1 UI | 0.021 UI | 0.022 UI | 0.015 UI | 0.066 UI |
-| Interpolator code chosen | | 7 | 3 | 10 | 57 |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp | 31.3 mVpp | 31.5 mVpp | 31.6 mVpp |
-| Raw ripple, peak-to-peak | | 38.3 mVpp | 37.6 mVpp | 38.3 mVpp | 38.4 mVpp |
-| Energy | at most 2.1 pJ/bit | 0.561 pJ/bit | 0.455 pJ/bit | 0.711 pJ/bit | 0.567 pJ/bit |
+| Bits compared | at least 254 | 264 | 256 | 264 | 256 |
+| Eye height at the preamp output | at least 45 mVppd | 213.2 mV | 210.6 mV | 225.8 mV | 215.2 mV |
+| Eye width at the preamp output | at least 0.55 UI | 0.926 UI | 0.768 UI | 0.948 UI | 0.848 UI |
+| Eye width at the slicers' own thresholds | | 0.908 UI | 0.745 UI | 0.938 UI | 0.805 UI |
+| Centring error of the trained code | at most 0.1 UI | 0.030 UI | 0.012 UI | 0.047 UI | 0.073 UI |
+| Model error on eye height | at most 20% | 10.9% | 11.7% | 11.7% | 10.1% |
+| Model error without the ripple at the preamp input | | 11.9% | 14.3% | 12.5% | 11.2% |
+| Interpolator code, trim codes even and odd (from the logic on the model) | | 36, 31, 31 | 30, 32, 31 | 40, 31, 31 | 25, 31, 31 |
+| Slicer sampling delay, even and odd | | 11.8, 12.4 ps | 16.9, 18.1 ps | 8.7, 8.1 ps | 13.9, 12.5 ps |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.7 mVpp | 31.4 mVpp | 31.7 mVpp | 31.7 mVpp |
+| Raw ripple, peak-to-peak | | 38.8 mVpp | 37.6 mVpp | 39.8 mVpp | 38.8 mVpp |
+| Energy | at most 2.1 pJ/bit | 0.584 pJ/bit | 0.472 pJ/bit | 0.739 pJ/bit | 0.591 pJ/bit |
 
-The eye of the tt run over two UI, from 6 ns on, is plotted in docs/plots/eye_tt.png (made by tools/plots.sh from the same lane run made with signoff sim before that CI run).
+The centring error is the distance from each slicer's sampling instant (its clock edge plus the slicer's own sampling delay, measured in the model's block runs) to the centre of the transistor eye at the preamp output, the worse of the two slicers. The model error compares the model's eye height at the preamp output with the transistor lane's, with and without the supply ripple that reaches the preamp input.
 
-### 5.1 Start-up
+The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye_tt.png (tools/plots.sh, from `make lane`).
 
-The whole lane's operating point did not converge at every corner, even with 10 Mohm from every node to ground and nodesets, while each block run's did. The lane run therefore writes the operating points of the data-path and clock-path runs as initial conditions and starts the lane's transient from them. The package inductor then starts without its DC current, and the supply rings for a few nanoseconds, so the comparison, the eye and the ripple are judged from 6 ns (60 bits) on.
+### 5.1 Start-up and transient
+
+The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The transient runs with a step ceiling of 4 ps. Against the former 2 ps ceiling, at tt on the same netlist and codes, it gave the same received words and an eye 216.62 mV tall against 216.65 mV, in 826 CPU seconds against 1028. A 10 ps ceiling stopped with a time step too small at ff. The attempts are recorded in docs/notes/lane-transient-speed.md.
 
 ## 6. Power
 
-The energy figure counts the transmitter's serializer and data driver, the receiver's termination, preamp, slicers, divider and demux, the lane's interpolator and converter, and a sixteenth of the forwarded clock's four drivers, both clock receivers, the six chain stages and the bias block. The other lanes' interpolator inputs on the spine and the neighbours' terminations are not counted. Each block has its own supply meter in the lane deck. The table gives the average power over the compared bits of a tt lane run made with signoff sim before the CI run (0.561 pJ/bit, the same as in the CI run).
+The energy figure counts the transmitter's serializer and data driver, the receiver's termination, preamp, slicers, divider and demux, the lane's interpolator and converter, and a sixteenth of the forwarded clock's four drivers, both clock receivers, the six chain stages and the bias block. The other lanes' interpolator inputs on the spine and the neighbours' terminations are not counted. Each block has its own supply meter in the lane deck. The table gives the average power over the compared bits of the tt lane run of .ci/run.
 
 | Block | Power (mW) |
 |---|---|
 | tx_serializer | 0.045 |
-| tx_driver (data) | 1.461 |
-| rx_term | 2.444 |
-| rx_preamp | 0.101 |
-| rx_slicer, both | 0.077 |
+| tx_driver (data) | 1.480 |
+| rx_term | 2.431 |
+| rx_preamp | 0.099 |
+| rx_slicer, both | 0.157 |
 | rx_divider and rx_clk1p25 buffer | 0.022 |
-| rx_demux | 0.051 |
-| clk_interp | 0.384 |
-| clk_c2c | 0.048 |
-| tx_driver (four clock lines), a sixteenth | 0.480 |
-| clk_rx (both), a sixteenth | 0.048 |
-| clk_buffer (six), a sixteenth | 0.444 |
+| rx_demux | 0.052 |
+| clk_interp | 0.541 |
+| clk_c2c | 0.050 |
+| tx_driver (four clock lines), a sixteenth | 0.481 |
+| clk_rx (both), a sixteenth | 0.047 |
+| clk_buffer (six), a sixteenth | 0.436 |
 | bias, a sixteenth | 0.004 |
-| Total | 5.608 |
+| Total | 5.843 |
 
-The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The shared clock path costs about 8.5 mW for both phases, of which a sixteenth is charged to the lane.
+The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The interpolator draws more than before (0.54 mW against 0.38 mW), because its tails now carry 40 weight fins and four keep-alive fins, and the slicers draw twice as much (0.16 mW against 0.08 mW) with their wider input pairs.
 
 ## 7. Blocks
 
-The figures below come from the blocks' own decks, run by signoff sim at the corners named.
+The figures below come from the blocks' own decks, run by signoff sim at the corners named. Rows marked "before" were measured on the block before its repair in this release and were not rerun.
 
 | Block | Figure | tt | ss | ff | Deck |
 |---|---|---|---|---|---|
@@ -115,31 +121,126 @@ The figures below come from the blocks' own decks, run by signoff sim at the cor
 | rx_preamp | tail headroom | 89 mV | 66 mV | 109 mV | rx_preamp_ac |
 | decap with package | 510 MHz transfer, board to die | 0.545 | 0.577 | 0.516 | supply_ring |
 | decap with package | ring below a tenth of the ripple | 1.2 ns | 1.1 ns | 3.0 ns | supply_ring |
-| rx_slicer | clock to q, 10 mV input | 76 ps | not run | not run | rx_slicer (design.toml) |
-| rx_demux | least setup or hold slack, both input sizes at tt, full-scale at ss and ff | 50.2 ps | 46.2 ps | 53.3 ps | rx_demux |
-| rx_demux | rx_data delay after the falling edge of rx_clk1p25 | 31 to 45 ps | 47 to 68 ps | 23 to 34 ps | rx_demux |
-| clk_rx, clk_buffer | swing at the far spine tap | 617 mVppd | 523 mVppd | 676 mVppd | clk_chain (design.toml) |
-| clk_rx, clk_buffer | delay sensitivity to VDD | 0.001 ps/mV | 0.001 ps/mV | 0.002 ps/mV | clk_chain (design.toml) |
-| clk_interp | largest step over 64 codes | 5.24 ps | not run | not run | clk_interp (design.toml) |
-| clk_interp | reversals over 64 codes and the wrap | 1 | not run | not run | clk_interp (design.toml) |
-| clk_c2c | duty-cycle error at code 24 | 1.3 ps | not run | not run | clk_interp (design.toml) |
+| rx_slicer | clock to q, 10 mV input | 62.1 ps | not run | not run | rx_slicer (design.toml) |
+| rx_slicer | power at 5 GHz | 75.7 uW | not run | not run | rx_slicer (design.toml) |
+| rx_demux | least setup or hold slack, both input sizes at tt, full-scale at ss and ff | 42.3 ps | 46.2 ps (before) | 53.3 ps (before) | rx_demux |
+| rx_demux | rx_data delay after the falling edge of rx_clk1p25 | 32.5 to 46.7 ps | 47 to 68 ps (before) | 23 to 34 ps (before) | rx_demux |
+| clk_rx, clk_buffer | swing at the far spine tap, crossed-pair interpolator loads | 576 mVppd | 496 mVppd | 625 mVppd | interp |
+| clk_rx, clk_buffer | delay sensitivity to VDD | 0.001 ps/mV | 0.001 ps/mV | 0.002 ps/mV | clk_chain (design.toml, before) |
 
-The slicer's trim transfer at tt, as the input offset at which q switches, is listed below. The trim is monotonic at these codes, but its steps grow above code 32, where they exceed the 3 mV limit referred to the preamp input, and the reach below code 32 is short of the 80 mV at the slicer's input that a 45 mV reach at the preamp input needs.
+The rx_preamp_ac deck loads the preamp with 6 fF a side for both slicers; the slicers' input pairs grew from 6 to 16 fins in this release, so that load is still to be remeasured. The demux at ss and ff has not been rerun with the new slicer.
 
-| Code | 0 | 16 | 31 | 32 | 33 | 48 | 63 |
-|---|---|---|---|---|---|---|---|
-| Offset (mV) | -82.1 | -48.9 | -2.2 | 0.6 | 4.5 | 80.1 | 225.4 |
+## 8. Interpolator
 
-The interpolator's steps are even inside each quadrant (1.9 to 4.5 ps), but the inverted phases arrive about 4 ps late, which makes the steps at the quadrant boundaries and the wrap too large. At ss and ff the demux's 1 mV case gave word errors, because the bench's search for the slicer's own threshold did not settle; the full-scale case was clean.
+Each lane's clk_interp turns the far spine tap's I and Q into its sampling phase in 64 codes per 200 ps. Each phase drives two differential pairs with crossed drains (+I, -I, +Q, -Q), so no switch sits between the spine and a gate. Sixteen weight units, written once as clk_interp_unit with their fin count, each carry four tails, and static transmission gates at each tail's gate pick one of four quadrant rails by the unit's thermometer bit. Rail r carries the filtered bias in quadrant r only. The unit sizes (2 2 2 2 2 3 3 3 3 3 3 3 3 3 2 1 fins) were fitted at tt for equal phase steps. The other fifteen lanes' input stages on the spine are clk_interp_load, with the same four pairs at code 8.
 
-## 8. Wire loads doubled
+The interp bench (benches/interp.sh) runs the shared clock path from the bench clocks through the clock drivers, clock channels, clk_rx, the chain and the spines with every lane's input stage, captures one period of the far tap, and drives the real interpolator, clk_c2c, both slicers and the divider with it through 150 ohm. One transient steps the code through kit buffers over codes 48 to 63 to settle, then 0 to 63 and code 0 again. The figures below come from the interp bench of .ci/run.
 
-The lane was rerun at tt with every local wire load and the spine's R and C doubled (wire_scale = 2), as the stand-in for layout. The eye at the preamp output stood 217.2 mV tall and 0.846 UI wide with doubled wires, against 216.5 mV and 0.933 UI with normal wires, no bit was in error, and the centring error grew from 0.021 to 0.066 UI (section 5). The chain alone (clk_chain deck) swings 367 mVppd at the far tap at tt and 273 mVppd at ss with doubled wires, which misses the 300 mVppd budget at ss; the spine's own RC takes the swing, so a wider spine wire or a repeater at its middle is the fix.
+| Figure | Limit | tt | ss | ff | tt, wires doubled |
+|---|---|---|---|---|---|
+| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.06 ps | 7.90 ps | 6.70 ps | 7.90 ps |
+| Smallest step | | 2.39 ps | 1.07 ps | 1.60 ps | 1.02 ps |
+| Steps that are not positive | 0 | 0 | 0 | 0 | 0 |
+| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.10 ps | 0.04 ps | 0.12 ps | 0.00 ps |
+| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 576 mVppd | 496 mVppd | 625 mVppd | 344 mVppd |
 
-## 9. Run time
+With two periods at every code in place of one (a run by hand, 30 ns of transient), the largest step was 3.75 ps at tt and 6.78 ps at ss, so part of the bench's figure is the converter's settling after a multi-bit code change.
 
-The second whole run of .ci/run on this release took 30 minutes of wall time and 127 CPU minutes on 8 cores, most of it in the four whole-lane runs (tt, ss, ff and tt with doubled wires), each about 25 minutes of wall time for its block runs and 34 ns of lane. A run on 2 cores has not been made.
+Two planted circuit faults aim at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and tests/faults/chain_spine_buffer_scale.patch builds the chain's third stage at two units in place of five. Both are caught by interp_step at tt (5.29 ps and 5.55 ps, runs by hand on patched copies). The chain fault also lowers the far-tap swing from 576 to 436 mVppd and moves the clock latency at code 0 by 21 ps, which is the latency that the model takes.
 
-## 10. Open items
+The step limit of 4.5 ps holds at tt but not at ss or ff. The law is S-shaped at ss, where the first unit of a quadrant moves the phase by about 6.7 ps and the middle units by 1.4 to 1.7 ps, and the steps rise to 6.6 ps over units 4 to 6 at ff. One set of unit sizes fitted at tt does not hold at all three corners with this stage. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md.
 
-Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The main ones are the offset, return-loss, interpolator and clock-ripple benches, the bit-by-bit model, the training logic and its flow, and the four planted faults.
+## 9. Slicer offset and trim
+
+The trim loads the slicer's integrating node xp with the code and xn with its complement, through series-capacitor units of 0.3 fF written once as the cell rx_slicer_trim, so the two nodes always carry 64 units between them and code 32 balances them. A higher code raises the threshold. The StrongARM's input pair and tail are 16 fins.
+
+The offset bench (benches/offset.sh) applies a delvtrand shift of 10 mV sigma at one fin, scaled by 1/sqrt(fins), to all 77 transistors of each slicer for 16 fixed seeds. Both slicers sit behind the real preamp and termination. Each seed runs one transient in which the slicers are clocked at 5 GHz and one decision is read every cycle. The calibration's binary search takes one decision a step, and a bisection of the input then gives the residual offset, at the code found. Bisections at codes 0, 31, 32 and 63 give the reach and the steps. Every figure is referred to the preamp input. The figures below come from the offset bench of .ci/run.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Residual offset after trim, worse slicer, worst seed | at most 12 mV | 2.25 mV | 2.25 mV | 2.25 mV |
+| Trim reach from code 32, least over slicers, seeds and both ways | at least 45 mV | 76.5 mV | 57.0 mV | 71.6 mV |
+| Largest step measured | 3 mV | at least 4.06 mV | 2.94 mV | at least 4.06 mV |
+| Least step measured | 1.6 mV | 1.24 mV | 0.82 mV | 0.98 mV |
+| Slicers whose code-0 threshold lies beyond the 130 mV bisection window | | 8 | 0 | 8 |
+| Seeds, sigma at one fin | 16, 10 mV | 16, 10 mV | 16, 10 mV | 16, 10 mV |
+
+Where the code-0 threshold lies beyond the bisection window, the reach and the largest step are lower bounds. Without mismatch the slicer's threshold at its own input moves from -104.3 mV at code 0 through 0.0 mV at code 32 to 101.0 mV at code 63 at tt (rx_slicer design bench), 3.2 mV a code.
+
+The reach and the residual are met at every corner. The step cannot be held between 1.6 and 3 mV at every corner at once: the trim is about 1.4 times stronger at tt and ff than at ss, and it grows toward the ends of the code range because the preamp's input pair compresses. Seven attempts are recorded in docs/notes/rx_slicer-trim-complement.md, and the bench's run time in docs/notes/offset-bench-run-time.md.
+
+## 10. Model
+
+The model (model/, C++17) is a bit-by-bit simulator of sixteen lanes around the training logic, which Verilator builds into the same executable. At each corner it takes only that corner's block runs, made by benches/model_inputs.sh:
+
+| Input | Block run |
+|---|---|
+| pulse at the victim's pad against the reference, for a lone one of the victim and of each neighbour | transmitter, channel, pads and termination (model_pulses, model_crosstalk) |
+| pad level with zeros and with tx_idle, 510 MHz transfer from VDDRX to pad against reference | the same runs |
+| preamp DC transfer and small-signal step response, with both slicers as load | model_preamp |
+| sampling instant of each slicer at every code, from the bench transmit clock, slicer delay included | whole clock path at code 0 (model_clock_path), then the lane clock stepped through every code with its real loads (model_clock) |
+| worst delay sensitivity to VDDRX over codes 0, 8, 16 to 56, duty-cycle error | the same runs |
+| slicer thresholds at codes 0, 31, 32 and 63, offsets of eight mismatch seeds | offset bench in its short mode |
+
+Each bit's sample is the superposition of the three pulses at the sampling instant, passed through the preamp's DC transfer and then its step response, plus the ripple's share at the preamp input, against the slicer's threshold at its trim code plus the lane's offset. The sampling instant moves with the ripple as a sinusoid of the worst supply sensitivity, and the odd slicer carries the duty-cycle error. The margin is an estimate from a statistical eye over a PRBS15 victim with the pulses' full span, with Gaussian random clock jitter of 0.25 ps rms (1.8 ps rms for the slow root clock) and the ripple jitter as a sinusoid. It is twice the distance from the trained instant to the nearer edge of the bathtub at 1e-12 (Q = 7.03), the worse slicer of the worst lane. The model bench (bench model) prints the figures below, from .ci/run.
+
+| Figure | Limit | tt | ss | ff | tt, wires doubled |
+|---|---|---|---|---|---|
+| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.814 UI | 0.556 UI | 0.853 UI | 0.642 UI |
+| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.595 UI | 0.337 UI | 0.635 UI | 0.424 UI |
+| Lanes trained with no time-out | 16 | 16 | 16 | 16 | 16 |
+| Trained instant against the model eye's centre, worst lane | | 2.7 ps | 6.6 ps | 2.6 ps | 5.8 ps |
+| Ripple jitter assumed, peak-to-peak | | 1.62 ps | 2.96 ps | 1.04 ps | 2.29 ps |
+| Duty-cycle error assumed | | 1.51 ps | 1.69 ps | 1.37 ps | 1.17 ps |
+| Victim's eye height at the preamp output | | 236.5 mV | 235.2 mV | 252.3 mV | 236.8 mV |
+| The same without the ripple at the preamp input | | 238.6 mV | 240.8 mV | 254.1 mV | 239.2 mV |
+
+Each model bench trained 921,088 bits on the logic and judged 524,688 decisions in the statistical margin. The duty-cycle error comes from the nominal clock path; the clock path's mismatch seeds are not run yet.
+
+The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
+
+## 11. Training logic
+
+The training logic is described in docs/logic.md. The logic bench (tests/logic/logic_bench.sh, bench logic) trains lanes on the model with the committed tt inputs in tests/cases/model_inputs_tt/ and checks each case itself, then runs an Icarus test of the eye search on scripted inputs and an Icarus reset test. The figures below come from the logic bench of .ci/run.
+
+| Case | Result |
+|---|---|
+| sixteen lanes with skews over +-0.5 UI | all trained, 3580 word cycles for the slowest |
+| offset of 140 mV, beyond the trim reach | offset_timeout |
+| no passing window | window_timeout |
+| received data stuck at zero | window_timeout (and offset_timeout) |
+| training after constant zeros | first offset decision 49 word cycles after tx_idle, against 24 needed |
+| offset of 44 mV | trained (trim codes 19 and 48) |
+| code 0 inside the crossing, PRBS7 and PRBS31 | trained |
+| clean run across codes 63 and 0, PRBS7 and PRBS31 | trained on the centre of the wrapped run |
+| even clean run with unequal edges | trained on the half-code centre |
+
+The logic bench printed failures = 0, cases = 18 (eleven cases on the model and seven of the eye search alone), timeouts_flagged = 3 and reset_unknown_outputs = 0. A planted fault (tests/faults/logic_first_clean_code.patch) makes the eye search take the first clean code of the longest run in place of its centre; it gave 12 failures on a patched copy.
+
+## 12. Wire loads doubled
+
+The lane, the model and the interpolator were rerun at tt with every local wire load and the spine's R and C doubled (wire_scale = 2), as the stand-in for layout. These rows gate nothing. The figures below come from .ci/run.
+
+| Figure | Normal wires, tt | Doubled wires, tt | Change |
+|---|---|---|---|
+| Preamp gain, bandwidth | 1.72, 20.0 GHz | not run | |
+| Swing at the far spine tap | 576 mVppd | 344 mVppd | -232 mVppd |
+| Interpolator, largest step, reversals | 4.06 ps, 0 | 7.90 ps, 0 | +3.84 ps |
+| Lane bit errors, bits | 0, 264 | 0, 256 | |
+| Eye height at the preamp output | 213.2 mV | 215.2 mV | +2.0 mV |
+| Eye width at the preamp output | 0.926 UI | 0.848 UI | -0.078 UI |
+| Eye width at the slicers' thresholds | 0.908 UI | 0.805 UI | -0.103 UI |
+| Centring error | 0.030 UI | 0.073 UI | +0.043 UI |
+| Model margin at 1e-12, estimate | 0.814 UI | 0.642 UI | -0.172 UI |
+
+The chain swings 257 mVppd at the far tap at ss with doubled wires and the new interpolator load (interp bench, run by hand), under the 300 mVppd budget, and the interpolator's steps there are unusable. A wider spine wire or a repeater at the spine's middle is the repair that remains.
+
+## 13. Run time
+
+The table below gives each bench's CPU time in the final run of .ci/run on this release, on 8 cores, as signoff's report gives it, with the faults' reruns.
+
+«CPU_TABLE»
+
+## 14. Open items
+
+Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the return-loss and clock-ripple benches, the logic's flow and the layout fault, the trim step window, the CPU budget of CI, and the cases listed there.
