@@ -76,7 +76,7 @@ The figures below come from the whole run of .ci/run on this release (`signoff r
 
 The centring error is the distance from each slicer's sampling instant (its clock edge plus the slicer's own sampling delay, measured in the model's block runs) to the centre of the transistor eye at the preamp output, the worse of the two slicers. The model error compares the model's eye height at the preamp output with the transistor lane's, with and without the supply ripple that reaches the preamp input.
 
-The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye_tt.png (tools/plots.sh, from `make lane`).
+The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye_tt.png (tools/plots.sh, from the tt lane run of .ci/run, which `make lane` repeats).
 
 ### 5.1 Start-up and transient
 
@@ -197,7 +197,7 @@ Each bit's sample is the superposition of the three pulses at the sampling insta
 
 Each model bench trained 921,088 bits on the logic and judged 524,688 decisions in the statistical margin. The duty-cycle error comes from the nominal clock path; the clock path's mismatch seeds are not run yet.
 
-The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
+The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh, the model on the inputs of the tt lane run of .ci/run). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
 
 ## 11. Training logic
 
@@ -237,9 +237,34 @@ The chain swings 257 mVppd at the far tap at ss with doubled wires and the new i
 
 ## 13. Run time
 
-The table below gives each bench's CPU time in the final run of .ci/run on this release, on 8 cores, as signoff's report gives it, with the faults' reruns.
+The whole run of .ci/run on this release took 194 CPU minutes and 39 minutes of wall time on 8 cores (`/usr/bin/time` around .ci/run), the build and the unit tests included. signoff does not report CPU time by bench, so the table below gives each run's wall time in that CI run, taken from the times of its run folder's files, and the CPU time of the model's block runs as the scripts measure it. Several benches ran at once on the 8 cores, and the offset bench runs three ngspice processes at a time, so a wall time is not a CPU time.
 
-«CPU_TABLE»
+| Bench | Corner | Wall minutes | Model block runs, CPU minutes |
+|---|---|---|---|
+| channel | tt | 0.2 |  |
+| interp | ff | 8.3 |  |
+| interp | ss | 8.3 |  |
+| interp | tt | 8.7 |  |
+| interp | tt wire scale 2 | 5.9 |  |
+| lane | ff | 22.5 | 8.8 |
+| lane | ss | 19.8 | 7.6 |
+| lane | tt | 22.0 | 8.1 |
+| lane | tt wire scale 2 | 21.6 | 8.6 |
+| logic | tt | 0.1 |  |
+| model | ff | 8.5 | 8.3 |
+| model | ss | 10.2 | 8.6 |
+| model | tt | 10.4 | 9.0 |
+| model | tt wire scale 2 | 7.8 | 8.4 |
+| offset | ff | 5.5 |  |
+| offset | ss | 5.4 |  |
+| offset | tt | 5.4 |  |
+| rx_demux | tt | 5.6 |  |
+| rx_term_drift | ff | 0.4 |  |
+| rx_term_drift | ss | 0.4 |  |
+| rx_term_drift | tt | 0.4 |  |
+| faults, three together (interp_unit_bit and chain_spine_buffer_scale at tt, logic_first_clean_code) | | 6.6 | |
+
+The rx_preamp_ac, supply_ring and tx_driver_rout decks take a few seconds each. The lane bench takes about 22 minutes a corner against its budget of 15 CPU minutes: about 8 in the model's block runs and the model, and about 13 in the whole-lane transient. The offset and interp benches also take longer than planned (listed in signoff/pending).
 
 ## 14. Open items
 
