@@ -15,15 +15,18 @@ TOOL_SOURCES := $(wildcard measure/tools/*.cpp)
 TOOLS        := $(patsubst measure/tools/%.cpp,$(BIN)/%,$(TOOL_SOURCES))
 TEST_SOURCES := $(wildcard tests/unit/test_*.cpp)
 TESTS        := $(patsubst tests/unit/%.cpp,$(BIN)/%,$(TEST_SOURCES))
+LIB_LINK     := $(BUILD)/libmeasure.a -lfftw3
+CATCH2_LINK  := -lCatch2Main -lCatch2
 
 # kit standard cells used by the blocks and benches, simulated as schematics
 STDCELLS := BUFx2_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx3_ASAP7_75t_R \
             INVxp33_ASAP7_75t_R NAND2xp33_ASAP7_75t_R NOR2xp33_ASAP7_75t_R AOI21xp33_ASAP7_75t_R
 STDCELL_VIEWS := $(patsubst %,$(BUILD)/stdcells/%.sp,$(STDCELLS))
 
-.PHONY: all build stdcells test unit signoff lane lane-supplies demux-corners design-benches clean
+.PHONY: all build stdcells test unit signoff setup lane lane-supplies model-supplies demux-corners wire2 design-benches clean
 .PHONY: logic-lib
 .PHONY: model-speed
+.PHONY: clock-mismatch
 
 all: build
 
@@ -45,11 +48,11 @@ $(BUILD)/libmeasure.a: $(LIB_OBJECTS)
 
 $(BIN)/%: measure/tools/%.cpp $(BUILD)/libmeasure.a $(LIB_HEADERS)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imeasure $< $(BUILD)/libmeasure.a -o $@
+	$(CXX) $(CXXFLAGS) -Imeasure $< $(LIB_LINK) -o $@
 
-$(BIN)/test_%: tests/unit/test_%.cpp tests/unit/check.hpp $(BUILD)/libmeasure.a $(LIB_HEADERS)
+$(BIN)/test_%: tests/unit/test_%.cpp $(BUILD)/libmeasure.a $(LIB_HEADERS) tests/unit/sampled_wave.hpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imeasure -Itests/unit $< $(BUILD)/libmeasure.a -o $@
+	$(CXX) $(CXXFLAGS) -Imeasure $< $(LIB_LINK) $(CATCH2_LINK) -o $@
 
 # training logic, verilated for the model
 LOGIC_SOURCES := $(wildcard rtl/*.sv)
@@ -70,7 +73,7 @@ MODEL_TOOLS    := $(patsubst model/tools/%.cpp,$(BIN)/%,$(wildcard model/tools/*
 MODEL_TESTS    := $(patsubst tests/unit/%.cpp,$(BIN)/%,$(wildcard tests/unit/test_model*.cpp))
 MODEL_INCLUDES := -Imodel -Imeasure -isystem $(LOGIC_BUILD) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd
-MODEL_LINK     := $(MODEL_OBJECTS) $(BUILD)/libmeasure.a $(LOGIC_BUILD)/Vlink_logic__ALL.a \
+MODEL_LINK     := $(MODEL_OBJECTS) $(LIB_LINK) $(LOGIC_BUILD)/Vlink_logic__ALL.a \
                   $(LOGIC_BUILD)/libverilated.a -pthread
 
 build: $(MODEL_TOOLS)
@@ -83,10 +86,10 @@ $(MODEL_TOOLS): $(BIN)/%: model/tools/%.cpp $(MODEL_OBJECTS) $(BUILD)/libmeasure
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) $< $(MODEL_LINK) -o $@
 
-$(MODEL_TESTS): $(BIN)/test_model%: tests/unit/test_model%.cpp tests/unit/check.hpp $(MODEL_OBJECTS) \
-                                    $(BUILD)/libmeasure.a $(MODEL_HEADERS) $(LIB_HEADERS)
+$(MODEL_TESTS): $(BIN)/test_model%: tests/unit/test_model%.cpp $(MODEL_OBJECTS) $(BUILD)/libmeasure.a \
+                                    $(MODEL_HEADERS) $(LIB_HEADERS)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itests/unit $< $(MODEL_LINK) -o $@
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) $< $(MODEL_LINK) $(CATCH2_LINK) -o $@
 
 # speed of sixteen lanes training, a benchmark and not a test
 MODEL_SPEED_INPUTS ?= $(firstword $(wildcard tests/cases/model_inputs_tt) tests/cases/model_synthetic)
@@ -97,12 +100,18 @@ model-speed: $(BIN)/model_speed
 unit: build
 	@bash tests/run_unit.sh $(TESTS)
 
-# whole sign-off run
+# whole sign-off run; SIGNOFF_FLAGS="-j 2" holds it to two cores
+SIGNOFF_FLAGS ?=
 signoff: build
-	signoff run signoff/lane.toml
+	signoff run signoff/lane.toml $(SIGNOFF_FLAGS)
+
+# tools of a fresh machine
+setup:
+	@bash tools/setup.sh
 
 # the lane at the typical corner, normal wire loads only
-lane: build
+lane: setup
+	$(MAKE) build
 	signoff sim signoff/lane.toml lane --corner tt --at wire_scale=1
 
 # supplies at opposite ends of the band, both ways, at tt
@@ -110,15 +119,47 @@ lane-supplies: build
 	LANE_VDDTX=0.735 LANE_VDDRX=0.665 signoff sim signoff/lane.toml lane --corner tt --at wire_scale=1 --out build/signoff/lane_tx_high
 	LANE_VDDTX=0.665 LANE_VDDRX=0.735 signoff sim signoff/lane.toml lane --corner tt --at wire_scale=1 --out build/signoff/lane_rx_high
 
+# the model alone with the same supplies, both ways, at tt
+model-supplies: build
+	LANE_VDDTX=0.735 LANE_VDDRX=0.665 signoff sim signoff/lane.toml model --corner tt --at wire_scale=1 --out build/signoff/model_tx_high
+	LANE_VDDTX=0.665 LANE_VDDRX=0.735 signoff sim signoff/lane.toml model --corner tt --at wire_scale=1 --out build/signoff/model_rx_high
+
 # demux timing at the slow and fast corners
 demux-corners: build
 	signoff sim signoff/lane.toml rx_demux --corner ss,ff --out build/signoff/demux_corners
 
-# block design benches at every corner (benches/design.toml)
+# wire loads doubled at every corner; a failing bench is recorded, not fatal
+WIRE2_BENCHES := lane model interp clock_ripple rx_preamp_ac
+WIRE2_OUT     := $(BUILD)/signoff/wire2
+wire2: build
+	-signoff sim signoff/lane.toml $(WIRE2_BENCHES) --corner tt,ss,ff --at wire_scale=2 --out $(WIRE2_OUT)/lane
+	-for corner in tt ss ff; do \
+	    signoff sim benches/design.toml clk_chain --corner $$corner --at wire_scale=2 --out $(WIRE2_OUT)/clk_chain_$$corner; \
+	done
+	@for part in lane clk_chain_tt clk_chain_ss clk_chain_ff; do \
+	    echo "== wire_scale 2: $$part"; \
+	    cat $(WIRE2_OUT)/$$part/spec/table.md 2>/dev/null || echo "no results in $(WIRE2_OUT)/$$part"; \
+	done
+
+# clock path over eight mismatch seeds, one corner after another, into a
+# committed table for the model
+CLOCK_MISMATCH_OUT := $(BUILD)/signoff/clock_mismatch
+clock-mismatch: build
+	for corner in tt ss ff; do \
+	    signoff sim benches/design.toml clock_mismatch --corner $$corner --out $(CLOCK_MISMATCH_OUT)_$$corner || exit 1; \
+	done
+	bash benches/clock_mismatch.sh --table benches/clock_mismatch.txt \
+	    $(foreach corner,tt ss ff,$(corner)=$(CLOCK_MISMATCH_OUT)_$(corner)/spec/clock_mismatch/$(corner)/command.log)
+
+# block design benches at every corner (benches/design.toml), a corner a run
+# because signoff sim over several corners of this file looked for the kit
+# cells under circuits/
 DESIGN_BENCHES := tx_serializer rx_slicer clk_chain clk_interp pad_esd_ac
 design-benches: build
 	for bench in $(DESIGN_BENCHES); do \
-	    signoff sim benches/design.toml $$bench --corner tt,ss,ff --out build/signoff/design_$$bench || exit 1; \
+	    for corner in tt ss ff; do \
+	        signoff sim benches/design.toml $$bench --corner $$corner --out build/signoff/design_$${bench}_$$corner || exit 1; \
+	    done; \
 	done
 
 test:

@@ -29,8 +29,8 @@ Xbias  nbias vddb 0 bias
 * Forwarded I clock
 * ----------------------------------------------------------------------------
 * The package pair delivers a near-sine, so the source is a 5 GHz sine behind
-* 50 ohm a side at the transmitter's common mode. amp = 0.25 gives 500 mVppd
-* across the 100 ohm termination.
+* 50 ohm a side at the transmitter's common mode. amp = 0.25 gives 450 mVppd
+* across clk_rx's 82 ohm termination.
 
 Vsrcp  srcp  0 sin({vddtx/2} {amp}  5g)
 Vsrcn  srcn  0 sin({vddtx/2} {-amp} 5g)
@@ -58,7 +58,15 @@ Xrx    padp padn rxp rxn nbias vddc 0 clk_rx
 Xb1    rxp  rxn  b1p b1n nbias vddc 0 clk_buffer scale=1
 Xb2    b1p  b1n  b2p b2n nbias vddc 0 clk_buffer scale=2
 * the third stage drives four spine wires
-Xb3    b2p  b2n  b3p b3n nbias vddc 0 clk_buffer scale=5
+Xb3    b2p  b2n  b3p b3n nbias vddc 0 clk_buffer scale=7 load=1.3
+
+* wire loads
+Cw_rxp rxp  0 {0.15f*wire_scale*cscale}
+Cw_rxn rxn  0 {0.15f*wire_scale*cscale}
+Cw_b1p b1p  0 {0.15f*wire_scale*cscale}
+Cw_b1n b1n  0 {0.15f*wire_scale*cscale}
+Cw_b2p b2p  0 {0.15f*wire_scale*cscale}
+Cw_b2n b2n  0 {0.15f*wire_scale*cscale}
 
 * ----------------------------------------------------------------------------
 * Spine, side a and side b
@@ -141,10 +149,15 @@ meas tran nb_early avg v(nbias) from=1n to=1.2n
 meas tran nb_late  avg v(nbias) from=1.8n to=2n
 meas tran i_chain avg i(vchain) from=1n to=2n
 
-meas tran t_pad  when vpad=0 rise=1 td=1n
-meas tran t_far  when vfar=0 rise=1 td=t_pad
-meas tran t_fall when vfar=0 fall=1 td=t_far
-meas tran t_next when vfar=0 rise=1 td=t_fall
+meas tran t_pad       when vpad=0 rise=1 td=1n
+meas tran t_pad_fall  when vpad=0 fall=1 td=t_pad
+meas tran t_pad_next  when vpad=0 rise=1 td=t_pad_fall
+meas tran t_rx        when vrx=0  rise=1 td=t_pad
+meas tran t_rx_fall   when vrx=0  fall=1 td=t_rx
+meas tran t_rx_next   when vrx=0  rise=1 td=t_rx_fall
+meas tran t_far       when vfar=0 rise=1 td=t_pad
+meas tran t_fall      when vfar=0 fall=1 td=t_far
+meas tran t_next      when vfar=0 rise=1 td=t_fall
 
 let swing_pad_mvppd = 1000*pp_pad
 let swing_rx_mvppd  = 1000*pp_rx
@@ -160,10 +173,23 @@ let tail_rx_mv = 1000*tail_rx
 let nbias_drift_mv = 1000*(nb_late-nb_early)
 let delay_far_ps = 1e12*(t_far-t_pad)
 let dcd_far_ps = floor(1e15*((t_fall-t_far)-(t_next-t_far)/2)+0.5)/1000
+let dcd_pad_ps = floor(1e15*((t_pad_fall-t_pad)-(t_pad_next-t_pad)/2)+0.5)/1000
+let dcd_rx_ps  = floor(1e15*((t_rx_fall-t_rx)-(t_rx_next-t_rx)/2)+0.5)/1000
+let delay_rx_ps = 1e12*(t_rx-t_pad)
 let idd_chain_ma = -1000*i_chain
+
+* The interpolator's unit sizes were fitted to the far tap's slew at tt, so
+* it is taken across the middle fifth of the swing on the rising edge.
+let v_slew_lo = -0.1*pp_far
+let v_slew_hi = 0.1*pp_far
+meas tran t_slew_lo when vfar=$&v_slew_lo rise=1 td=t_pad
+meas tran t_slew_hi when vfar=$&v_slew_hi rise=1 td=t_slew_lo
+let slew_far_mv_per_ps = 0.2*swing_far_mvppd/(1e12*(t_slew_hi-t_slew_lo))
+
 print swing_pad_mvppd swing_rx_mvppd swing_b1_mvppd swing_b2_mvppd swing_b3_mvppd swing_far_mvppd
 print cm_pad_v cm_rx_v cm_b3_v cm_far_v tail_rx_mv nbias_drift_mv
 print delay_far_ps dcd_far_ps idd_chain_ma
+print delay_rx_ps dcd_pad_ps dcd_rx_ps slew_far_mv_per_ps
 
 * ----------------------------------------------------------------------------
 * Receiver supply 10 mV high and low

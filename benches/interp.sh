@@ -6,6 +6,7 @@ set -euo pipefail
 
 root=$(pwd)
 bin=$root/build/bin
+source "$root/benches/cpu_time.sh"
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
 : "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
@@ -125,3 +126,4 @@ done
 for code in $(seq 0 63); do
     echo "phase_ps_$code = $(figure "phase_ps_$code" codes.log)"
 done
+print_cpu_minutes

@@ -16,6 +16,7 @@ esac
 
 root=$(pwd)
 bin=$root/build/bin
+source "$root/benches/cpu_time.sh"
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
@@ -54,6 +55,8 @@ spice() {
 }
 
 command -v ngspice >/dev/null 2>&1 || fail "ngspice is not installed"
+[ -z "${LANE_VDDTX:-}${LANE_VDDRX:-}" ] \
+    || echo "lane: supplies apart, VDDTX ${LANE_VDDTX:-$vdd} V and VDDRX ${LANE_VDDRX:-$vdd} V" >&2
 
 # ----------------------------------------------------------------------------
 # Model
@@ -362,4 +365,4 @@ fi
 cat "$report"
 }
 
-main "$@"; exit "$?"
+main "$@" && print_cpu_minutes; exit "$?"

@@ -35,7 +35,7 @@ Xpadn  padn vdd_rx vss pad_esd
 Xrx    padp padn r0p r0n nbias vdd_rx vss clk_rx
 Xbuf1  r0p r0n r1p r1n nbias vdd_buf vss clk_buffer scale=1
 Xbuf2  r1p r1n r2p r2n nbias vdd_buf vss clk_buffer scale=2
-Xbuf3  r2p r2n sp sn nbias vdd_buf vss clk_buffer scale=5
+Xbuf3  r2p r2n sp sn nbias vdd_buf vss clk_buffer scale=7 load=1.3
 Xsap   sp a1p a2p a3p a4p a5p a6p a7p a8p vss clk_spine
 Xsan   sn a1n a2n a3n a4n a5n a6n a7n a8n vss clk_spine
 Xsbp   sp b1p b2p b3p b4p b5p b6p b7p b8p vss clk_spine

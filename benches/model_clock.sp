@@ -4,7 +4,7 @@ model_clock: lane clock stepping every interpolator code, driven by the spine's 
 * ----------------------------------------------------------------------------
 
 * models, cells and levels, then the spine sources, codes, supply, probe
-* timing, stop time and nodesets
+* sources, stop time and nodesets
 .include model_setup.inc
 .include model_clock_run.inc
 
@@ -67,9 +67,9 @@ Cw_evr  evr   0 {0.15f*wire_scale*cscale}
 * ----------------------------------------------------------------------------
 * Slicer delay probe
 * ----------------------------------------------------------------------------
-* A square wave at the pad, its half period a little longer than half the
-* clock period, walks its edges across both slicers' sampling instants.
-Vs_pad  s_pad  0  pulse({vddrx/2-probe_peak} {vddrx/2+probe_peak} {probe_start} 20p 20p {probe_half-20p} {2*probe_half})
+* A square wave at the pad (s_pad, from the run include), its half period a
+* little longer than half the clock period, walks its edges across both
+* slicers' sampling instants.
 Rs_pad  s_pad  rxpad  50
 
 .option rshunt=1e7

@@ -81,6 +81,10 @@ let idle_mv = (v(rxpad) - v(ref))*1e3
 print idle_mv
 alter vs_idle dc = 0
 
+* With VDDTX at 0.735 V and VDDRX at 0.665 V neither gmin nor source stepping
+* finds the transient's operating point. The pseudo-transient that follows
+* them must step like the circuit's edges, not by the default 100 ns.
+optran 1 1 1 10p 2n 0
 run
 wrdata model_pulses_wave.txt v(rxpad) v(ref)
 

@@ -9,6 +9,7 @@ set -euo pipefail
 main() {
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$root/benches/cpu_time.sh"
 bin=$root/build/bin
 deck=$root/benches/offset.sp
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
@@ -161,6 +162,7 @@ for folder in "${folders[@]}"; do
     results+=(--results "$folder/offset.log")
 done
 "$bin/offset_figures" "${results[@]}" --sigma-mv "$sigma_mv" || fail "offset_figures failed"
+print_cpu_minutes
 }
 
 main "$@"

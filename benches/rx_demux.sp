@@ -107,8 +107,7 @@ Cl5   d5 0 {5f*cscale}
 Cl6   d6 0 {5f*cscale}
 Cl7   d7 0 {5f*cscale}
 
-.options method=gear
-.tran 1p 8.6n 0 1p uic
+.tran 1p 8.6n 0 2p uic
 
 .control
 set num_threads=1
@@ -139,35 +138,145 @@ let tstopv = 8.6n
 * ----------------------------------------------------------------------------
 * Slicer threshold
 * ----------------------------------------------------------------------------
-* Both input sizes are centred on the even slicer's own threshold at code 32,
-* so the 1 mV case shows the slow decision and not the offset. The input is
-* held at vofs and q is read after the second decision.
+* Both input sizes are centred on the slicers' own threshold at code 32, so
+* the 1 mV case shows the slow decision and not the offset. A slicer's
+* threshold moves by a few tenths of a mV with its last decision, so each
+* slicer is bisected after a one and after a zero, and the centre is the mean
+* of the four thresholds. The search is one transient at amp = 0 in steady
+* clocking. It stops 150 ps after each slicer's rising clock to read the
+* decision, and the next cycle's vofs is altered 50 ps before the next rising
+* edge of clk, where the pattern's own edges fall. After two settling cycles
+* each step takes four cycles: +cond, a test after a one, -cond, a test after
+* a zero. Both slicers see every test, so a test applies the midpoint of the
+* wider of the two intervals and narrows every interval that contains it.
+* Intervals are 0 even and 1 odd after a one, 2 even and 3 odd after a zero.
 
-set lo = -20m
-set hi = 20m
-let step = 0
-while step lt 9
-  let mid = ($lo + $hi)/2
-  alterparam amp = 0
-  alterparam vofs = $&mid
-  reset
-  tran 1p 500p 0 1p uic
-  linearize
-  let kq = floor((480p - time[0])/(time[1] - time[0]) + 0.5)
-  let qd = v(even)[$&kq]
-  let vm = v(vdd)[0]/2
-  if qd > vm
-    set hi = "$&mid"
+let cond = 2m
+let window = 1.5m
+let steps = 7
+let cycles = 2 + 4*steps
+let end_time = 200p*cycles + 200p
+let lo = vector(4)*0 - window
+let hi = vector(4)*0 + window
+let value = vector(cycles)*0
+let dec_e = vector(cycles)*0
+let dec_o = vector(cycles)*0
+let bad_conditioning = 0
+let k = 0
+let phase = 0
+let next = 0
+let pair = 0
+let other = 0
+let half = 0
+let last = 0
+let vm = 0
+let read_at = 0
+let running = 0
+
+alterparam amp = 0
+alterparam vofs = 0
+reset
+let value[0] = cond
+let half = cond/2
+alter vofp dc = $&half
+alter vofn dc = $&half
+while k lt cycles
+
+  * even decision of cycle k
+  let read_at = 265p + 200p*k
+  if running
+    delete all
+    stop when time > $&read_at
+    resume
   else
-    set lo = "$&mid"
+    stop when time > $&read_at
+    tran 1p $&end_time 0 2p uic
+    let running = 1
   end
-  destroy all
-  let step = step + 1
+  let last = length(time) - 1
+  let vm = v(vdd)[0]/2
+  let dec_e[k] = v(even)[$&last] gt vm
+
+  * input of the next cycle, 50 ps before its even edge
+  let next = k + 1
+  if next lt cycles
+    let phase = next - 2 - 4*floor((next - 2)/4)
+    if next lt 2
+      let value[next] = -cond
+    else
+      if phase eq 0
+        let value[next] = cond
+      end
+      if phase eq 2
+        let value[next] = -cond
+      end
+      if (phase eq 1) or (phase eq 3)
+        let pair = 2*(phase eq 3)
+        let other = pair + 1
+        if (hi[pair] - lo[pair]) ge (hi[other] - lo[other])
+          let value[next] = (lo[pair] + hi[pair])/2
+        else
+          let value[next] = (lo[other] + hi[other])/2
+        end
+      end
+    end
+    let half = value[next]/2
+    alter vofp dc = $&half
+    alter vofn dc = $&half
+  end
+
+  * odd decision of cycle k, 150 ps after its own edge
+  let read_at = 365p + 200p*k
+  delete all
+  stop when time > $&read_at
+  resume
+  let last = length(time) - 1
+  let dec_o[k] = v(odd)[$&last] gt vm
+
+  * check a conditioning cycle, narrow the intervals of a test cycle
+  let phase = k - 2 - 4*floor((k - 2)/4)
+  if k ge 2
+    if (phase eq 0) or (phase eq 2)
+      if (dec_e[k] ne (value[k] gt 0)) or (dec_o[k] ne (value[k] gt 0))
+        let bad_conditioning = bad_conditioning + 1
+      end
+    else
+      let pair = 2*(phase eq 3)
+      if (value[k] gt lo[pair]) and (value[k] lt hi[pair])
+        if dec_e[k]
+          let hi[pair] = value[k]
+        else
+          let lo[pair] = value[k]
+        end
+      end
+      let pair = pair + 1
+      if (value[k] gt lo[pair]) and (value[k] lt hi[pair])
+        if dec_o[k]
+          let hi[pair] = value[k]
+        else
+          let lo[pair] = value[k]
+        end
+      end
+    end
+  end
+  let k = k + 1
 end
-let vthr = ($lo + $hi)/2
+
+* The paused transient is left unfinished, and the runs below start anew.
+delete all
+destroy all
+let threshold = (lo + hi)/2
+let outside = (lo le -window) or (hi ge window)
+let vthr = mean(threshold)
 set vofs = "$&vthr"
 let slicer_threshold_mv = vthr*1000
-print slicer_threshold_mv
+let threshold_even_mv = (threshold[0] + threshold[2])/2*1000
+let threshold_odd_mv = (threshold[1] + threshold[3])/2*1000
+let memory_even_mv = (threshold[0] - threshold[2])*1000
+let memory_odd_mv = (threshold[1] - threshold[3])*1000
+let search_outside = mean(outside)*length(outside)
+let search_bad_conditioning = bad_conditioning
+print slicer_threshold_mv threshold_even_mv threshold_odd_mv memory_even_mv memory_odd_mv search_outside search_bad_conditioning
 
 let run = 0
 while run lt 2
@@ -176,7 +285,7 @@ while run lt 2
   alterparam amp = $amps[$r]
   alterparam vofs = $vofs
   reset
-  tran 1p $&tstopv 0 1p uic
+  tran 1p $&tstopv 0 2p uic
   linearize
 
   let n = length(time)
@@ -461,7 +570,14 @@ let slack_figures = $nfigures
 let data_delay_min_ps = $ddmin*1e12
 let data_delay_max_ps = $ddmax*1e12
 let word_errors = $werrs
-print slack_min_ps slack_figures data_delay_min_ps data_delay_max_ps word_errors
+
+* A threshold search that left its window or lost a conditioning decision
+* did not centre the 1 mV case, so the summary is withheld and its rows fail.
+if (search_outside gt 0) or (search_bad_conditioning gt 0)
+  echo error: threshold search outside its window or a wrong conditioning decision
+else
+  print slack_min_ps slack_figures data_delay_min_ps data_delay_max_ps word_errors
+end
 .endc
 
 .end

@@ -28,7 +28,8 @@ Rc5    gc5    sc5  100
 Rc2    gc2    sc2  100
 Rc1    gc1    sc1  100
 * Each clock passes two equal INVx3 so that their edge asymmetries cancel.
-* A BUFx4 here stretched the high time of tx_clk5 by 5.4 ps at ss.
+* A BUFx4 here stretched the high time of tx_clk5 to 102.7 ps at ss, which
+* gave 3.3 ps of duty-cycle distortion at the pad.
 Xac5   0  vbch  sc5  nc5      INVx3_ASAP7_75t_R
 Xbc5   0  vbch  nc5  clk5     INVx3_ASAP7_75t_R
 Xac2   0  vbch  sc2  nc2      INVx3_ASAP7_75t_R

@@ -4,9 +4,9 @@
 .subckt clk_rx inp inn outp outn nbias vdd vss
 
 * termination
-R1   inp   cm     {50*rscale}     $ 50 ohm a side: 100 ohm across the pair
-R2   inn   cm     {50*rscale}
-C1   cm    vss    {500f*cscale}   $ common-mode return, 25 ohm x 0.5 pF is 12.5 ps
+R1   inp   cm     {41*rscale}     $ 41 ohm a side: the pair's own 82 ohm differential
+R2   inn   cm     {41*rscale}
+C1   cm    vss    {500f*cscale}   $ common-mode return, 20.5 ohm x 0.5 pF is 10 ps
 
 * gain stage
 M1   outn  inp    tail  vss  nmos_slvt l=20n nfin=64   $ 64 fins: low Vgs at the 0.33 V input common mode

@@ -3,53 +3,6 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Demux flop
-* ----------------------------------------------------------------------------
-* Transmission-gate master and slave with clocked keepers. q takes d on the
-* rising edge of ck.
-
-.subckt rx_demux_dff ck d q vdd vss
-
-* local clock phases
-Mc1    ckn  ck   vdd  vdd pmos_lvt l=20n nfin=2    $ 2 fins: drives four gates, 10 ps edge
-Mc2    ckn  ck   vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: half of Mc1 for equal edges
-Mc3    ckp  ckn  vdd  vdd pmos_lvt l=20n nfin=2    $ as Mc1
-Mc4    ckp  ckn  vss  vss nmos_lvt l=20n nfin=1    $ as Mc2
-
-* master, open while ck is low
-Mm1    d    ckn  m    vss nmos_lvt l=20n nfin=1    $ 1 fin: one gate of load on m
-Mm2    d    ckp  m    vdd pmos_lvt l=20n nfin=1    $ 1 fin: pairs Mm1
-Mm3    mb   m    vdd  vdd pmos_lvt l=20n nfin=2    $ 2 fins: drives slave gate and keeper
-Mm4    mb   m    vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: half of Mm3
-Mm5    km1  mb   vdd  vdd pmos_lvt l=20n nfin=1    $ 1 fin: keeper, weaker than the gate path
-Mm6    m    ckn  km1  vdd pmos_lvt l=20n nfin=1    $ 1 fin: keeper on while ck is high
-Mm7    m    ckp  km0  vss nmos_lvt l=20n nfin=1    $ 1 fin: keeper on while ck is high
-Mm8    km0  mb   vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: keeper
-
-* slave, open while ck is high
-Ms1    mb   ckp  s    vss nmos_lvt l=20n nfin=1    $ 1 fin: one gate of load on s
-Ms2    mb   ckn  s    vdd pmos_lvt l=20n nfin=1    $ 1 fin: pairs Ms1
-Ms3    q    s    vdd  vdd pmos_lvt l=20n nfin=2    $ 2 fins: output into a few gates
-Ms4    q    s    vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: half of Ms3
-Ms5    ks1  q    vdd  vdd pmos_lvt l=20n nfin=1    $ 1 fin: keeper
-Ms6    s    ckp  ks1  vdd pmos_lvt l=20n nfin=1    $ 1 fin: keeper on while ck is low
-Ms7    s    ckn  ks0  vss nmos_lvt l=20n nfin=1    $ 1 fin: keeper on while ck is low
-Ms8    ks0  q    vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: keeper
-
-Cw_ckn ckn vss {0.15f*wire_scale*cscale}
-Cw_ckp ckp vss {0.15f*wire_scale*cscale}
-Cw_m   m   vss {0.15f*wire_scale*cscale}
-Cw_mb  mb  vss {0.15f*wire_scale*cscale}
-Cw_km1 km1 vss {0.15f*wire_scale*cscale}
-Cw_km0 km0 vss {0.15f*wire_scale*cscale}
-Cw_s   s   vss {0.15f*wire_scale*cscale}
-Cw_q   q   vss {0.15f*wire_scale*cscale}
-Cw_ks1 ks1 vss {0.15f*wire_scale*cscale}
-Cw_ks0 ks0 vss {0.15f*wire_scale*cscale}
-
-.ends rx_demux_dff
-
-* ----------------------------------------------------------------------------
 * Demux latch
 * ----------------------------------------------------------------------------
 * Transmission-gate latch with a clocked keeper, q follows d while ck is low.
@@ -107,29 +60,29 @@ Xel    clk evd evr vdd vss rx_demux_latch
 * first 1:2 stage on div2
 * The div2b sample is retimed on div2, so both outputs of a half change after
 * the rising edge of div2, half a div2 cycle away from every div4 edge.
-Xe1a   div2  evr e1l vdd vss rx_demux_dff
-Xe1b   div2b evr e1b vdd vss rx_demux_dff
-Xe1c   div2  e1b e1e vdd vss rx_demux_dff
-Xo1a   div2  odd o1l vdd vss rx_demux_dff
-Xo1b   div2b odd o1b vdd vss rx_demux_dff
-Xo1c   div2  o1b o1e vdd vss rx_demux_dff
+Xe1a   div2  evr e1l vdd vss rx_flop
+Xe1b   div2b evr e1b vdd vss rx_flop
+Xe1c   div2  e1b e1e vdd vss rx_flop
+Xo1a   div2  odd o1l vdd vss rx_flop
+Xo1b   div2b odd o1b vdd vss rx_flop
+Xo1c   div2  o1b o1e vdd vss rx_flop
 
 * second 1:2 stage on div4
 * Each first-stage output is taken on both edges of div4, and the rising-edge
 * sample is retimed on div4b, so all eight bits change after the falling edge
 * of div4 and hold through its rising edge.
-Xe2ea  div4  e1e e2ea vdd vss rx_demux_dff
-Xe2ec  div4b e2ea d0i vdd vss rx_demux_dff
-Xe2eb  div4b e1e d4i vdd vss rx_demux_dff
-Xe2la  div4  e1l e2la vdd vss rx_demux_dff
-Xe2lc  div4b e2la d2i vdd vss rx_demux_dff
-Xe2lb  div4b e1l d6i vdd vss rx_demux_dff
-Xo2ea  div4  o1e o2ea vdd vss rx_demux_dff
-Xo2ec  div4b o2ea d1i vdd vss rx_demux_dff
-Xo2eb  div4b o1e d5i vdd vss rx_demux_dff
-Xo2la  div4  o1l o2la vdd vss rx_demux_dff
-Xo2lc  div4b o2la d3i vdd vss rx_demux_dff
-Xo2lb  div4b o1l d7i vdd vss rx_demux_dff
+Xe2ea  div4  e1e e2ea vdd vss rx_flop
+Xe2ec  div4b e2ea d0i vdd vss rx_flop
+Xe2eb  div4b e1e d4i vdd vss rx_flop
+Xe2la  div4  e1l e2la vdd vss rx_flop
+Xe2lc  div4b e2la d2i vdd vss rx_flop
+Xe2lb  div4b e1l d6i vdd vss rx_flop
+Xo2ea  div4  o1e o2ea vdd vss rx_flop
+Xo2ec  div4b o2ea d1i vdd vss rx_flop
+Xo2eb  div4b o1e d5i vdd vss rx_flop
+Xo2la  div4  o1l o2la vdd vss rx_flop
+Xo2lc  div4b o2la d3i vdd vss rx_flop
+Xo2lb  div4b o1l d7i vdd vss rx_flop
 
 * output buffers
 * d0 is the earliest bit. Rising-edge samples of div4 are older than

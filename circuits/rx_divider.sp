@@ -3,53 +3,6 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Divider flop
-* ----------------------------------------------------------------------------
-* Transmission-gate master and slave with clocked keepers. q takes d on the
-* rising edge of ck.
-
-.subckt rx_divider_dff ck d q vdd vss
-
-* local clock phases
-Mc1    ckn  ck   vdd  vdd pmos_lvt l=20n nfin=2    $ 2 fins: drives four gates, 10 ps edge
-Mc2    ckn  ck   vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: half of Mc1 for equal edges
-Mc3    ckp  ckn  vdd  vdd pmos_lvt l=20n nfin=2    $ as Mc1
-Mc4    ckp  ckn  vss  vss nmos_lvt l=20n nfin=1    $ as Mc2
-
-* master, open while ck is low
-Mm1    d    ckn  m    vss nmos_lvt l=20n nfin=1    $ 1 fin: one gate of load on m
-Mm2    d    ckp  m    vdd pmos_lvt l=20n nfin=1    $ 1 fin: pairs Mm1
-Mm3    mb   m    vdd  vdd pmos_lvt l=20n nfin=2    $ 2 fins: drives slave gate and keeper
-Mm4    mb   m    vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: half of Mm3
-Mm5    km1  mb   vdd  vdd pmos_lvt l=20n nfin=1    $ 1 fin: keeper, weaker than the gate path
-Mm6    m    ckn  km1  vdd pmos_lvt l=20n nfin=1    $ 1 fin: keeper on while ck is high
-Mm7    m    ckp  km0  vss nmos_lvt l=20n nfin=1    $ 1 fin: keeper on while ck is high
-Mm8    km0  mb   vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: keeper
-
-* slave, open while ck is high
-Ms1    mb   ckp  s    vss nmos_lvt l=20n nfin=1    $ 1 fin: one gate of load on s
-Ms2    mb   ckn  s    vdd pmos_lvt l=20n nfin=1    $ 1 fin: pairs Ms1
-Ms3    q    s    vdd  vdd pmos_lvt l=20n nfin=2    $ 2 fins: output into a few gates
-Ms4    q    s    vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: half of Ms3
-Ms5    ks1  q    vdd  vdd pmos_lvt l=20n nfin=1    $ 1 fin: keeper
-Ms6    s    ckp  ks1  vdd pmos_lvt l=20n nfin=1    $ 1 fin: keeper on while ck is low
-Ms7    s    ckn  ks0  vss nmos_lvt l=20n nfin=1    $ 1 fin: keeper on while ck is low
-Ms8    ks0  q    vss  vss nmos_lvt l=20n nfin=1    $ 1 fin: keeper
-
-Cw_ckn ckn vss {0.15f*wire_scale*cscale}
-Cw_ckp ckp vss {0.15f*wire_scale*cscale}
-Cw_m   m   vss {0.15f*wire_scale*cscale}
-Cw_mb  mb  vss {0.15f*wire_scale*cscale}
-Cw_km1 km1 vss {0.15f*wire_scale*cscale}
-Cw_km0 km0 vss {0.15f*wire_scale*cscale}
-Cw_s   s   vss {0.15f*wire_scale*cscale}
-Cw_q   q   vss {0.15f*wire_scale*cscale}
-Cw_ks1 ks1 vss {0.15f*wire_scale*cscale}
-Cw_ks0 ks0 vss {0.15f*wire_scale*cscale}
-
-.ends rx_divider_dff
-
-* ----------------------------------------------------------------------------
 * Divider
 * ----------------------------------------------------------------------------
 * A two-bit synchronous counter on the rising edge of clk, so div4 always
@@ -59,8 +12,8 @@ Cw_ks0 ks0 vss {0.15f*wire_scale*cscale}
 .subckt rx_divider clk rst_n div2 div2b div4 div4b vdd vss
 
 * counter
-X0     clk n0 q0 vdd vss rx_divider_dff
-X1     clk n1 q1 vdd vss rx_divider_dff
+X0     clk n0 q0 vdd vss rx_flop
+X1     clk n1 q1 vdd vss rx_flop
 
 * reset phase
 Mr1    rstb rst_n vdd vdd pmos_lvt l=20n nfin=1    $ 1 fin: static input, two gates of load

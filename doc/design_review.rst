@@ -34,8 +34,8 @@ The findings of the first reading are listed in the table below.
      - A 100 pF decap puts the package resonance at 712 MHz and doubles the ripple at the die. With 1 nF the package rings for about 10 ns, so a raw peak-to-peak over the first bits reads the ring.
      - high
      - The ripple figure is the 510 MHz Fourier component at the die over whole periods of the judged window, held at 30 to 33 mVpp. The decap is damped near sqrt(L/C). Judging starts after the ring has decayed below a tenth.
-     - lane prints ripple_mvpp and ripple_raw_mvpp; the Fourier measurement has a unit test on a two-tone signal; the supply_ring deck prints the ring at the start of the judged window.
-     - covered for the lane; clock_ripple waits.
+     - lane and clock_ripple print ripple_mvpp and ripple_raw_mvpp; the Fourier measurement has a unit test on a two-tone signal; the supply_ring deck prints the ring at the start of the judged window; clock_ripple starts the package at its 510 MHz steady state and prints the ring left at its first judged window (own row ripple_ring).
+     - covered: clock_ripple at ss gives 31.3 mVpp at the die (31.5 raw) with a ring of 0.6% of the ripple at its first window.
    * - DR-3
      - The model had the interpolator's relative phases but no absolute latency of the data and clock paths, which move by tens of ps between ss and ff, so the trained code can sample 0.15 UI off centre.
      - high
@@ -47,7 +47,7 @@ The findings of the first reading are listed in the table below.
      - high
      - The even slicer's output passes a latch transparent on the low clock, so both halves change after the falling edge. Budget of 15 ps setup and hold slack.
      - rx_demux bench with the real slicers and divider, printing setup and hold slack of both stages and halves for full-scale and 1 mV inputs (rows demux_slack and demux_words at tt).
-     - covered at tt; at ss and ff the full-scale slack holds (46 ps least) but the 1 mV case gave word errors, so those corners are open.
+     - covered: with the threshold search taken in one steadily clocked transient for each slicer after a one and after a zero, the least slack is 42.3 ps at tt, 51.8 ps at ss and 31.4 ps at ff with no word error at either input size (rx_demux bench; CI holds tt, make demux-corners runs ss and ff).
    * - DR-5
      - An eye search that waits for the checker to relock never finishes at a code inside the crossing, because noiseless PRBS7 repeats its errors every 127 bits.
      - high
@@ -64,8 +64,8 @@ The findings of the first reading are listed in the table below.
      - A reference made from VDDRX alone sits 17.5 mV off the data's mean when the chiplets' supplies sit at opposite ends of the band, and no corner shows it.
      - medium
      - Decks carry vddtx and vddrx as separate parameters. The reference was later moved to a VDDRX divider (SR-1), so the 17.5 mV is kept as a charged error instead.
-     - make target lane-supplies runs the lane with the supplies apart both ways.
-     - open: the make target exists but has not been run yet; the model case waits.
+     - make lane-supplies runs the lane, and make model-supplies the model alone, with the supplies apart both ways at tt.
+     - covered by runs: the model trains all sixteen lanes both ways, with margins of 0.72 UI (VDDTX high) and 0.56 UI (VDDRX high) against 0.81 UI with equal supplies. The lane's figures are in the datasheet.
    * - DR-8
      - The margin is twice the distance to the nearer bathtub edge, and each end of the clean run can lie a step inside the true edge, so the centring error reaches 0.089 UI with 4.5 ps steps.
      - medium
@@ -77,7 +77,7 @@ The findings of the first reading are listed in the table below.
      - medium
      - Budget 50 ohm +25% and -20%; the return loss row binds.
      - tx_driver_rout deck prints the output resistance; return_loss at every corner.
-     - covered by the tx_driver deck; return_loss waits.
+     - covered: the driver is 50.0, 60.5 and 41.7 ohm at tt, ss and ff, and the return_loss deck (both pads, transistors, 10 MHz to 5 GHz) gives -18.0, -15.2 and -17.3 dB.
    * - DR-10
      - About 7.5 mVpp of ripple reaches the preamp input, because the pad follows VDDRX through the termination and the filtered reference does not. The model eye then stands 7 mV taller.
      - medium
@@ -122,14 +122,14 @@ The findings of the second reading are listed in the table below. Each of them h
      - Mismatch is applied only in the offset bench. Six CML stages near unity gain give about 5.2 ps sigma of duty-cycle error at the slicer clock, against a 3 ps budget, and the slicers use opposite edges.
      - high
      - Run the clock path and interpolator with fixed mismatch seeds, report the worst step and reversals, give the model the worst duty-cycle error, and add duty-cycle correction if sizing cannot hold 3 ps.
-     - mismatch run of the clock path.
-     - open: the clock benches are later work.
+     - make clock-mismatch: clk_rx, clk_buffer, clk_interp and clk_c2c with eight delvtrand seeds, every code swept and the slicer clocks' high times read at eight codes; the worst duty-cycle error goes to the model through benches/clock_mismatch.txt.
+     - open: at tt the worst high-time error is 3.18 ps (seed 7), which comes from clk_c2c's own devices, so a duty-cycle correction in clk_c2c is still to be built; ss ran three seeds and ff none.
    * - SR-5
      - Ripple jitter depends on the interpolator code. At mid-quadrant the interpolator's output slew falls to 0.71 of its value at the quadrant boundary, and the jitter can reach 6.6 ps against the 6 ps limit.
      - medium
      - Measure ripple jitter at quadrant-boundary and mid-quadrant codes, print the worst, and give the model a sensitivity for each code.
-     - clock_ripple bench over codes.
-     - open: the clock_ripple bench is later work.
+     - clock_ripple bench at codes 0, 8, ..., 56, each judged over one whole ripple period, printing the worst.
+     - covered: at ss the quadrant-boundary codes read 3.55 to 3.81 ps and the mid-quadrant codes 2.70 to 2.81 ps against 6 ps. The model's 15 mV step sensitivity reads 19% under the bench (open in signoff/pending).
    * - SR-6
      - No edge is agreed between rx_demux and rx_gearbox, so a gearbox sampling on the rising edge behind its clock tree can catch a word that changed 25 ps after the same edge.
      - medium

@@ -88,12 +88,21 @@ Parameters assignments(const std::vector<std::string>& card) {
     return given;
 }
 
-// a size as a number or {name}
+// a size as a number, {name} or a product such as {40*scale}
 double size_of(const std::string& text, const Parameters& scope, const std::string& what) {
     if (text.size() > 2 && text.front() == '{' && text.back() == '}') {
-        const auto found = scope.find(text.substr(1, text.size() - 2));
-        if (found == scope.end()) throw std::runtime_error(what + ": no parameter for " + text);
-        return size_of(found->second, scope, what);
+        double product = 1;
+        for (const auto& factor : split_list(text.substr(1, text.size() - 2), '*')) {
+            const auto found = scope.find(factor);
+            if (found != scope.end())
+                product *= size_of(found->second, scope, what);
+            else if (!factor.empty() && (std::isdigit(static_cast<unsigned char>(factor[0])) || factor[0] == '.'))
+                product *= parse_number(factor, what);
+            else
+                throw std::runtime_error(what + ": no parameter for " + factor + " in " + text);
+        }
+        if (!(product > 0)) throw std::runtime_error(what + ": size " + text + " is not positive");
+        return product;
     }
     const double value = parse_number(text, what);
     if (!(value > 0)) throw std::runtime_error(what + ": size " + text + " is not positive");

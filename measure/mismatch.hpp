@@ -17,8 +17,9 @@ struct Transistor {
 };
 
 // Every transistor of a subcircuit of a flat SPICE netlist, through the
-// subcircuits that it instantiates. nfin and m may be numbers or {name} of a
-// subcircuit parameter. Throws on a missing cell or an unreadable size.
+// subcircuits that it instantiates. nfin and m may be numbers, {name} of a
+// subcircuit parameter or a product of them ({40*scale}). Throws on a missing
+// cell or an unreadable size.
 std::vector<Transistor> transistors_of(const std::string& netlist, const std::string& cell);
 
 // Standard normal number number 'index' of stream 'seed'; the same on every

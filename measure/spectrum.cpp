@@ -3,9 +3,14 @@
 // ----------------------------------------------------------------------------
 #include "spectrum.hpp"
 
+#include <fftw3.h>
+
 #include <algorithm>
 #include <cmath>
+#include <limits>
+#include <memory>
 #include <stdexcept>
+#include <type_traits>
 
 namespace measure {
 
@@ -52,37 +57,23 @@ Spectrum read_spectrum(const Table& table, const std::string& real_name, const s
 }
 
 // ----------------------------------------------------------------------------
-// Radix-2 FFT
+// FFT by FFTW
 // ----------------------------------------------------------------------------
 
+// FFTW_ESTIMATE plans from the size alone, so the data is not touched while
+// planning and every run takes the same plan, whatever the machine's load.
 void fft(std::vector<Complex>& data, bool inverse) {
     const std::size_t n = data.size();
     if (!is_power_of_two(n)) throw std::runtime_error("fft: size " + std::to_string(n) + " is not a power of two");
+    if (n > static_cast<std::size_t>(std::numeric_limits<int>::max()))
+        throw std::runtime_error("fft: size " + std::to_string(n) + " is too large");
 
-    // bit reversal
-    for (std::size_t i = 1, j = 0; i < n; ++i) {
-        std::size_t bit = n >> 1;
-        for (; j & bit; bit >>= 1) j ^= bit;
-        j ^= bit;
-        if (i < j) std::swap(data[i], data[j]);
-    }
-
-    // butterflies
-    const double sign = inverse ? 1.0 : -1.0;
-    for (std::size_t length = 2; length <= n; length <<= 1) {
-        const double angle = sign * 2.0 * pi / static_cast<double>(length);
-        const Complex unit(std::cos(angle), std::sin(angle));
-        for (std::size_t start = 0; start < n; start += length) {
-            Complex twiddle(1.0, 0.0);
-            for (std::size_t k = 0; k < length / 2; ++k) {
-                const Complex even = data[start + k];
-                const Complex odd = data[start + k + length / 2] * twiddle;
-                data[start + k] = even + odd;
-                data[start + k + length / 2] = even - odd;
-                twiddle *= unit;
-            }
-        }
-    }
+    auto* points = reinterpret_cast<fftw_complex*>(data.data());
+    const int sign = inverse ? FFTW_BACKWARD : FFTW_FORWARD;
+    const std::unique_ptr<std::remove_pointer_t<fftw_plan>, decltype(&fftw_destroy_plan)> plan(
+        fftw_plan_dft_1d(static_cast<int>(n), points, points, sign, FFTW_ESTIMATE), &fftw_destroy_plan);
+    if (!plan) throw std::runtime_error("fft: FFTW made no plan for size " + std::to_string(n));
+    fftw_execute(plan.get());
 }
 
 // ----------------------------------------------------------------------------

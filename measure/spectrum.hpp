@@ -33,8 +33,9 @@ struct Samples {
 // the scale starts at 0 Hz and rises in equal steps.
 Spectrum read_spectrum(const Table& table, const std::string& real_name, const std::string& imag_name);
 
-// In-place radix-2 FFT without scaling; the inverse uses exp(+j...). Throws
-// unless the size is a power of two.
+// In-place FFT by FFTW without scaling; the inverse uses exp(+j...). Throws
+// unless the size is a power of two. FFTW's planner is not thread-safe, so
+// calls must not run on several threads at once.
 void fft(std::vector<Complex>& data, bool inverse);
 
 // Integral of v(t) exp(-j 2 pi f t) dt for a waveform linear between its

@@ -12,7 +12,7 @@
 
 int main(int argc, char** argv) {
     return measure::run_tool("mismatch_alters", [&] {
-        const measure::Options options(argc, argv, {"netlist", "cell", "instance", "seed", "sigma-mv", "out"});
+        const measure::Options options(argc, argv, {"netlist", "cell", "instance", "seed", "sigma-mv", "out", "first-index"});
         std::ifstream file(options.text("netlist"));
         if (!file) throw std::runtime_error("cannot read " + options.text("netlist"));
         std::stringstream netlist;
@@ -29,7 +29,11 @@ int main(int argc, char** argv) {
         std::ofstream out(options.text("out"));
         if (!out) throw std::runtime_error("cannot write " + options.text("out"));
         out << "*ng_script\n";
-        std::uint64_t index = 0;
+        // A run that alters several cells under one seed gives each call its
+        // own range of the seed's numbers, so no two devices share a draw.
+        const long first = options.integer("first-index", 0);
+        if (first < 0) throw std::runtime_error("--first-index must not be negative");
+        std::uint64_t index = static_cast<std::uint64_t>(first);
         for (const auto& instance : instances) {
             for (const auto& device : devices) {
                 const double shift = measure::threshold_shift(sigma, device.fins, seed, index++);
@@ -39,6 +43,7 @@ int main(int argc, char** argv) {
             }
         }
         if (!out) throw std::runtime_error("cannot write " + options.text("out"));
-        measure::print_figure("transistors", static_cast<double>(index));
+        measure::print_figure("transistors", static_cast<double>(index - first));
+        measure::print_figure("next_index", static_cast<double>(index));
     });
 }

@@ -517,12 +517,14 @@ void case_code_zero(Tally& tally, const CornerInputs& inputs, bool clean_at_zero
 }
 
 // An even clean run whose edge codes fail with unequal counts: the code must
-// be the half-code centre rounded toward the edge with fewer errors.
+// be the half-code centre rounded toward the edge with fewer errors. The
+// reference sweep runs at mid trim and the logic at its calibrated trims, so a
+// skew whose reference run is even can still give the logic an odd run. The
+// skews are therefore tried in order of edge contrast, and the first whose
+// sweep by the logic shows an even run with unequal edges is judged.
 void case_even_run(Tally& tally, const CornerInputs& inputs) {
-    LaneConditions lane;
-    double best_skew = 0;
-    double best_contrast = -1;
-    for (int k = 0; k < 16; ++k) {
+    std::vector<std::pair<double, double>> candidates;  // contrast, skew
+    for (int k = 0; k < 48; ++k) {
         LaneConditions trial;
         trial.skew_ps = 0.25 * k;
         const EyeMap map = reference_map(inputs, trial, 32, 32, 7);
@@ -530,31 +532,44 @@ void case_even_run(Tally& tally, const CornerInputs& inputs) {
         if (run.length % 2 != 0 || run.length == codes) continue;
         const double low = static_cast<double>(map.errors[static_cast<std::size_t>((run.start + codes - 1) % codes)]);
         const double high = static_cast<double>(map.errors[static_cast<std::size_t>((run.end() + 1) % codes)]);
-        const double contrast = std::fabs(low - high) / (low + high);
-        if (contrast > best_contrast) {
-            best_contrast = contrast;
-            best_skew = trial.skew_ps;
-        }
+        candidates.emplace_back(std::fabs(low - high) / (low + high), trial.skew_ps);
     }
-    lane.skew_ps = best_skew;
-    Link link(inputs, {lane});
-    const auto r = train(link, false).front();
-    Verdict verdict;
-    verdict.require(best_contrast >= 0, "no skew gave an even reference run");
-    check_trained(verdict, inputs, lane, r, 7, 0);
+    std::stable_sort(candidates.begin(), candidates.end(),
+                     [](const auto& a, const auto& b) { return a.first > b.first; });
+    if (candidates.empty()) {
+        Verdict verdict;
+        verdict.require(false, "no skew gave an even reference run");
+        report(tally, "even_run_unequal_edges", verdict, -1, "no candidate skew");
+        return;
+    }
 
-    const LogicSweep sweep = sweep_of(r);
-    verdict.require(sweep.complete, "trace holds no full sweep");
-    const Run run = sweep.complete ? longest_run(sweep.map.clean) : Run{};
-    verdict.require(run.length > 0 && run.length % 2 == 0, "the logic's longest run has odd length " + std::to_string(run.length));
-    verdict.require(sweep.edge_low_errors >= 0 && sweep.edge_low_errors != sweep.edge_high_errors,
-                    "edge codes not measured or equal");
-    const int expected = sweep.complete ? centre_code(sweep) : -1;
-    verdict.require(r.pi_code == expected, "code " + std::to_string(r.pi_code) + " against " + std::to_string(expected));
-    char note[200];
-    std::snprintf(note, sizeof note, "skew %.2f ps, run %d+%d, edge errors %ld/%ld, code %d expected %d", lane.skew_ps,
-                  run.start, run.length, sweep.edge_low_errors, sweep.edge_high_errors, r.pi_code, expected);
-    report(tally, "even_run_unequal_edges", verdict, r.cycles, note);
+    for (std::size_t tried = 0; tried < candidates.size(); ++tried) {
+        LaneConditions lane;
+        lane.skew_ps = candidates[tried].second;
+        Link link(inputs, {lane});
+        const auto r = train(link, false).front();
+        const LogicSweep sweep = sweep_of(r);
+        const Run run = sweep.complete ? longest_run(sweep.map.clean) : Run{};
+        const bool even = run.length > 0 && run.length % 2 == 0 && sweep.edge_low_errors >= 0
+                          && sweep.edge_low_errors != sweep.edge_high_errors;
+        if (!even && tried + 1 < candidates.size()) continue;
+
+        Verdict verdict;
+        check_trained(verdict, inputs, lane, r, 7, 0);
+        verdict.require(sweep.complete, "trace holds no full sweep");
+        verdict.require(run.length > 0 && run.length % 2 == 0,
+                        "the logic's longest run has odd length " + std::to_string(run.length));
+        verdict.require(sweep.edge_low_errors >= 0 && sweep.edge_low_errors != sweep.edge_high_errors,
+                        "edge codes not measured or equal");
+        const int expected = sweep.complete ? centre_code(sweep) : -1;
+        verdict.require(r.pi_code == expected, "code " + std::to_string(r.pi_code) + " against " + std::to_string(expected));
+        char note[240];
+        std::snprintf(note, sizeof note, "skew %.2f ps (%zu of %zu tried), run %d+%d, edge errors %ld/%ld, code %d expected %d",
+                      lane.skew_ps, tried + 1, candidates.size(), run.start, run.length, sweep.edge_low_errors,
+                      sweep.edge_high_errors, r.pi_code, expected);
+        report(tally, "even_run_unequal_edges", verdict, r.cycles, note);
+        return;
+    }
 }
 
 // Each case runs on its own, so one that throws is a listed failure.

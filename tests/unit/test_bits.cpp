@@ -2,13 +2,19 @@
 // test_bits.cpp  PRBS sources, bit sampling and comparison
 // ----------------------------------------------------------------------------
 #include "bits.hpp"
-#include "check.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include <algorithm>
+#include <cmath>
+#include <exception>
 #include <fstream>
 #include <set>
 #include <string>
 #include <vector>
+
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -70,12 +76,12 @@ measure::Table clocked_words(const std::vector<std::vector<int>>& words) {
 // PRBS
 // ----------------------------------------------------------------------------
 
-TEST_CASE(prbs7_known_prefix) {
+TEST_CASE("prbs7_known_prefix", "[bits]") {
     const auto bits = measure::prbs(7, 0x7f, 24);
     CHECK(as_text(bits) == "000000100000110000101000");
 }
 
-TEST_CASE(prbs_follows_its_polynomial_not_the_reciprocal) {
+TEST_CASE("prbs_follows_its_polynomial_not_the_reciprocal", "[bits]") {
     const int orders[] = {7, 9, 11, 31};
     const int taps[] = {6, 5, 9, 28};
     for (int n = 0; n < 4; ++n) {
@@ -90,7 +96,7 @@ TEST_CASE(prbs_follows_its_polynomial_not_the_reciprocal) {
     }
 }
 
-TEST_CASE(prbs_is_maximal_length) {
+TEST_CASE("prbs_is_maximal_length", "[bits]") {
     for (const int order : {7, 9, 11}) {
         const std::size_t period = (std::size_t{1} << order) - 1;
         const auto bits = measure::prbs(order, 0x55 & ((1u << order) - 1), 2 * period + order);
@@ -104,21 +110,21 @@ TEST_CASE(prbs_is_maximal_length) {
             windows.insert(window);
         }
         CHECK(ones == (period + 1) / 2);
-        CHECK(windows.size() == period);
+        REQUIRE(windows.size() == period);
     }
 }
 
-TEST_CASE(prbs_rejects_bad_seed_and_order) {
-    CHECK_THROWS(measure::prbs(7, 0, 10));
-    CHECK_THROWS(measure::prbs(7, 0x80, 10));
-    CHECK_THROWS(measure::prbs(8, 1, 10));
+TEST_CASE("prbs_rejects_bad_seed_and_order", "[bits]") {
+    CHECK_THROWS_AS(measure::prbs(7, 0, 10), std::exception);
+    CHECK_THROWS_AS(measure::prbs(7, 0x80, 10), std::exception);
+    CHECK_THROWS_AS(measure::prbs(8, 1, 10), std::exception);
 }
 
 // ----------------------------------------------------------------------------
 // Comparison
 // ----------------------------------------------------------------------------
 
-TEST_CASE(compare_finds_shift_and_counts_errors) {
+TEST_CASE("compare_finds_shift_and_counts_errors", "[bits]") {
     const auto sent = measure::prbs(7, 0x7f, 400);
     std::vector<int> received(12, 1);
     const auto payload = flipped(slice(sent, 53, 254), {0, 100, 253});
@@ -130,7 +136,7 @@ TEST_CASE(compare_finds_shift_and_counts_errors) {
     CHECK(result.shift == 53);
 }
 
-TEST_CASE(compare_picks_fewest_errors_in_either_order) {
+TEST_CASE("compare_picks_fewest_errors_in_either_order", "[bits]") {
     const auto pattern = measure::prbs(11, 0x3a5, 100);
     const auto filler = measure::prbs(9, 0x1ff, 30);
     const auto build = [&](const std::vector<std::vector<int>>& copies) {
@@ -158,7 +164,7 @@ TEST_CASE(compare_picks_fewest_errors_in_either_order) {
     CHECK(last.shift == 290);
 }
 
-TEST_CASE(compare_counts_inverted_data_as_errors) {
+TEST_CASE("compare_counts_inverted_data_as_errors", "[bits]") {
     const auto sent = measure::prbs(7, 0x7f, 300);
     auto received = slice(sent, 20, 200);
     for (auto& bit : received) bit ^= 1;
@@ -166,42 +172,43 @@ TEST_CASE(compare_counts_inverted_data_as_errors) {
     CHECK(result.errors > 50);
 }
 
-TEST_CASE(compare_rejects_short_streams) {
+TEST_CASE("compare_rejects_short_streams", "[bits]") {
     const auto sent = measure::prbs(7, 0x7f, 100);
-    CHECK_THROWS(measure::compare_aligned(sent, slice(sent, 0, 10), 10));
-    CHECK_THROWS(measure::compare_aligned(sent, measure::prbs(7, 0x7f, 120), 10));
-    CHECK_THROWS(measure::compare_aligned(sent, {}, 0));
+    CHECK_THROWS_AS(measure::compare_aligned(sent, slice(sent, 0, 10), 10), std::exception);
+    CHECK_THROWS_AS(measure::compare_aligned(sent, measure::prbs(7, 0x7f, 120), 10), std::exception);
+    CHECK_THROWS_AS(measure::compare_aligned(sent, {}, 0), std::exception);
 }
 
-TEST_CASE(read_bits_ignores_whitespace) {
+TEST_CASE("read_bits_ignores_whitespace", "[bits]") {
     const auto bits = measure::read_bits(write_file("bits_ok.txt", "0101 1\n10\n\t1"));
     CHECK(as_text(bits) == "01011101");
 }
 
-TEST_CASE(read_bits_rejects_garbage) {
-    CHECK_THROWS(measure::read_bits(write_file("bits_bad.txt", "0101x1\n")));
-    CHECK_THROWS(measure::read_bits(write_file("bits_two.txt", "01 2\n")));
-    CHECK_THROWS(measure::read_bits(write_file("bits_empty.txt", " \n\n")));
-    CHECK_THROWS(measure::read_bits("build/no_such_bits.txt"));
+TEST_CASE("read_bits_rejects_garbage", "[bits]") {
+    CHECK_THROWS_AS(measure::read_bits(write_file("bits_bad.txt", "0101x1\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_bits(write_file("bits_two.txt", "01 2\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_bits(write_file("bits_empty.txt", " \n\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_bits("build/no_such_bits.txt"), std::exception);
 }
 
 // ----------------------------------------------------------------------------
 // Sampling
 // ----------------------------------------------------------------------------
 
-TEST_CASE(crossings_interpolate_in_each_direction) {
+TEST_CASE("crossings_interpolate_in_each_direction", "[bits]") {
     const std::vector<double> t{0.0, 1e-9, 1.02e-9, 2e-9, 2.04e-9, 3e-9};
     const std::vector<double> v{0.0, 0.0, 0.7, 0.7, 0.0, 0.0};
     const auto up = measure::crossings(t, v, 0.35, measure::Edge::rising, 0.0);
     const auto down = measure::crossings(t, v, 0.35, measure::Edge::falling, 0.0);
-    CHECK(up.size() == 1 && down.size() == 1);
-    CHECK_NEAR(up[0] / 1e-12, 1010.0, 1e-3);
-    CHECK_NEAR(down[0] / 1e-12, 2020.0, 1e-3);
-    CHECK(measure::crossings(t, v, 0.35, measure::Edge::rising, 1.5e-9).empty());
-    CHECK_THROWS(measure::crossings(t, v, 0.35, measure::Edge::rising, 4e-9));
+    REQUIRE(up.size() == 1);
+    REQUIRE(down.size() == 1);
+    CHECK_THAT(up[0] / 1e-12, WithinAbs(1010.0, 1e-3));
+    CHECK_THAT(down[0] / 1e-12, WithinAbs(2020.0, 1e-3));
+    REQUIRE(measure::crossings(t, v, 0.35, measure::Edge::rising, 1.5e-9).empty());
+    CHECK_THROWS_AS(measure::crossings(t, v, 0.35, measure::Edge::rising, 4e-9), std::exception);
 }
 
-TEST_CASE(sample_words_follow_the_chosen_edge) {
+TEST_CASE("sample_words_follow_the_chosen_edge", "[bits]") {
     const std::vector<std::vector<int>> words{{1, 0, 0, 0}, {0, 1, 0, 1}, {1, 1, 0, 0}, {0, 0, 1, 1}};
     const auto table = clocked_words(words);
     const std::vector<std::string> data{"d0", "d1", "d2", "d3"};
@@ -216,20 +223,19 @@ TEST_CASE(sample_words_follow_the_chosen_edge) {
     CHECK(as_text(late) == "010111000011");
 }
 
-TEST_CASE(sample_words_keep_the_column_order) {
+TEST_CASE("sample_words_keep_the_column_order", "[bits]") {
     const std::vector<std::vector<int>> words{{1, 0, 0, 0}, {0, 1, 0, 1}};
     const auto table = clocked_words(words);
     const auto bits = measure::sample_words(table, "clk", measure::Edge::rising, {"d3", "d2", "d1", "d0"}, 0.35, 0.0);
     CHECK(as_text(bits) == "00011010");
 }
 
-TEST_CASE(sample_words_reject_missing_columns_and_edges) {
+TEST_CASE("sample_words_reject_missing_columns_and_edges", "[bits]") {
     const auto table = clocked_words({{1, 0}, {0, 1}});
-    CHECK_THROWS(measure::sample_words(table, "clk", measure::Edge::rising, {"d0", "d9"}, 0.35, 0.0));
-    CHECK_THROWS(measure::sample_words(table, "nope", measure::Edge::rising, {"d0"}, 0.35, 0.0));
-    CHECK_THROWS(measure::sample_words(table, "clk", measure::Edge::rising, {}, 0.35, 0.0));
-    CHECK_THROWS(measure::sample_words(table, "clk", measure::Edge::rising, {"d0"}, 0.9, 0.0));
-    CHECK_THROWS(measure::parse_edge("both"));
+    CHECK_THROWS_AS(measure::sample_words(table, "clk", measure::Edge::rising, {"d0", "d9"}, 0.35, 0.0),
+                    std::exception);
+    CHECK_THROWS_AS(measure::sample_words(table, "nope", measure::Edge::rising, {"d0"}, 0.35, 0.0), std::exception);
+    CHECK_THROWS_AS(measure::sample_words(table, "clk", measure::Edge::rising, {}, 0.35, 0.0), std::exception);
+    CHECK_THROWS_AS(measure::sample_words(table, "clk", measure::Edge::rising, {"d0"}, 0.9, 0.0), std::exception);
+    CHECK_THROWS_AS(measure::parse_edge("both"), std::exception);
 }
-
-TEST_MAIN("bits")

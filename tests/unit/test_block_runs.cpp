@@ -2,15 +2,20 @@
 // test_block_runs.cpp  model inputs from the block runs
 // ----------------------------------------------------------------------------
 #include "block_runs.hpp"
-#include "check.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <exception>
 #include <fstream>
 #include <functional>
 #include <string>
 #include <vector>
+
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -51,26 +56,26 @@ std::string temporary(const std::string& name) {
 // Periodic sources
 // ----------------------------------------------------------------------------
 
-TEST_CASE(series_recovers_mean_harmonics_and_phase_from_the_window_start) {
+TEST_CASE("series_recovers_mean_harmonics_and_phase_from_the_window_start", "[block_runs]") {
     const auto wave = sampled(clock_like, 3 * period);
     const double from = 0.7 * period;
     const auto series = measure::periodic_series(wave.time, wave.v, from, period, 4);
-    CHECK_NEAR(series.mean, 0.5, 1e-4);
-    CHECK(series.harmonics.size() == 4);
-    CHECK_NEAR(series.harmonics[0].amplitude, 0.1, 1e-4);
-    CHECK_NEAR(series.harmonics[1].amplitude, 0.0, 1e-4);
-    CHECK_NEAR(series.harmonics[2].amplitude, 0.02, 1e-4);
+    CHECK_THAT(series.mean, WithinAbs(0.5, 1e-4));
+    REQUIRE(series.harmonics.size() == 4);
+    CHECK_THAT(series.harmonics[0].amplitude, WithinAbs(0.1, 1e-4));
+    CHECK_THAT(series.harmonics[1].amplitude, WithinAbs(0.0, 1e-4));
+    CHECK_THAT(series.harmonics[2].amplitude, WithinAbs(0.02, 1e-4));
     // the first harmonic's phase moves by 0.7 of a turn with the window
-    CHECK_NEAR(std::remainder(series.harmonics[0].phase - (0.3 + 2 * pi * 0.7), 2 * pi), 0.0, 1e-3);
+    CHECK_THAT(std::remainder(series.harmonics[0].phase - (0.3 + 2 * pi * 0.7), 2 * pi), WithinAbs(0.0, 1e-3));
     for (double t : {0.0, 37 * ps, 110 * ps, 199 * ps})
-        CHECK_NEAR(measure::series_value(series, t), clock_like(from + t), 2e-4);
+        CHECK_THAT(measure::series_value(series, t), WithinAbs(clock_like(from + t), 2e-4));
 }
 
-TEST_CASE(series_rejects_bad_requests) {
+TEST_CASE("series_rejects_bad_requests", "[block_runs]") {
     const auto wave = sampled(clock_like, 3 * period);
-    CHECK_THROWS(measure::periodic_series(wave.time, wave.v, 0.0, period, 0));
-    CHECK_THROWS(measure::periodic_series(wave.time, wave.v, 2.5 * period, period, 3));
-    CHECK_THROWS(measure::periodic_series(wave.time, wave.v, 0.0, -period, 3));
+    CHECK_THROWS_AS(measure::periodic_series(wave.time, wave.v, 0.0, period, 0), std::exception);
+    CHECK_THROWS_AS(measure::periodic_series(wave.time, wave.v, 2.5 * period, period, 3), std::exception);
+    CHECK_THROWS_AS(measure::periodic_series(wave.time, wave.v, 0.0, -period, 3), std::exception);
 }
 
 // ----------------------------------------------------------------------------
@@ -92,32 +97,41 @@ measure::ScheduleSetup setup_for_tests() {
     return setup;
 }
 
-TEST_CASE(schedule_windows_have_the_planned_lengths) {
+TEST_CASE("schedule_windows_have_the_planned_lengths", "[block_runs]") {
     const auto windows = measure::code_schedule(setup_for_tests());
-    CHECK(windows.size() == 1 + 63 + 1 + 16);
+    REQUIRE(windows.size() == 1 + 63 + 1 + 16);
     CHECK(windows[0].kind == "settle");
-    CHECK_NEAR(windows[0].end, 1690 * ps, 1e-3 * ps);
-    CHECK(windows[1].kind == "plus" && windows[1].code == 0);
-    CHECK_NEAR(windows[1].supply_step, 0.015, 1e-12);
-    CHECK(windows[2].kind == "minus" && windows[2].code == 0);
-    CHECK_NEAR(windows[2].supply_step, -0.015, 1e-12);
-    CHECK_NEAR(windows[2].end - windows[2].start, 400 * ps, 1e-3 * ps);
-    CHECK(windows[3].kind == "step" && windows[3].code == 1);
-    CHECK_NEAR(windows[3].end - windows[3].start, 403.125 * ps, 1e-3 * ps);
+    CHECK_THAT(windows[0].end, WithinAbs(1690 * ps, 1e-3 * ps));
+    CHECK(windows[1].kind == "plus");
+    CHECK(windows[1].code == 0);
+    CHECK_THAT(windows[1].supply_step, WithinAbs(0.015, 1e-12));
+    CHECK(windows[2].kind == "minus");
+    CHECK(windows[2].code == 0);
+    CHECK_THAT(windows[2].supply_step, WithinAbs(-0.015, 1e-12));
+    CHECK_THAT(windows[2].end - windows[2].start, WithinAbs(400 * ps, 1e-3 * ps));
+    CHECK(windows[3].kind == "step");
+    CHECK(windows[3].code == 1);
+    CHECK_THAT(windows[3].end - windows[3].start, WithinAbs(403.125 * ps, 1e-3 * ps));
     // code 8 is followed by its supply steps, code 16 gets five periods
-    CHECK(windows[10].code == 8 && windows[11].kind == "plus" && windows[12].kind == "minus");
+    CHECK(windows[10].code == 8);
+    CHECK(windows[11].kind == "plus");
+    CHECK(windows[12].kind == "minus");
     CHECK(windows[20].code == 16);
-    CHECK_NEAR(windows[20].end - windows[20].start, 1003.125 * ps, 1e-3 * ps);
-    CHECK(windows[72].kind == "minus" && windows[72].code == 56);
-    CHECK(windows[79].kind == "step" && windows[79].code == 63);
-    CHECK(windows[80].kind == "repeat" && windows[80].code == 0);
-    CHECK_NEAR(windows[80].end - windows[80].start, 1003.125 * ps, 1e-3 * ps);
-    for (std::size_t i = 1; i < windows.size(); ++i) CHECK_NEAR(windows[i].start, windows[i - 1].end, 1e-6 * ps);
+    CHECK_THAT(windows[20].end - windows[20].start, WithinAbs(1003.125 * ps, 1e-3 * ps));
+    CHECK(windows[72].kind == "minus");
+    CHECK(windows[72].code == 56);
+    CHECK(windows[79].kind == "step");
+    CHECK(windows[79].code == 63);
+    CHECK(windows[80].kind == "repeat");
+    CHECK(windows[80].code == 0);
+    CHECK_THAT(windows[80].end - windows[80].start, WithinAbs(1003.125 * ps, 1e-3 * ps));
+    for (std::size_t i = 1; i < windows.size(); ++i)
+        CHECK_THAT(windows[i].start, WithinAbs(windows[i - 1].end, 1e-6 * ps));
 }
 
 // An ideal interpolator whose phase rises T/64 a code keeps every judged
 // edge exactly `lead` ahead of its window's end.
-TEST_CASE(schedule_keeps_the_judged_edge_in_place) {
+TEST_CASE("schedule_keeps_the_judged_edge_in_place", "[block_runs]") {
     const auto setup = setup_for_tests();
     const auto windows = measure::code_schedule(setup);
     for (const auto& window : windows) {
@@ -125,55 +139,56 @@ TEST_CASE(schedule_keeps_the_judged_edge_in_place) {
         std::vector<double> edges;
         for (int k = -2; k < 200; ++k) edges.push_back(phase + k * period);
         const double judged = measure::last_edge(edges, window.start, window.end + 40 * ps);
-        CHECK_NEAR(window.end - judged, setup.lead, 1e-3 * ps);
+        CHECK_THAT(window.end - judged, WithinAbs(setup.lead, 1e-3 * ps));
     }
 }
 
-TEST_CASE(schedule_rejects_bad_setups) {
+TEST_CASE("schedule_rejects_bad_setups", "[block_runs]") {
     auto setup = setup_for_tests();
     setup.lead = 250 * ps;
-    CHECK_THROWS(measure::code_schedule(setup));
+    CHECK_THROWS_AS(measure::code_schedule(setup), std::exception);
     setup = setup_for_tests();
     setup.sensitivity_codes = {64};
-    CHECK_THROWS(measure::code_schedule(setup));
+    CHECK_THROWS_AS(measure::code_schedule(setup), std::exception);
     setup = setup_for_tests();
     setup.step_periods = 0;
-    CHECK_THROWS(measure::code_schedule(setup));
+    CHECK_THROWS_AS(measure::code_schedule(setup), std::exception);
     setup = setup_for_tests();
     setup.long_periods = 0;
-    CHECK_THROWS(measure::code_schedule(setup));
+    CHECK_THROWS_AS(measure::code_schedule(setup), std::exception);
 }
 
-TEST_CASE(windows_round_trip_and_garbled_files_fail) {
+TEST_CASE("windows_round_trip_and_garbled_files_fail", "[block_runs]") {
     const auto windows = measure::code_schedule(setup_for_tests());
     const auto path = temporary("windows.txt");
     measure::write_windows(path, windows);
     const auto back = measure::read_windows(path);
-    CHECK(back.size() == windows.size());
-    CHECK(back[11].kind == "plus" && back[11].code == 8);
-    CHECK_NEAR(back[11].start, windows[11].start, 1e-6 * ps);
+    REQUIRE(back.size() == windows.size());
+    CHECK(back[11].kind == "plus");
+    CHECK(back[11].code == 8);
+    CHECK_THAT(back[11].start, WithinAbs(windows[11].start, 1e-6 * ps));
 
     std::ofstream(temporary("garbled.txt")) << "step 3 1e-9 oops 0\n";
-    CHECK_THROWS(measure::read_windows(temporary("garbled.txt")));
+    CHECK_THROWS_AS(measure::read_windows(temporary("garbled.txt")), std::exception);
     std::ofstream(temporary("backwards.txt")) << "step 3 2e-9 1e-9 0\n";
-    CHECK_THROWS(measure::read_windows(temporary("backwards.txt")));
+    CHECK_THROWS_AS(measure::read_windows(temporary("backwards.txt")), std::exception);
     std::ofstream(temporary("empty.txt")) << "# nothing\n";
-    CHECK_THROWS(measure::read_windows(temporary("empty.txt")));
-    CHECK_THROWS(measure::read_windows(temporary("missing.txt")));
+    CHECK_THROWS_AS(measure::read_windows(temporary("empty.txt")), std::exception);
+    CHECK_THROWS_AS(measure::read_windows(temporary("missing.txt")), std::exception);
 }
 
-TEST_CASE(last_edge_picks_the_latest_inside_the_window) {
+TEST_CASE("last_edge_picks_the_latest_inside_the_window", "[block_runs]") {
     const std::vector<double> edges{10 * ps, 210 * ps, 410 * ps};
-    CHECK_NEAR(measure::last_edge(edges, 0.0, 300 * ps), 210 * ps, 1e-6 * ps);
-    CHECK_NEAR(measure::last_edge(edges, 210 * ps, 410 * ps), 410 * ps, 1e-6 * ps);
-    CHECK_THROWS(measure::last_edge(edges, 420 * ps, 600 * ps));
+    CHECK_THAT(measure::last_edge(edges, 0.0, 300 * ps), WithinAbs(210 * ps, 1e-6 * ps));
+    CHECK_THAT(measure::last_edge(edges, 210 * ps, 410 * ps), WithinAbs(410 * ps, 1e-6 * ps));
+    CHECK_THROWS_AS(measure::last_edge(edges, 420 * ps, 600 * ps), std::exception);
 }
 
 // ----------------------------------------------------------------------------
 // Slicer sampling instant
 // ----------------------------------------------------------------------------
 
-TEST_CASE(boundary_lies_between_the_last_early_and_first_late_crossing) {
+TEST_CASE("boundary_lies_between_the_last_early_and_first_late_crossing", "[block_runs]") {
     std::vector<measure::DecisionSample> samples;
     for (int k = 0; k < 34; ++k) {
         const double offset = (-50.0 + 3.0 * k) * ps;
@@ -183,31 +198,31 @@ TEST_CASE(boundary_lies_between_the_last_early_and_first_late_crossing) {
     std::reverse(samples.begin(), samples.end());
     std::rotate(samples.begin(), samples.begin() + 11, samples.end());
     const auto boundary = measure::decision_boundary(samples);
-    CHECK_NEAR(boundary.at, 11.5 * ps, 1e-3 * ps);
-    CHECK_NEAR(boundary.gap, 3 * ps, 1e-3 * ps);
+    CHECK_THAT(boundary.at, WithinAbs(11.5 * ps, 1e-3 * ps));
+    CHECK_THAT(boundary.gap, WithinAbs(3 * ps, 1e-3 * ps));
     CHECK(boundary.misplaced == 0);
     CHECK(boundary.samples == 34);
 
     // a boundary at -20 ps is found as well, so the sign is not assumed
     for (auto& sample : samples) sample.before = sample.offset < -20 * ps;
-    CHECK_NEAR(measure::decision_boundary(samples).at, -21.5 * ps, 1e-3 * ps);
+    CHECK_THAT(measure::decision_boundary(samples).at, WithinAbs(-21.5 * ps, 1e-3 * ps));
 }
 
-TEST_CASE(boundary_counts_a_misplaced_decision) {
+TEST_CASE("boundary_counts_a_misplaced_decision", "[block_runs]") {
     std::vector<measure::DecisionSample> samples;
     for (int k = 0; k < 20; ++k) samples.push_back({(k - 10) * ps, k < 10});
     samples[3].before = false;
     const auto boundary = measure::decision_boundary(samples);
     CHECK(boundary.misplaced == 1);
-    CHECK_NEAR(boundary.at, -0.5 * ps, 1e-3 * ps);
+    CHECK_THAT(boundary.at, WithinAbs(-0.5 * ps, 1e-3 * ps));
 }
 
-TEST_CASE(boundary_needs_both_kinds_of_decision) {
+TEST_CASE("boundary_needs_both_kinds_of_decision", "[block_runs]") {
     std::vector<measure::DecisionSample> samples{{-5 * ps, true}, {5 * ps, true}};
-    CHECK_THROWS(measure::decision_boundary(samples));
+    CHECK_THROWS_AS(measure::decision_boundary(samples), std::exception);
     samples = {{-5 * ps, false}, {5 * ps, false}};
-    CHECK_THROWS(measure::decision_boundary(samples));
-    CHECK_THROWS(measure::decision_boundary({}));
+    CHECK_THROWS_AS(measure::decision_boundary(samples), std::exception);
+    CHECK_THROWS_AS(measure::decision_boundary({}), std::exception);
 }
 
 // ----------------------------------------------------------------------------
@@ -225,58 +240,59 @@ double baseline(double t) {
     return -0.175 + 0.003 * std::sin(2 * pi * t / (800 * ps)) + 0.001 * std::cos(2 * pi * t / (200 * ps));
 }
 
-TEST_CASE(pulse_is_recovered_from_a_repeating_baseline) {
+TEST_CASE("pulse_is_recovered_from_a_repeating_baseline", "[block_runs]") {
     const auto wave = sampled([](double t) { return baseline(t) + triangle(t); }, 4.5e-9);
     const auto pulse = measure::pulse_response(wave.time, wave.v, 1.4e-9, 800 * ps, 2.6e-9, 100 * ps, 1800 * ps, 1 * ps);
-    CHECK(pulse.size() == 1901);
-    CHECK_NEAR(pulse.front().first, -100 * ps, 1e-6 * ps);
+    REQUIRE(pulse.size() == 1901);
+    CHECK_THAT(pulse.front().first, WithinAbs(-100 * ps, 1e-6 * ps));
     double peak = 0.0;
     double peak_time = 0.0;
     for (const auto& [tau, value] : pulse) {
-        CHECK_NEAR(value, triangle(2.6e-9 + tau), 1e-3);
+        CHECK_THAT(value, WithinAbs(triangle(2.6e-9 + tau), 1e-3));
         if (value > peak) {
             peak = value;
             peak_time = tau;
         }
     }
-    CHECK_NEAR(peak, 0.1, 2e-3);
-    CHECK_NEAR(peak_time, 300 * ps, 2 * ps);
+    CHECK_THAT(peak, WithinAbs(0.1, 2e-3));
+    CHECK_THAT(peak_time, WithinAbs(300 * ps, 2 * ps));
 }
 
-TEST_CASE(pulse_windows_must_be_covered) {
+TEST_CASE("pulse_windows_must_be_covered", "[block_runs]") {
     const auto wave = sampled(baseline, 4.0e-9);
-    CHECK_THROWS(measure::pulse_response(wave.time, wave.v, 3.5e-9, 800 * ps, 2.6e-9, 100 * ps, 1800 * ps, 1 * ps));
-    CHECK_THROWS(measure::pulse_response(wave.time, wave.v, 1.4e-9, 800 * ps, 2.6e-9, 100 * ps, 1800 * ps, 1 * ps));
-    CHECK_THROWS(measure::pulse_response(wave.time, wave.v, 1.4e-9, 800 * ps, 1.0e-9, 100 * ps, 500 * ps, 0.0));
+    CHECK_THROWS_AS(measure::pulse_response(wave.time, wave.v, 3.5e-9, 800 * ps, 2.6e-9, 100 * ps, 1800 * ps, 1 * ps),
+                    std::exception);
+    CHECK_THROWS_AS(measure::pulse_response(wave.time, wave.v, 1.4e-9, 800 * ps, 2.6e-9, 100 * ps, 1800 * ps, 1 * ps),
+                    std::exception);
+    CHECK_THROWS_AS(measure::pulse_response(wave.time, wave.v, 1.4e-9, 800 * ps, 1.0e-9, 100 * ps, 500 * ps, 0.0),
+                    std::exception);
 }
 
-TEST_CASE(window_mean_of_a_ramp) {
+TEST_CASE("window_mean_of_a_ramp", "[block_runs]") {
     const auto wave = sampled([](double t) { return 2.0 * t / (100 * ps); }, 1e-9);
-    CHECK_NEAR(measure::window_mean(wave.time, wave.v, 100 * ps, 300 * ps), 4.0, 1e-9);
-    CHECK_THROWS(measure::window_mean(wave.time, wave.v, 300 * ps, 100 * ps));
-    CHECK_THROWS(measure::window_mean(wave.time, wave.v, 900 * ps, 1100 * ps));
+    CHECK_THAT(measure::window_mean(wave.time, wave.v, 100 * ps, 300 * ps), WithinAbs(4.0, 1e-9));
+    CHECK_THROWS_AS(measure::window_mean(wave.time, wave.v, 300 * ps, 100 * ps), std::exception);
+    CHECK_THROWS_AS(measure::window_mean(wave.time, wave.v, 900 * ps, 1100 * ps), std::exception);
 }
 
 // a falling first-order step of 20 mV with a 10 ps time constant
-TEST_CASE(step_is_normalised_to_its_final_value) {
+TEST_CASE("step_is_normalised_to_its_final_value", "[block_runs]") {
     const double at = 100 * ps;
     const auto wave = sampled([&](double t) {
         return t < at ? 0.3 : 0.3 - 0.02 * (1.0 - std::exp(-(t - at) / (10 * ps)));
     }, 600 * ps);
     const auto step = measure::normalised_step(wave.time, wave.v, at, 20 * ps, 400 * ps, 1 * ps);
-    CHECK_NEAR(step.front().second, 0.0, 1e-3);
-    CHECK_NEAR(step.back().second, 1.0, 1e-6);
+    CHECK_THAT(step.front().second, WithinAbs(0.0, 1e-3));
+    CHECK_THAT(step.back().second, WithinAbs(1.0, 1e-6));
     for (const auto& [tau, value] : step)
-        if (std::fabs(tau - 10 * ps) < 0.1 * ps) CHECK_NEAR(value, 1.0 - std::exp(-1.0), 0.01);
+        if (std::fabs(tau - 10 * ps) < 0.1 * ps) CHECK_THAT(value, WithinAbs(1.0 - std::exp(-1.0), 0.01));
 
     const auto flat = sampled([](double) { return 0.3; }, 600 * ps);
-    CHECK_THROWS(measure::normalised_step(flat.time, flat.v, at, 20 * ps, 400 * ps, 1 * ps));
+    CHECK_THROWS_AS(measure::normalised_step(flat.time, flat.v, at, 20 * ps, 400 * ps, 1 * ps), std::exception);
 }
 
-TEST_CASE(latency_unwraps_to_the_nearest_whole_period) {
-    CHECK_NEAR(measure::unwrap_latency(30 * ps, 235 * ps, period), 230 * ps, 1e-6 * ps);
-    CHECK_NEAR(measure::unwrap_latency(30 * ps, 120 * ps, period), 30 * ps, 1e-6 * ps);
-    CHECK_NEAR(measure::unwrap_latency(190 * ps, 10 * ps, period), -10 * ps, 1e-6 * ps);
+TEST_CASE("latency_unwraps_to_the_nearest_whole_period", "[block_runs]") {
+    CHECK_THAT(measure::unwrap_latency(30 * ps, 235 * ps, period), WithinAbs(230 * ps, 1e-6 * ps));
+    CHECK_THAT(measure::unwrap_latency(30 * ps, 120 * ps, period), WithinAbs(30 * ps, 1e-6 * ps));
+    CHECK_THAT(measure::unwrap_latency(190 * ps, 10 * ps, period), WithinAbs(-10 * ps, 1e-6 * ps));
 }
-
-TEST_MAIN("block_runs")

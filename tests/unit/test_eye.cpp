@@ -2,12 +2,17 @@
 // test_eye.cpp  eye height, width and centre
 // ----------------------------------------------------------------------------
 #include "bits.hpp"
-#include "check.hpp"
 #include "eye.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include <algorithm>
 #include <cmath>
+#include <exception>
 #include <vector>
+
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -71,32 +76,33 @@ std::size_t next_bit(const std::vector<int>& bits, int value, std::size_t from) 
 
 // Edges of 40 ps crossing mid-level at 20 ps, with +-5 ps of pattern skew:
 // open from 25 ps to 115 ps, so 0.9 UI centred at 70 ps.
-TEST_CASE(clean_eye_with_skewed_edges) {
+TEST_CASE("clean_eye_with_skewed_edges", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const double start = 1e-9 + 3 * ui;
     const auto wave = nrz(levels_of(bits, 0.1, -0.1), start, 40 * ps, 5 * ps, -5 * ps);
 
     const auto eye = measure::measure_eye(wave.time, wave.v, bits, setup_at(1e-9, 5));
-    CHECK_NEAR(eye.height, 0.2, 1e-9);
-    CHECK_NEAR(eye.width_ui, 0.9, 0.002);
-    CHECK_NEAR(eye.centre / ps, 70.0, 0.3);
+    CHECK_THAT(eye.height, WithinAbs(0.2, 1e-9));
+    CHECK_THAT(eye.width_ui, WithinAbs(0.9, 0.002));
+    CHECK_THAT(eye.centre / ps, WithinAbs(70.0, 0.3));
     CHECK(eye.bit_offset == 3);
-    CHECK_NEAR((eye.centre_time - start) / ps, 70.0, 0.3);
-    CHECK(eye.bits >= 219 && eye.bits <= 221);
+    CHECK_THAT((eye.centre_time - start) / ps, WithinAbs(70.0, 0.3));
+    CHECK(eye.bits >= 219);
+    CHECK(eye.bits <= 221);
 }
 
-TEST_CASE(negative_offset_is_found) {
+TEST_CASE("negative_offset_is_found", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const double start = 1.3e-9;
     const auto wave = nrz(levels_of(bits, 0.1, -0.1), start, 40 * ps, 5 * ps, -5 * ps);
 
     const auto eye = measure::measure_eye(wave.time, wave.v, bits, setup_at(start + 2 * ui, 3));
     CHECK(eye.bit_offset == -2);
-    CHECK_NEAR(eye.height, 0.2, 1e-9);
-    CHECK_NEAR((eye.centre_time - start) / ps, 70.0, 0.3);
+    CHECK_THAT(eye.height, WithinAbs(0.2, 1e-9));
+    CHECK_THAT((eye.centre_time - start) / ps, WithinAbs(70.0, 0.3));
 }
 
-TEST_CASE(offset_outside_the_search_gives_a_closed_eye) {
+TEST_CASE("offset_outside_the_search_gives_a_closed_eye", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const auto wave = nrz(levels_of(bits, 0.1, -0.1), 1e-9 + 3 * ui, 40 * ps, 5 * ps, -5 * ps);
 
@@ -107,23 +113,23 @@ TEST_CASE(offset_outside_the_search_gives_a_closed_eye) {
 
 // Edges 60 ps into the expected bit: the open span runs across the bit
 // boundary and the centre lands 30 ps into the next bit.
-TEST_CASE(eye_across_the_bit_boundary) {
+TEST_CASE("eye_across_the_bit_boundary", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const double start = 1e-9 + 3 * ui + 60 * ps;
     const auto wave = nrz(levels_of(bits, 0.1, -0.1), start, 40 * ps, 5 * ps, -5 * ps);
 
     const auto eye = measure::measure_eye(wave.time, wave.v, bits, setup_at(1e-9, 5));
-    CHECK_NEAR(eye.width_ui, 0.9, 0.002);
+    CHECK_THAT(eye.width_ui, WithinAbs(0.9, 0.002));
     CHECK(eye.bit_offset == 4);
-    CHECK_NEAR(eye.centre / ps, 30.0, 0.3);
-    CHECK_NEAR((eye.centre_time - start) / ps, 70.0, 0.3);
+    CHECK_THAT(eye.centre / ps, WithinAbs(30.0, 0.3));
+    CHECK_THAT((eye.centre_time - start) / ps, WithinAbs(70.0, 0.3));
 }
 
 // ----------------------------------------------------------------------------
 // Worst one, worst zero and best phase
 // ----------------------------------------------------------------------------
 
-TEST_CASE(weak_one_early_and_weak_zero_late) {
+TEST_CASE("weak_one_early_and_weak_zero_late", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const double start = 1e-9;
     auto levels = levels_of(bits, 0.1, -0.1);
@@ -133,11 +139,11 @@ TEST_CASE(weak_one_early_and_weak_zero_late) {
     const auto setup = setup_at(start, 2);
 
     const auto opening = measure::eye_opening(wave.time, wave.v, bits, setup, 0, 60 * ps);
-    CHECK_NEAR(opening.height, 0.03 - (-0.06), 1e-9);
-    CHECK_NEAR(measure::measure_eye(wave.time, wave.v, bits, setup).height, 0.09, 1e-9);
+    CHECK_THAT(opening.height, WithinAbs(0.03 - (-0.06), 1e-9));
+    CHECK_THAT(measure::measure_eye(wave.time, wave.v, bits, setup).height, WithinAbs(0.09, 1e-9));
 }
 
-TEST_CASE(weak_zero_early_and_weak_one_late) {
+TEST_CASE("weak_zero_early_and_weak_one_late", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const double start = 1e-9;
     auto levels = levels_of(bits, 0.1, -0.1);
@@ -147,11 +153,11 @@ TEST_CASE(weak_zero_early_and_weak_one_late) {
     const auto setup = setup_at(start, 2);
 
     const auto opening = measure::eye_opening(wave.time, wave.v, bits, setup, 0, 60 * ps);
-    CHECK_NEAR(opening.height, 0.05 - (-0.02), 1e-9);
-    CHECK_NEAR(measure::measure_eye(wave.time, wave.v, bits, setup).height, 0.07, 1e-9);
+    CHECK_THAT(opening.height, WithinAbs(0.05 - (-0.02), 1e-9));
+    CHECK_THAT(measure::measure_eye(wave.time, wave.v, bits, setup).height, WithinAbs(0.07, 1e-9));
 }
 
-TEST_CASE(best_phase_early_or_late_in_the_bit) {
+TEST_CASE("best_phase_early_or_late_in_the_bit", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const double start = 1e-9;
     for (const double peak : {30 * ps, 80 * ps}) {
@@ -169,19 +175,19 @@ TEST_CASE(best_phase_early_or_late_in_the_bit) {
             wave.v.push_back(value);
         }
         const auto eye = measure::measure_eye(wave.time, wave.v, bits, setup_at(start, 2));
-        CHECK_NEAR(eye.height, 0.2, 2e-3);
+        CHECK_THAT(eye.height, WithinAbs(0.2, 2e-3));
         CHECK(eye.bit_offset == 0);
     }
 }
 
-TEST_CASE(wrong_bit_closes_the_eye) {
+TEST_CASE("wrong_bit_closes_the_eye", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     auto levels = levels_of(bits, 0.1, -0.1);
     levels[next_bit(bits, 1, 150)] = -0.15;
     const auto wave = nrz(levels, 1e-9, 20 * ps, 0.0, 0.0);
 
     const auto eye = measure::measure_eye(wave.time, wave.v, bits, setup_at(1e-9, 0));
-    CHECK_NEAR(eye.height, -0.05, 1e-9);
+    CHECK_THAT(eye.height, WithinAbs(-0.05, 1e-9));
     CHECK(eye.width_ui == 0.0);
 }
 
@@ -193,19 +199,19 @@ TEST_CASE(wrong_bit_closes_the_eye) {
 // zeros at every phase, but a slicer fixed at +70 mV sees a rising one only
 // 32 ps into the bit and a falling one only until 8 ps into the next, so it
 // opens over 76 ps. At -70 mV it never opens.
-TEST_CASE(fixed_threshold_narrows_the_eye) {
+TEST_CASE("fixed_threshold_narrows_the_eye", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const auto wave = nrz(levels_of(bits, 0.1, -0.05), 1e-9, 40 * ps, 0.0, 0.0);
     auto setup = setup_at(1e-9, 1);
 
     setup.threshold = 0.07;
     const auto eye = measure::measure_eye(wave.time, wave.v, bits, setup);
-    CHECK_NEAR(eye.width_ui, 1.0, 0.002);
-    CHECK_NEAR(eye.width_threshold_ui, 0.76, 0.003);
-    CHECK_NEAR(eye.height, 0.15, 1e-9);
+    CHECK_THAT(eye.width_ui, WithinAbs(1.0, 0.002));
+    CHECK_THAT(eye.width_threshold_ui, WithinAbs(0.76, 0.003));
+    CHECK_THAT(eye.height, WithinAbs(0.15, 1e-9));
 
     setup.threshold = 0.025;
-    CHECK_NEAR(measure::measure_eye(wave.time, wave.v, bits, setup).width_threshold_ui, 1.0, 0.002);
+    CHECK_THAT(measure::measure_eye(wave.time, wave.v, bits, setup).width_threshold_ui, WithinAbs(1.0, 0.002));
 
     setup.threshold = -0.07;
     CHECK(measure::measure_eye(wave.time, wave.v, bits, setup).width_threshold_ui == 0.0);
@@ -215,28 +221,27 @@ TEST_CASE(fixed_threshold_narrows_the_eye) {
 // Bad input
 // ----------------------------------------------------------------------------
 
-TEST_CASE(bad_input_fails) {
+TEST_CASE("bad_input_fails", "[eye]") {
     const auto bits = measure::prbs(7, 0x7f, 300);
     const auto wave = nrz(levels_of(bits, 0.1, -0.1), 1e-9, 20 * ps, 0.0, 0.0);
 
     auto setup = setup_at(1e-9, 0);
     setup.to = 40e-9;
-    CHECK_THROWS(measure::measure_eye(wave.time, wave.v, bits, setup));
+    CHECK_THROWS_AS(measure::measure_eye(wave.time, wave.v, bits, setup), std::exception);
 
     setup = setup_at(1e-9, 0);
     setup.from = setup.to;
-    CHECK_THROWS(measure::measure_eye(wave.time, wave.v, bits, setup));
+    CHECK_THROWS_AS(measure::measure_eye(wave.time, wave.v, bits, setup), std::exception);
 
     setup = setup_at(1e-9, 0);
     setup.ui = 0.0;
-    CHECK_THROWS(measure::measure_eye(wave.time, wave.v, bits, setup));
+    CHECK_THROWS_AS(measure::measure_eye(wave.time, wave.v, bits, setup), std::exception);
 
     setup = setup_at(1e-9, 0);
     setup.phase_steps = 2;
-    CHECK_THROWS(measure::measure_eye(wave.time, wave.v, bits, setup));
+    CHECK_THROWS_AS(measure::measure_eye(wave.time, wave.v, bits, setup), std::exception);
 
-    CHECK_THROWS(measure::measure_eye(wave.time, wave.v, {}, setup_at(1e-9, 0)));
-    CHECK_THROWS(measure::measure_eye(wave.time, wave.v, std::vector<int>(300, 1), setup_at(1e-9, 0)));
+    CHECK_THROWS_AS(measure::measure_eye(wave.time, wave.v, {}, setup_at(1e-9, 0)), std::exception);
+    CHECK_THROWS_AS(measure::measure_eye(wave.time, wave.v, std::vector<int>(300, 1), setup_at(1e-9, 0)),
+                    std::exception);
 }
-
-TEST_MAIN("eye")

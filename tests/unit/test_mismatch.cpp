@@ -1,11 +1,16 @@
 // ----------------------------------------------------------------------------
 // test_mismatch.cpp  transistor list and seeded threshold offsets
 // ----------------------------------------------------------------------------
-#include "check.hpp"
 #include "mismatch.hpp"
 
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
 #include <cmath>
+#include <exception>
 #include <string>
+
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -39,30 +44,32 @@ double spread(double fins) {
 
 }  // namespace
 
-TEST_CASE(lists_transistors_through_subcircuits) {
+TEST_CASE("lists_transistors_through_subcircuits", "[mismatch]") {
     const auto devices = measure::transistors_of(netlist, "top");
-    CHECK(devices.size() == 4);
+    REQUIRE(devices.size() == 4);
     CHECK(devices[0].path == "nmtail");
-    CHECK_NEAR(devices[0].fins, 8, 0);
+    CHECK_THAT(devices[0].fins, WithinAbs(8, 0));
     CHECK(devices[1].path == "nminp");
-    CHECK_NEAR(devices[1].fins, 6, 0);
+    CHECK_THAT(devices[1].fins, WithinAbs(6, 0));
     CHECK(devices[2].path == "xa.nmsw");
-    CHECK_NEAR(devices[2].fins, 4, 0);
+    CHECK_THAT(devices[2].fins, WithinAbs(4, 0));
     CHECK(devices[3].path == "xb.nmsw");
-    CHECK_NEAR(devices[3].fins, 1, 0);
+    CHECK_THAT(devices[3].fins, WithinAbs(1, 0));
 }
 
-TEST_CASE(rejects_missing_cells_and_sizes) {
-    CHECK_THROWS(measure::transistors_of(netlist, "nokit_cell"));
-    CHECK_THROWS(measure::transistors_of(".subckt a x\nNM1 x x 0 0 nmos_lvt l=20n\n.ends a\n", "a"));
-    CHECK_THROWS(measure::transistors_of(".subckt a x\nNM1 x x 0 0 nmos_lvt nfin={w}\n.ends a\n", "a"));
-    CHECK_THROWS(measure::transistors_of(".subckt a x\nNM1 x x 0 0 nmos_lvt nfin=two\n.ends a\n", "a"));
-    CHECK_THROWS(measure::transistors_of(".subckt a x\nM1 x x 0 0 nmos_lvt nfin=2\n.ends a\n", "a"));
-    CHECK_THROWS(measure::transistors_of(".subckt a x\nX1 x b\n.ends a\n", "a"));
-    CHECK_THROWS(measure::transistors_of(".subckt a x\nR1 x 0 1k\n.ends a\n", "a"));
+TEST_CASE("rejects_missing_cells_and_sizes", "[mismatch]") {
+    CHECK_THROWS_AS(measure::transistors_of(netlist, "nokit_cell"), std::exception);
+    CHECK_THROWS_AS(measure::transistors_of(".subckt a x\nNM1 x x 0 0 nmos_lvt l=20n\n.ends a\n", "a"), std::exception);
+    CHECK_THROWS_AS(measure::transistors_of(".subckt a x\nNM1 x x 0 0 nmos_lvt nfin={w}\n.ends a\n", "a"),
+                    std::exception);
+    CHECK_THROWS_AS(measure::transistors_of(".subckt a x\nNM1 x x 0 0 nmos_lvt nfin=two\n.ends a\n", "a"),
+                    std::exception);
+    CHECK_THROWS_AS(measure::transistors_of(".subckt a x\nM1 x x 0 0 nmos_lvt nfin=2\n.ends a\n", "a"), std::exception);
+    CHECK_THROWS_AS(measure::transistors_of(".subckt a x\nX1 x b\n.ends a\n", "a"), std::exception);
+    CHECK_THROWS_AS(measure::transistors_of(".subckt a x\nR1 x 0 1k\n.ends a\n", "a"), std::exception);
 }
 
-TEST_CASE(normal_numbers_repeat_and_have_unit_spread) {
+TEST_CASE("normal_numbers_repeat_and_have_unit_spread", "[mismatch]") {
     CHECK(measure::standard_normal(3, 11) == measure::standard_normal(3, 11));
     CHECK(measure::standard_normal(3, 11) != measure::standard_normal(4, 11));
     CHECK(measure::standard_normal(3, 11) != measure::standard_normal(3, 12));
@@ -74,16 +81,15 @@ TEST_CASE(normal_numbers_repeat_and_have_unit_spread) {
         sum += x;
         squares += x * x;
     }
-    CHECK_NEAR(sum / count, 0.0, 0.03);
-    CHECK_NEAR(std::sqrt(squares / count), 1.0, 0.03);
+    CHECK_THAT(sum / count, WithinAbs(0.0, 0.03));
+    CHECK_THAT(std::sqrt(squares / count), WithinAbs(1.0, 0.03));
 }
 
-TEST_CASE(shift_scales_with_one_over_root_fins) {
-    CHECK_NEAR(measure::threshold_shift(0.010, 4, 5, 9), 0.5 * measure::threshold_shift(0.010, 1, 5, 9), 1e-15);
-    CHECK_NEAR(spread(1), 0.010, 0.0003);
-    CHECK_NEAR(spread(16), 0.0025, 0.0001);
-    CHECK_NEAR(measure::threshold_shift(0.0, 6, 5, 9), 0.0, 0);
-    CHECK_THROWS(measure::threshold_shift(0.010, 0, 5, 9));
+TEST_CASE("shift_scales_with_one_over_root_fins", "[mismatch]") {
+    CHECK_THAT(measure::threshold_shift(0.010, 4, 5, 9),
+               WithinAbs(0.5 * measure::threshold_shift(0.010, 1, 5, 9), 1e-15));
+    CHECK_THAT(spread(1), WithinAbs(0.010, 0.0003));
+    CHECK_THAT(spread(16), WithinAbs(0.0025, 0.0001));
+    CHECK_THAT(measure::threshold_shift(0.0, 6, 5, 9), WithinAbs(0.0, 0));
+    CHECK_THROWS_AS(measure::threshold_shift(0.010, 0, 5, 9), std::exception);
 }
-
-TEST_MAIN("mismatch")

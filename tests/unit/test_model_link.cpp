@@ -2,14 +2,19 @@
 // test_model_link.cpp  front end equations and bit decisions of the model
 // ----------------------------------------------------------------------------
 #include "bits.hpp"
-#include "check.hpp"
 #include "eye.hpp"
 #include "inputs.hpp"
 #include "link.hpp"
 
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
 #include <cmath>
 #include <filesystem>
+#include <string>
 #include <vector>
+
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -102,28 +107,31 @@ Received run_link(model::Link& link, int cycles, int pi_code, int trim, bool idl
 // Closed-form single-pole channel
 // ----------------------------------------------------------------------------
 
-TEST_CASE(single_pole_eye_height_and_width) {
+TEST_CASE("single_pole_eye_height_and_width", "[model_link]") {
     const auto eye = eye_of(closed_form_inputs(), {});
-    CHECK_NEAR(eye.height * 1e3, closed_height, 0.01 * closed_height);
-    CHECK_NEAR(eye.width_ui * model::ui_ps, closed_close - closed_open, 1.0);
+    CHECK_THAT(eye.height * 1e3, WithinAbs(closed_height, 0.01 * closed_height));
+    CHECK_THAT(eye.width_ui * model::ui_ps, WithinAbs(closed_close - closed_open, 1.0));
 }
 
-TEST_CASE(single_pole_eye_centre_follows_skew) {
+TEST_CASE("single_pole_eye_centre_follows_skew", "[model_link]") {
     model::LaneConditions early;
     early.skew_ps = -20;
     model::LaneConditions late;
     late.skew_ps = 35;
-    CHECK_NEAR(centre_in_ui(eye_of(closed_form_inputs(), {}).centre_time), std::fmod(closed_centre, 100), 1.0);
-    CHECK_NEAR(centre_in_ui(eye_of(closed_form_inputs(), early).centre_time), std::fmod(closed_centre - 20, 100), 1.0);
-    CHECK_NEAR(centre_in_ui(eye_of(closed_form_inputs(), late).centre_time), std::fmod(closed_centre + 35, 100), 1.0);
+    CHECK_THAT(centre_in_ui(eye_of(closed_form_inputs(), {}).centre_time),
+               WithinAbs(std::fmod(closed_centre, 100), 1.0));
+    CHECK_THAT(centre_in_ui(eye_of(closed_form_inputs(), early).centre_time),
+               WithinAbs(std::fmod(closed_centre - 20, 100), 1.0));
+    CHECK_THAT(centre_in_ui(eye_of(closed_form_inputs(), late).centre_time),
+               WithinAbs(std::fmod(closed_centre + 35, 100), 1.0));
 }
 
-TEST_CASE(eye_scale_shrinks_the_eye) {
+TEST_CASE("eye_scale_shrinks_the_eye", "[model_link]") {
     model::LaneConditions half;
     half.eye_scale = 0.5;
     auto inputs = closed_form_inputs();
     inputs.levels.zeros_mv = -87.5;
-    CHECK_NEAR(eye_of(inputs, half).height * 1e3, 0.5 * closed_height, 0.01 * closed_height);
+    CHECK_THAT(eye_of(inputs, half).height * 1e3, WithinAbs(0.5 * closed_height, 0.01 * closed_height));
 }
 
 // ----------------------------------------------------------------------------
@@ -135,7 +143,7 @@ TEST_CASE(eye_scale_shrinks_the_eye) {
 // 20 ps after the jump its output is -100 + 200 (1 - exp(-21/20)) = 30.0 mV.
 // With the two in the other order it would read about 2 (-175 + 350 (1 - 1/e))
 // = 92.5 mV.
-TEST_CASE(preamp_limits_before_it_filters) {
+TEST_CASE("preamp_limits_before_it_filters", "[model_link]") {
     auto inputs = closed_form_inputs();
     for (std::size_t i = 0; i < inputs.pulses.time_ps.size(); ++i) {
         const double x = inputs.pulses.time_ps[i] - arrival;
@@ -159,16 +167,16 @@ TEST_CASE(preamp_limits_before_it_filters) {
     const auto wave = model::preamp_output(front, victim, quiet, quiet);
 
     const double jump = arrival + 20 * model::ui_ps;
-    CHECK_NEAR(wave.at(jump - 5), -100, 0.5);
-    CHECK_NEAR(wave.at(jump + 20), -100 + 200 * (1 - std::exp(-21 / 20.0)), 0.5);
-    CHECK_NEAR(wave.at(jump + 300), 100, 0.5);
+    CHECK_THAT(wave.at(jump - 5), WithinAbs(-100, 0.5));
+    CHECK_THAT(wave.at(jump + 20), WithinAbs(-100 + 200 * (1 - std::exp(-21 / 20.0)), 0.5));
+    CHECK_THAT(wave.at(jump + 300), WithinAbs(100, 0.5));
 }
 
 // ----------------------------------------------------------------------------
 // Link decisions
 // ----------------------------------------------------------------------------
 
-TEST_CASE(link_decides_every_bit_at_the_eye_centre) {
+TEST_CASE("link_decides_every_bit_at_the_eye_centre", "[model_link]") {
     auto inputs = closed_form_inputs();
     inputs.clock.even_ps[10] = std::fmod(closed_centre, 200);
     inputs.clock.odd_ps[10] = std::fmod(closed_centre + 100, 200);
@@ -181,7 +189,7 @@ TEST_CASE(link_decides_every_bit_at_the_eye_centre) {
 
 // Between the close of one eye (24.3 ps into the next bit) and the opening of
 // the next (27.7 ps) an isolated bit is misread against either alignment.
-TEST_CASE(link_errs_in_the_crossing) {
+TEST_CASE("link_errs_in_the_crossing", "[model_link]") {
     auto inputs = closed_form_inputs();
     inputs.clock.even_ps[10] = std::fmod(arrival + 26, 200);
     inputs.clock.odd_ps[10] = std::fmod(arrival + 126, 200);
@@ -190,7 +198,7 @@ TEST_CASE(link_errs_in_the_crossing) {
     CHECK(measure::compare_aligned(run.sent, run.received, 64).errors > 20);
 }
 
-TEST_CASE(offset_and_trim_move_the_threshold_up) {
+TEST_CASE("offset_and_trim_move_the_threshold_up", "[model_link]") {
     auto inputs = closed_form_inputs();
     inputs.levels.idle_mv = 5;
     const auto ones_at = [&](const model::LaneConditions& lane, int trim) {
@@ -213,7 +221,7 @@ TEST_CASE(offset_and_trim_move_the_threshold_up) {
     CHECK(ones_at(high, 20) == 96);
 }
 
-TEST_CASE(stuck_lane_reads_zeros) {
+TEST_CASE("stuck_lane_reads_zeros", "[model_link]") {
     auto inputs = closed_form_inputs();
     model::LaneConditions stuck;
     stuck.stuck_at_zero = true;
@@ -222,7 +230,7 @@ TEST_CASE(stuck_lane_reads_zeros) {
     for (const int bit : run.received) CHECK(bit == 0);
 }
 
-TEST_CASE(received_bits_come_late_by_the_latency) {
+TEST_CASE("received_bits_come_late_by_the_latency", "[model_link]") {
     auto inputs = closed_form_inputs();
     inputs.clock.even_ps[10] = std::fmod(closed_centre, 200);
     inputs.clock.odd_ps[10] = std::fmod(closed_centre + 100, 200);
@@ -236,7 +244,7 @@ TEST_CASE(received_bits_come_late_by_the_latency) {
 // pulses at each point; both must give the same preamp output, crosstalk,
 // supply term and limiting included, within the pulse ends that the link
 // drops below a millionth of the peak.
-TEST_CASE(link_and_whole_sequence_agree) {
+TEST_CASE("link_and_whole_sequence_agree", "[model_link]") {
     const auto inputs = model::load_corner(synthetic_folder());
     model::LaneConditions lane;
     lane.skew_ps = 23;
@@ -252,14 +260,14 @@ TEST_CASE(link_and_whole_sequence_agree) {
 
     const double from = (cycles - 1 - link.latency_cycles()) * model::word_ps;
     for (double t = from; t < from + model::word_ps; t += 7.3)
-        CHECK_NEAR(link.output_mv(0, t), wave.at(t), 1e-3);
+        CHECK_THAT(link.output_mv(0, t), WithinAbs(wave.at(t), 1e-3));
 }
 
 // ----------------------------------------------------------------------------
 // Neighbour patterns
 // ----------------------------------------------------------------------------
 
-TEST_CASE(prbs_matches_the_lane_bench_sources) {
+TEST_CASE("prbs_matches_the_lane_bench_sources", "[model_link]") {
     for (const auto& [order, seed] : std::vector<std::pair<int, std::uint32_t>>{{7, 0x7f}, {9, 0x1ff}, {11, 0x5a5}}) {
         const auto expected = measure::prbs(order, seed, 3000);
         const auto bits = model::prbs_bits(order, seed, 3000);
@@ -271,19 +279,17 @@ TEST_CASE(prbs_matches_the_lane_bench_sources) {
     CHECK(model::right_start(1) == 0x7ff);
 }
 
-TEST_CASE(ripple_jitter_and_supply_term_follow_the_inputs) {
+TEST_CASE("ripple_jitter_and_supply_term_follow_the_inputs", "[model_link]") {
     const auto inputs = model::load_corner(synthetic_folder());
     const model::FrontEnd front(inputs, {});
-    CHECK_NEAR(front.ripple_jitter_pp_ps(), 0.15 * 31.5, 1e-9);
+    CHECK_THAT(front.ripple_jitter_pp_ps(), WithinAbs(0.15 * 31.5, 1e-9));
     double highest = 0;
     double latest = 0;
     for (double t = 0; t < 2000; t += 0.5) {
         highest = std::max(highest, front.supply_mv(t));
         latest = std::max(latest, front.clock_shift_ps(t));
     }
-    CHECK_NEAR(highest, 0.25 * 31.5 / 2, 0.01);
-    CHECK_NEAR(latest, 0.15 * 31.5 / 2, 0.01);
-    CHECK_NEAR(front.instant_ps(0, true) - inputs.clock.odd_ps[0], 1.5, 1e-12);
+    CHECK_THAT(highest, WithinAbs(0.25 * 31.5 / 2, 0.01));
+    CHECK_THAT(latest, WithinAbs(0.15 * 31.5 / 2, 0.01));
+    CHECK_THAT(front.instant_ps(0, true) - inputs.clock.odd_ps[0], WithinAbs(1.5, 1e-12));
 }
-
-TEST_MAIN("model_link")

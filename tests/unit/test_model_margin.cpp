@@ -1,11 +1,16 @@
 // ----------------------------------------------------------------------------
 // test_model_margin.cpp  bathtub, margin and worst-case picks
 // ----------------------------------------------------------------------------
-#include "check.hpp"
 #include "margin.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include <cmath>
 #include <filesystem>
+#include <string>
+
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -23,45 +28,45 @@ double erfc_tail(double x) {
 // Gaussian tails
 // ----------------------------------------------------------------------------
 
-TEST_CASE(q_at_1e12_is_7_03) {
+TEST_CASE("q_at_1e12_is_7_03", "[model_margin]") {
     const double q = model::q_inverse(1e-12);
-    CHECK_NEAR(q, 7.0345, 0.001);
-    CHECK_NEAR(erfc_tail(q) / 1e-12, 1.0, 1e-6);
-    CHECK_NEAR(model::q_function(1.0), 0.158655, 1e-6);
+    CHECK_THAT(q, WithinAbs(7.0345, 0.001));
+    CHECK_THAT(erfc_tail(q) / 1e-12, WithinAbs(1.0, 1e-6));
+    CHECK_THAT(model::q_function(1.0), WithinAbs(0.158655, 1e-6));
 }
 
-TEST_CASE(margin_of_a_known_gaussian) {
+TEST_CASE("margin_of_a_known_gaussian", "[model_margin]") {
     const model::Span span{-40, 40};
     const auto margin = model::margin_of(span, 1.0, 1e-12);
-    CHECK_NEAR(margin.left_edge_ps, -40 + 7.0345, 0.001);
-    CHECK_NEAR(margin.right_edge_ps, 40 - 7.0345, 0.001);
-    CHECK_NEAR(margin.margin_ui, 2 * (40 - 7.0345) / 100, 1e-5);
-    CHECK_NEAR(margin.centre_ps, 0, 1e-9);
-    CHECK_NEAR(model::bathtub_ber(margin.left_edge_ps, span, 1.0) / 1e-12, 1.0, 1e-3);
-    CHECK_NEAR(model::bathtub_ber(0, span, 1.0), 2 * erfc_tail(40), 1e-300);
+    CHECK_THAT(margin.left_edge_ps, WithinAbs(-40 + 7.0345, 0.001));
+    CHECK_THAT(margin.right_edge_ps, WithinAbs(40 - 7.0345, 0.001));
+    CHECK_THAT(margin.margin_ui, WithinAbs(2 * (40 - 7.0345) / 100, 1e-5));
+    CHECK_THAT(margin.centre_ps, WithinAbs(0, 1e-9));
+    CHECK_THAT(model::bathtub_ber(margin.left_edge_ps, span, 1.0) / 1e-12, WithinAbs(1.0, 1e-3));
+    CHECK_THAT(model::bathtub_ber(0, span, 1.0), WithinAbs(2 * erfc_tail(40), 1e-300));
 }
 
-TEST_CASE(nearer_edge_sets_the_margin_either_side) {
+TEST_CASE("nearer_edge_sets_the_margin_either_side", "[model_margin]") {
     const auto left_near = model::margin_of({-30, 50}, 2.0, 1e-12);
     const auto right_near = model::margin_of({-50, 30}, 2.0, 1e-12);
     const double expected = 2 * (30 - 2 * 7.0345) / 100;
-    CHECK_NEAR(left_near.margin_ui, expected, 1e-4);
-    CHECK_NEAR(right_near.margin_ui, expected, 1e-4);
-    CHECK_NEAR(left_near.centre_ps, 10, 1e-9);
-    CHECK_NEAR(right_near.centre_ps, -10, 1e-9);
+    CHECK_THAT(left_near.margin_ui, WithinAbs(expected, 1e-4));
+    CHECK_THAT(right_near.margin_ui, WithinAbs(expected, 1e-4));
+    CHECK_THAT(left_near.centre_ps, WithinAbs(10, 1e-9));
+    CHECK_THAT(right_near.centre_ps, WithinAbs(-10, 1e-9));
 }
 
-TEST_CASE(closed_eye_gives_a_negative_margin) {
+TEST_CASE("closed_eye_gives_a_negative_margin", "[model_margin]") {
     const auto margin = model::margin_of({5, 40}, 0.25, 1e-12);
     CHECK(margin.margin_ui < 0);
-    CHECK_NEAR(margin.margin_ui, -2 * (5 + 0.25 * 7.0345) / 100, 1e-5);
+    CHECK_THAT(margin.margin_ui, WithinAbs(-2 * (5 + 0.25 * 7.0345) / 100, 1e-5));
 }
 
 // ----------------------------------------------------------------------------
 // Worst cases, both orders
 // ----------------------------------------------------------------------------
 
-TEST_CASE(worse_slicer_either_order) {
+TEST_CASE("worse_slicer_either_order", "[model_margin]") {
     model::Margin wide;
     wide.margin_ui = 0.4;
     model::Margin narrow;
@@ -70,7 +75,7 @@ TEST_CASE(worse_slicer_either_order) {
     CHECK(&model::worse_slicer(narrow, wide) == &narrow);
 }
 
-TEST_CASE(worst_lane_either_order) {
+TEST_CASE("worst_lane_either_order", "[model_margin]") {
     CHECK(model::worst_lane({0.4, 0.3, 0.5}) == 1);
     CHECK(model::worst_lane({0.3, 0.4, 0.5}) == 0);
     CHECK(model::worst_lane({0.5, 0.4, 0.3}) == 2);
@@ -83,7 +88,7 @@ TEST_CASE(worst_lane_either_order) {
 // ----------------------------------------------------------------------------
 // Threshold at mid-level, unity preamp: the eye opens tau ln 2 into the bit
 // and closes tau ln(2 (1 - exp(-ui/tau))) past its end.
-TEST_CASE(single_pole_spans) {
+TEST_CASE("single_pole_spans", "[model_margin]") {
     auto inputs = model::load_corner(synthetic_folder());
     for (auto& value : inputs.pulses.left_mv) value = 0;
     for (auto& value : inputs.pulses.right_mv) value = 0;
@@ -106,10 +111,8 @@ TEST_CASE(single_pole_spans) {
     setup.victim_order = 11;
     setup.victim_start = 0x7ff;
     const auto spans = model::deterministic_spans(inputs, {}, {3, 32, 32}, {}, setup);
-    CHECK_NEAR(spans.even.left_ps, 150 + open - early, 0.3);
-    CHECK_NEAR(spans.even.right_ps, 150 + close - early, 0.3);
-    CHECK_NEAR(spans.odd.left_ps, spans.even.left_ps, 0.3);
+    CHECK_THAT(spans.even.left_ps, WithinAbs(150 + open - early, 0.3));
+    CHECK_THAT(spans.even.right_ps, WithinAbs(150 + close - early, 0.3));
+    CHECK_THAT(spans.odd.left_ps, WithinAbs(spans.even.left_ps, 0.3));
     CHECK(spans.decisions > 1900);
 }
-
-TEST_MAIN("model_margin")

@@ -1,13 +1,16 @@
 // ----------------------------------------------------------------------------
 // test_model_trainer.cpp  training logic closed around the link model
 // ----------------------------------------------------------------------------
-#include "check.hpp"
 #include "margin.hpp"
 #include "trainer.hpp"
+
+#include <catch2/catch_test_macros.hpp>
 
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <string>
+#include <vector>
 
 namespace {
 
@@ -27,7 +30,7 @@ model::LaneConditions lane_with(double skew_ps, double offset_even_mv, double of
 
 // Two lanes whose receive clocks sit at opposite phases, so their decisions
 // reach the logic a different number of bits late.
-TEST_CASE(lanes_train_to_the_eye_centre_at_any_receive_phase) {
+TEST_CASE("lanes_train_to_the_eye_centre_at_any_receive_phase", "[model_trainer]") {
     const auto inputs = model::load_corner(synthetic_folder());
     const std::vector<model::LaneConditions> lanes{lane_with(20, 12, -8), lane_with(20, 12, -8)};
     model::Link link(inputs, lanes);
@@ -41,7 +44,7 @@ TEST_CASE(lanes_train_to_the_eye_centre_at_any_receive_phase) {
     for (const auto& result : results) {
         CHECK(result.trained());
         CHECK(result.cycles > 0);
-        CHECK(result.trace.size() > 32);
+        REQUIRE(result.trace.size() > 32);
         const auto spans = model::deterministic_spans(inputs, lanes[0], {result.pi_code, result.trim_even, result.trim_odd},
                                                       {}, model::StatisticalSetup{});
         CHECK(std::fabs(0.5 * (spans.even.left_ps + spans.even.right_ps)) < 7);
@@ -53,7 +56,7 @@ TEST_CASE(lanes_train_to_the_eye_centre_at_any_receive_phase) {
 
 // Trims move the threshold against the offset: a positive offset needs a
 // lower threshold, so a code under mid.
-TEST_CASE(offset_calibration_cancels_the_offset) {
+TEST_CASE("offset_calibration_cancels_the_offset", "[model_trainer]") {
     const auto inputs = model::load_corner(synthetic_folder());
     model::Link link(inputs, {lane_with(0, 20, -20)});
     model::Trainer trainer(link);
@@ -66,5 +69,3 @@ TEST_CASE(offset_calibration_cancels_the_offset) {
     CHECK(std::fabs(residual_even) < 2.5);
     CHECK(std::fabs(residual_odd) < 2.5);
 }
-
-TEST_MAIN("model_trainer")

@@ -1,10 +1,15 @@
 // ----------------------------------------------------------------------------
 // test_options.cpp  command-line options of the tools
 // ----------------------------------------------------------------------------
-#include "check.hpp"
 #include "options.hpp"
 
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
+#include <exception>
 #include <vector>
+
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -16,35 +21,34 @@ measure::Options parse(const std::vector<const char*>& words) {
 
 }  // namespace
 
-TEST_CASE(reads_names_numbers_and_repeats) {
+TEST_CASE("reads_names_numbers_and_repeats", "[options]") {
     const auto options = parse({"--wave", "w.txt", "--from", "-1.5e-9", "--supply", "a:v:i", "--supply", "b:v:i"});
     CHECK(options.text("wave") == "w.txt");
-    CHECK_NEAR(options.number("from"), -1.5e-9, 1e-21);
-    CHECK(options.texts("supply").size() == 2);
+    CHECK_THAT(options.number("from"), WithinAbs(-1.5e-9, 1e-21));
+    REQUIRE(options.texts("supply").size() == 2);
     CHECK(options.integer("steps", 200) == 200);
     CHECK(!options.has("steps"));
-    CHECK_THROWS(options.text("supply"));
-    CHECK_THROWS(options.text("steps"));
+    CHECK_THROWS_AS(options.text("supply"), std::exception);
+    CHECK_THROWS_AS(options.text("steps"), std::exception);
 }
 
-TEST_CASE(rejects_unknown_and_unpaired_options) {
-    CHECK_THROWS(parse({"--colour", "red"}));
-    CHECK_THROWS(parse({"--wave"}));
-    CHECK_THROWS(parse({"--wave", "--from", "1"}));
-    CHECK_THROWS(parse({"wave", "w.txt"}));
+TEST_CASE("rejects_unknown_and_unpaired_options", "[options]") {
+    CHECK_THROWS_AS(parse({"--colour", "red"}), std::exception);
+    CHECK_THROWS_AS(parse({"--wave"}), std::exception);
+    CHECK_THROWS_AS(parse({"--wave", "--from", "1"}), std::exception);
+    CHECK_THROWS_AS(parse({"wave", "w.txt"}), std::exception);
 }
 
-TEST_CASE(rejects_garbled_numbers) {
-    CHECK_THROWS(parse({"--from", "1e-9x"}).number("from"));
-    CHECK_THROWS(parse({"--from", "nan"}).number("from"));
-    CHECK_THROWS(parse({"--steps", "3.5"}).integer("steps"));
+TEST_CASE("rejects_garbled_numbers", "[options]") {
+    CHECK_THROWS_AS(parse({"--from", "1e-9x"}).number("from"), std::exception);
+    CHECK_THROWS_AS(parse({"--from", "nan"}).number("from"), std::exception);
+    CHECK_THROWS_AS(parse({"--steps", "3.5"}).integer("steps"), std::exception);
     CHECK(parse({"--steps", "64"}).integer("steps") == 64);
 }
 
-TEST_CASE(splits_lists) {
+TEST_CASE("splits_lists", "[options]") {
     const auto fields = measure::split_list("rx:v(a):i(vm)", ':');
-    CHECK(fields.size() == 3 && fields[2] == "i(vm)");
-    CHECK(measure::split_list("d0,,d2", ',').size() == 3);
+    REQUIRE(fields.size() == 3);
+    CHECK(fields[2] == "i(vm)");
+    REQUIRE(measure::split_list("d0,,d2", ',').size() == 3);
 }
-
-TEST_MAIN("options")

@@ -1,15 +1,20 @@
 // ----------------------------------------------------------------------------
 // test_spectrum.cpp  FFT, transforms and the channel pulse check
 // ----------------------------------------------------------------------------
-#include "check.hpp"
 #include "spectrum.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include <cmath>
 #include <cstdio>
+#include <exception>
 #include <fstream>
 #include <functional>
 #include <string>
 #include <vector>
+
+using Catch::Matchers::WithinAbs;
 
 namespace {
 
@@ -110,7 +115,7 @@ std::string pulse_text(const Trapezoid& pulse, double seconds, double gain) {
 // FFT
 // ----------------------------------------------------------------------------
 
-TEST_CASE(fft_matches_direct_dft) {
+TEST_CASE("fft_matches_direct_dft", "[spectrum]") {
     const std::vector<Complex> input{{1.0, 0.0}, {2.0, -1.0}, {0.0, 3.0}, {-1.0, 0.5},
                                      {4.0, 0.0}, {0.5, 0.5}, {-2.0, 1.0}, {3.0, -3.0}};
     auto output = input;
@@ -119,28 +124,28 @@ TEST_CASE(fft_matches_direct_dft) {
         Complex sum(0.0, 0.0);
         for (std::size_t n = 0; n < input.size(); ++n)
             sum += input[n] * std::polar(1.0, -2.0 * pi * static_cast<double>(k * n) / 8.0);
-        CHECK_NEAR(output[k].real(), sum.real(), 1e-12);
-        CHECK_NEAR(output[k].imag(), sum.imag(), 1e-12);
+        CHECK_THAT(output[k].real(), WithinAbs(sum.real(), 1e-12));
+        CHECK_THAT(output[k].imag(), WithinAbs(sum.imag(), 1e-12));
     }
 
     // inverse undoes it, times the size
     measure::fft(output, true);
     for (std::size_t n = 0; n < input.size(); ++n) {
-        CHECK_NEAR(output[n].real() / 8.0, input[n].real(), 1e-12);
-        CHECK_NEAR(output[n].imag() / 8.0, input[n].imag(), 1e-12);
+        CHECK_THAT(output[n].real() / 8.0, WithinAbs(input[n].real(), 1e-12));
+        CHECK_THAT(output[n].imag() / 8.0, WithinAbs(input[n].imag(), 1e-12));
     }
 }
 
-TEST_CASE(fft_rejects_size_not_power_of_two) {
+TEST_CASE("fft_rejects_size_not_power_of_two", "[spectrum]") {
     std::vector<Complex> data(6);
-    CHECK_THROWS(measure::fft(data, false));
+    CHECK_THROWS_AS(measure::fft(data, false), std::exception);
 }
 
 // ----------------------------------------------------------------------------
 // Transform of a piecewise-linear waveform
 // ----------------------------------------------------------------------------
 
-TEST_CASE(transform_of_triangle) {
+TEST_CASE("transform_of_triangle", "[spectrum]") {
     // peak 1 at T, zero at 0 and 2T: X(f) = T sinc^2(pi f T) exp(-j 2 pi f T)
     const double width = 50e-12;
     const std::vector<double> time{0.0, width, 2 * width};
@@ -150,21 +155,21 @@ TEST_CASE(transform_of_triangle) {
         const double magnitude = x == 0.0 ? width : width * std::pow(std::sin(x) / x, 2);
         const Complex expected = magnitude * delay(f, width);
         const Complex got = measure::fourier_transform(time, value, f);
-        CHECK_NEAR(got.real(), expected.real(), 1e-9 * width);
-        CHECK_NEAR(got.imag(), expected.imag(), 1e-9 * width);
+        CHECK_THAT(got.real(), WithinAbs(expected.real(), 1e-9 * width));
+        CHECK_THAT(got.imag(), WithinAbs(expected.imag(), 1e-9 * width));
     }
 }
 
-TEST_CASE(transform_rejects_bad_waveform) {
-    CHECK_THROWS(measure::fourier_transform({0.0, 1.0}, {0.0}, 1.0));
-    CHECK_THROWS(measure::fourier_transform({0.0, 1.0, 1.0}, {0.0, 1.0, 0.0}, 1.0));
+TEST_CASE("transform_rejects_bad_waveform", "[spectrum]") {
+    CHECK_THROWS_AS(measure::fourier_transform({0.0, 1.0}, {0.0}, 1.0), std::exception);
+    CHECK_THROWS_AS(measure::fourier_transform({0.0, 1.0, 1.0}, {0.0, 1.0, 0.0}, 1.0), std::exception);
 }
 
 // ----------------------------------------------------------------------------
 // Response by inverse FFT
 // ----------------------------------------------------------------------------
 
-TEST_CASE(pure_delay_shifts_pulse) {
+TEST_CASE("pure_delay_shifts_pulse", "[spectrum]") {
     const Trapezoid pulse;
     const double seconds = 137e-12;
     const auto spectrum = make_spectrum(50e6, 8001, [&](double f) { return delay(f, seconds); });
@@ -179,7 +184,7 @@ TEST_CASE(pure_delay_shifts_pulse) {
     CHECK(worst_against(samples, [&](double t) { return pulse.at(t + seconds); }, 3e-9) > 0.9);
 }
 
-TEST_CASE(first_order_lowpass_matches_closed_form) {
+TEST_CASE("first_order_lowpass_matches_closed_form", "[spectrum]") {
     const Trapezoid pulse;
     const double tau = 1.0 / (2.0 * pi * 5e9);
     const auto spectrum = make_spectrum(50e6, 8001, [&](double f) { return 1.0 / Complex(1.0, 2.0 * pi * f * tau); });
@@ -193,24 +198,24 @@ TEST_CASE(first_order_lowpass_matches_closed_form) {
     CHECK(worst_against(samples, [&](double t) { return -exact(t); }, 3e-9) > 1.0);
 }
 
-TEST_CASE(response_rejects_bad_stimulus) {
+TEST_CASE("response_rejects_bad_stimulus", "[spectrum]") {
     const auto spectrum = make_spectrum(1e9, 101, [](double) { return Complex(1.0, 0.0); });
     const Trapezoid pulse;
 
     // outlasts the 1 ns period
-    CHECK_THROWS(measure::response(spectrum, pulse.times(), pulse.values(), 1e-12));
+    CHECK_THROWS_AS(measure::response(spectrum, pulse.times(), pulse.values(), 1e-12), std::exception);
 
     // does not return to zero
     const auto short_spectrum = make_spectrum(100e6, 101, [](double) { return Complex(1.0, 0.0); });
-    CHECK_THROWS(measure::response(short_spectrum, {0.0, 1e-9, 2e-9}, {0.0, 1.0, 1.0}, 1e-12));
-    CHECK_THROWS(measure::response(short_spectrum, {0.0, 1e-9}, {0.0, 0.0}, 1e-12));
+    CHECK_THROWS_AS(measure::response(short_spectrum, {0.0, 1e-9, 2e-9}, {0.0, 1.0, 1.0}, 1e-12), std::exception);
+    CHECK_THROWS_AS(measure::response(short_spectrum, {0.0, 1e-9}, {0.0, 0.0}, 1e-12), std::exception);
 }
 
 // ----------------------------------------------------------------------------
 // Comparison
 // ----------------------------------------------------------------------------
 
-TEST_CASE(largest_error_found_early_or_late) {
+TEST_CASE("largest_error_found_early_or_late", "[spectrum]") {
     measure::Samples reference;
     reference.step = 1e-12;
     reference.values.assign(101, 0.0);
@@ -224,31 +229,31 @@ TEST_CASE(largest_error_found_early_or_late) {
         early.push_back(reference.values[n] + (n == 10 ? 0.5 : 0.0) + (n == 90 ? 0.1 : 0.0));
         late.push_back(reference.values[n] + (n == 10 ? 0.1 : 0.0) + (n == 90 ? 0.5 : 0.0));
     }
-    CHECK_NEAR(measure::largest_error_pct(reference, grid, early), 25.0, 1e-9);
-    CHECK_NEAR(measure::largest_error_pct(reference, grid, late), 25.0, 1e-9);
-    CHECK_NEAR(measure::largest_error_pct(reference, grid, reference.values), 0.0, 1e-12);
-    CHECK_THROWS(measure::largest_error_pct(reference, {1e-9, 2e-9}, {0.0, 0.0}));
+    CHECK_THAT(measure::largest_error_pct(reference, grid, early), WithinAbs(25.0, 1e-9));
+    CHECK_THAT(measure::largest_error_pct(reference, grid, late), WithinAbs(25.0, 1e-9));
+    CHECK_THAT(measure::largest_error_pct(reference, grid, reference.values), WithinAbs(0.0, 1e-12));
+    CHECK_THROWS_AS(measure::largest_error_pct(reference, {1e-9, 2e-9}, {0.0, 0.0}), std::exception);
 }
 
 // ----------------------------------------------------------------------------
 // Spectrum tables and the whole check
 // ----------------------------------------------------------------------------
 
-TEST_CASE(spectrum_grid_must_start_at_zero_and_be_uniform) {
+TEST_CASE("spectrum_grid_must_start_at_zero_and_be_uniform", "[spectrum]") {
     const auto good = measure::read_table(write_file("s21_good.txt", s21_text(1e9, 5, 0.0, 1.0)));
-    CHECK(measure::read_spectrum(good, "s21_re", "s21_im").values.size() == 5);
+    REQUIRE(measure::read_spectrum(good, "s21_re", "s21_im").values.size() == 5);
 
     const auto offset = measure::read_table(
         write_file("s21_offset.txt", " frequency s21_re s21_im\n 1e9 1 0\n 2e9 1 0\n 3e9 1 0\n"));
-    CHECK_THROWS(measure::read_spectrum(offset, "s21_re", "s21_im"));
+    CHECK_THROWS_AS(measure::read_spectrum(offset, "s21_re", "s21_im"), std::exception);
 
     const auto uneven = measure::read_table(
         write_file("s21_uneven.txt", " frequency s21_re s21_im\n 0 1 0\n 1e9 1 0\n 2.5e9 1 0\n"));
-    CHECK_THROWS(measure::read_spectrum(uneven, "s21_re", "s21_im"));
-    CHECK_THROWS(measure::read_spectrum(good, "s21_re", "s21_phase"));
+    CHECK_THROWS_AS(measure::read_spectrum(uneven, "s21_re", "s21_im"), std::exception);
+    CHECK_THROWS_AS(measure::read_spectrum(good, "s21_re", "s21_phase"), std::exception);
 }
 
-TEST_CASE(pulse_check_on_files) {
+TEST_CASE("pulse_check_on_files", "[spectrum]") {
     const Trapezoid pulse;
     const double seconds = 83e-12;
     const auto s21 = write_file("pulse_s21.txt", s21_text(25e6, 8001, seconds, 1.0));
@@ -257,20 +262,23 @@ TEST_CASE(pulse_check_on_files) {
     CHECK(measure::pulse_error_pct(s21, right) < 2.0);
 
     // doubled gain, swapped sign, wrong delay
-    CHECK_NEAR(measure::pulse_error_pct(s21, write_file("pulse_double.txt", pulse_text(pulse, seconds, 2.0))), 100.0, 1.0);
-    CHECK_NEAR(measure::pulse_error_pct(s21, write_file("pulse_negative.txt", pulse_text(pulse, seconds, -1.0))), 200.0, 1.0);
+    CHECK_THAT(measure::pulse_error_pct(s21, write_file("pulse_double.txt", pulse_text(pulse, seconds, 2.0))),
+               WithinAbs(100.0, 1.0));
+    CHECK_THAT(measure::pulse_error_pct(s21, write_file("pulse_negative.txt", pulse_text(pulse, seconds, -1.0))),
+               WithinAbs(200.0, 1.0));
     CHECK(measure::pulse_error_pct(s21, write_file("pulse_late.txt", pulse_text(pulse, seconds + 20e-12, 1.0))) > 50.0);
 }
 
-TEST_CASE(pulse_check_fails_on_missing_or_garbled_files) {
+TEST_CASE("pulse_check_fails_on_missing_or_garbled_files", "[spectrum]") {
     const Trapezoid pulse;
     const auto s21 = write_file("pulse_s21_ok.txt", s21_text(25e6, 4001, 50e-12, 1.0));
     const auto good = write_file("pulse_ok.txt", pulse_text(pulse, 50e-12, 1.0));
-    CHECK_THROWS(measure::pulse_error_pct("build/no_such_s21.txt", good));
-    CHECK_THROWS(measure::pulse_error_pct(s21, "build/no_such_pulse.txt"));
-    CHECK_THROWS(measure::pulse_error_pct(s21, write_file("pulse_garbled.txt", " time stimulus response\n 0 0 0\n 1e-12 x 0\n")));
-    CHECK_THROWS(measure::pulse_error_pct(s21, write_file("pulse_columns.txt", " time v(src) v(out)\n 0 0 0\n 1e-12 0 0\n")));
-    CHECK_THROWS(measure::pulse_error_pct(write_file("s21_garbled.txt", " frequency s21_re\n 0 1\n 1e9 nan?\n"), good));
+    CHECK_THROWS_AS(measure::pulse_error_pct("build/no_such_s21.txt", good), std::exception);
+    CHECK_THROWS_AS(measure::pulse_error_pct(s21, "build/no_such_pulse.txt"), std::exception);
+    CHECK_THROWS_AS(measure::pulse_error_pct(s21, write_file("pulse_garbled.txt", " time stimulus response\n 0 0 0\n 1e-12 x 0\n")),
+                    std::exception);
+    CHECK_THROWS_AS(measure::pulse_error_pct(s21, write_file("pulse_columns.txt", " time v(src) v(out)\n 0 0 0\n 1e-12 0 0\n")),
+                    std::exception);
+    CHECK_THROWS_AS(measure::pulse_error_pct(write_file("s21_garbled.txt", " frequency s21_re\n 0 1\n 1e9 nan?\n"), good),
+                    std::exception);
 }
-
-TEST_MAIN("spectrum")

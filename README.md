@@ -46,9 +46,9 @@ The lane bench compares bits after 35 settling bits, with the interpolator and t
 
 ## 3. Set-up and commands
 
-The project needs the ASAP7 PDK under $PDK_ROOT, ngspice 45 with OSDI, a C++17 compiler, Verilator 5, Icarus Verilog and `signoff`, the sign-off command installed on the design machines. `signoff` runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
+The project needs the ASAP7 PDK under $PDK_ROOT, ngspice 45 with OSDI, a C++17 compiler, Verilator 5, Icarus Verilog, FFTW 3, Catch2 v3 and `signoff`, the sign-off command installed on the design machines. `signoff` runs the project's benches at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list (signoff/pending), which CI prints.
 
-Two commands do all set-up on a fresh machine. The first runs the whole transistor lane at the typical corner, the second runs the tests (unit tests of the measurements and the model, then `signoff run signoff/lane.toml` whole):
+Two commands do all set-up on a fresh machine, because both start with tools/setup.sh, which installs the compiler, the logic simulators, FFTW and Catch2 from Debian where they are missing. The first runs the whole transistor lane at the typical corner, the second runs the tests (unit tests of the measurements and the model, then `signoff run signoff/lane.toml` whole):
 
 ```
 make lane
@@ -61,6 +61,9 @@ bash .ci/run
 |---|---|
 | `make lane` | the lane bench at tt with normal wire loads: the model's block runs, training on the model, the whole transistor lane |
 | `make lane-supplies` | the same with VDDTX and VDDRX at opposite ends of the 5% band, both ways |
+| `make model-supplies` | the model bench alone with the supplies apart, both ways |
+| `make wire2` | lane, model, interp, clock_ripple and rx_preamp_ac, and the clk_chain design bench, at tt, ss and ff with wire loads doubled; failures are recorded |
+| `make clock-mismatch` | the clock path and interpolator with eight mismatch seeds at tt, ss and ff, written to benches/clock_mismatch.txt for the model |
 | `make model-speed` | times sixteen lanes training on the model and prints bits a second a core |
 | `make demux-corners` | the demux timing bench at ss and ff |
 | `make design-benches` | the blocks' design benches of benches/design.toml at every corner |

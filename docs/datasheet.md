@@ -50,7 +50,7 @@ The package channel is a coupled RLGC ladder of three 12 mm traces (two neighbou
 
 The channel's insertion loss is plotted in docs/plots/channel_loss.png (channel bench at tt, made by tools/plots.sh).
 
-The data channel of the lane under test is 35 ps longer than the clock pairs. The clock pair is 82 ohm differential against the 100 ohm termination of clk_rx, and its odd mode arrives about 5 ps ahead of the data, so training removes about 40 ps of skew.
+The data channel of the lane under test is 35 ps longer than the clock pairs. The clock pair is 82 ohm differential, and clk_rx terminates it in 82 ohm. Its odd mode arrives about 5 ps ahead of the data, so training removes about 40 ps of skew.
 
 ## 5. Whole lane on transistors
 
@@ -112,23 +112,29 @@ The figures below come from the blocks' own decks, run by signoff sim at the cor
 | Block | Figure | tt | ss | ff | Deck |
 |---|---|---|---|---|---|
 | tx_driver | output resistance, worse leg | 50.0 ohm | 60.5 ohm | 41.7 ohm | tx_driver_rout |
-| tx_serializer | duty-cycle distortion at 10 Gb/s | 0.41 ps | 1.23 ps | 0.27 ps | tx_serializer (design.toml) |
+| tx_serializer | duty-cycle distortion at 10 Gb/s | 0.34 ps | 0.92 ps | 0.19 ps | tx_serializer (design.toml) |
 | tx_serializer, tx_driver | pad high and low | 525 / 175 mV | 495 / 169 mV | 553 / 183 mV | tx_serializer (design.toml) |
 | pad_esd | capacitance at VDD/2 | 149.8 fF | 164.1 fF | 135.4 fF | pad_esd_ac (design.toml) |
 | rx_preamp | gain | 1.72 | 1.60 | 1.90 | rx_preamp_ac |
-| rx_preamp | bandwidth | 20.0 GHz | 16.1 GHz | 25.8 GHz | rx_preamp_ac |
-| rx_preamp | input capacitance | 1.98 fF | 1.83 fF | 2.20 fF | rx_preamp_ac |
+| rx_preamp | bandwidth, worse slicer phase | 47.0 GHz | 46.3 GHz | 47.1 GHz | rx_preamp_ac |
+| rx_preamp | input capacitance | 1.99 fF | 1.97 fF | 2.20 fF | rx_preamp_ac |
 | rx_preamp | tail headroom | 89 mV | 66 mV | 109 mV | rx_preamp_ac |
 | decap with package | 510 MHz transfer, board to die | 0.545 | 0.577 | 0.516 | supply_ring |
 | decap with package | ring below a tenth of the ripple | 1.2 ns | 1.1 ns | 3.0 ns | supply_ring |
 | rx_slicer | clock to q, 10 mV input | 62.1 ps | not run | not run | rx_slicer (design.toml) |
 | rx_slicer | power at 5 GHz | 75.7 uW | not run | not run | rx_slicer (design.toml) |
-| rx_demux | least setup or hold slack, both input sizes at tt, full-scale at ss and ff | 42.3 ps | 46.2 ps (before) | 53.3 ps (before) | rx_demux |
-| rx_demux | rx_data delay after the falling edge of rx_clk1p25 | 32.5 to 46.7 ps | 47 to 68 ps (before) | 23 to 34 ps (before) | rx_demux |
-| clk_rx, clk_buffer | swing at the far spine tap, crossed-pair interpolator loads | 576 mVppd | 496 mVppd | 625 mVppd | interp |
-| clk_rx, clk_buffer | delay sensitivity to VDD | 0.001 ps/mV | 0.001 ps/mV | 0.002 ps/mV | clk_chain (design.toml, before) |
+| rx_demux | least setup or hold slack, full-scale and 1 mV inputs | 42.3 ps | 51.8 ps | 31.4 ps | rx_demux |
+| rx_demux | word errors, 48 bits a size | 0 | 0 | 0 | rx_demux |
+| rx_demux | rx_data delay after the falling edge of rx_clk1p25 | 32.5 to 46.7 ps | 47.4 to 67.6 ps | 23.5 to 33.8 ps | rx_demux |
+| data pads | return loss, worse of the transmit pad (data high, data low) and the receive pad, 10 MHz to 5 GHz | -18.0 dB | -15.2 dB | -17.3 dB | return_loss |
+| clk_rx | swing at its output, 82 ohm termination | 720 mVppd | 623 mVppd | 802 mVppd | lane clock path, run by hand |
+| clk_rx, clk_buffer | delay, pads to far spine tap | 34.0 ps | 39.6 ps | 28.6 ps | clk_chain (design.toml) |
+| clk_rx, clk_buffer | delay sensitivity to VDD | -0.003 ps/mV | -0.007 ps/mV | -0.002 ps/mV | clk_chain (design.toml) |
+| clk_rx, clk_buffer | chain supply current, both phases | 7.26 mA | 6.23 mA | 8.85 mA | clk_chain (design.toml) |
 
-The rx_preamp_ac deck loads the preamp with 6 fF a side for both slicers; the slicers' input pairs grew from 6 to 16 fins in this release, so that load is still to be remeasured. The demux at ss and ff has not been rerun with the new slicer.
+The rx_preamp_ac deck loads the preamp with both real slicers at mid trim, in three copies: both in reset (read by AC), both latched and one of each (read from a 10 mV step after the slicers have latched, bandwidth as 0.35 over the 10 to 90% rise). The latched phase is the worse, and the judged figures are the worst of the three. A latched slicer's operating point falls on its metastable point, which is why the two latched phases are read from a transient (docs/notes/rx_preamp-slicer-load.md). The former 6 fF a side for both slicers was pessimistic; two latched slicers load each side with about 2.3 fF.
+
+The rx_demux bench finds each slicer's threshold after a one and after a zero in one steadily clocked transient and centres the 1 mV input on their mean, because at ss the threshold moves by about 0.5 mV with the slicer's previous decision (docs/notes/rx_demux-threshold-search.md). The divider and the demux share one flip-flop, rx_flop. clk_rx now terminates the forwarded pair in its own 82 ohm, which lowered the swing at its output by 3 to 5% and left the duty cycle within 0.03 ps (a deck of the lane's clock path at code 0, run by hand).
 
 ## 8. Interpolator
 

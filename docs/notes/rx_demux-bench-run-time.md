@@ -10,4 +10,4 @@ The kit's standard-cell netlists are extracted views with hundreds of parasitic 
 
 ## 3. Fix
 
-Both blocks use their own transmission-gate flops and latch (rx_demux_dff, rx_demux_latch, rx_divider_dff), about 20 devices each, defined in the block's own file. The bench drops the fixtures and refers setup and hold to the master latch inside each flop (the last change of mb before ckn falls, and the first change of d after ckp rises), so no requirement has to be characterized. Kit cells remain only in the bench's clock, reset, trim and rx_clk1p25 buffers. The transient starts with uic. At tt the whole bench (threshold search and two 8.6 ns runs) takes about 13 CPU minutes.
+Both blocks use a transmission-gate flop of about 20 devices (the shared leaf rx_flop), and the demux adds its own latch (rx_demux_latch). The bench drops the fixtures and refers setup and hold to the master latch inside each flop (the last change of mb before ckn falls, and the first change of d after ckp rises), so no requirement has to be characterized. Kit cells remain only in the bench's clock, reset, trim and rx_clk1p25 buffers. The transient starts with uic. At tt the whole bench (threshold search and two 8.6 ns runs) took about 13 CPU minutes. The threshold search, the integration method and the step limit were changed afterwards, as described in "rx_demux: threshold search of the 1 mV case".
