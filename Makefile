@@ -128,15 +128,18 @@ model-supplies: build
 demux-corners: build
 	signoff sim signoff/lane.toml rx_demux --corner ss,ff --out build/signoff/demux_corners
 
-# wire loads doubled at every corner; a failing bench is recorded, not fatal
+# wire loads doubled at every corner, a corner a run as for the design
+# benches; a failing bench is recorded, not fatal
 WIRE2_BENCHES := lane model interp clock_ripple rx_preamp_ac
 WIRE2_OUT     := $(BUILD)/signoff/wire2
 wire2: build
-	-signoff sim signoff/lane.toml $(WIRE2_BENCHES) --corner tt,ss,ff --at wire_scale=2 --out $(WIRE2_OUT)/lane
+	-for corner in tt ss ff; do \
+	    signoff sim signoff/lane.toml $(WIRE2_BENCHES) --corner $$corner --at wire_scale=2 --out $(WIRE2_OUT)/lane_$$corner; \
+	done
 	-for corner in tt ss ff; do \
 	    signoff sim benches/design.toml clk_chain --corner $$corner --at wire_scale=2 --out $(WIRE2_OUT)/clk_chain_$$corner; \
 	done
-	@for part in lane clk_chain_tt clk_chain_ss clk_chain_ff; do \
+	@for part in lane_tt lane_ss lane_ff clk_chain_tt clk_chain_ss clk_chain_ff; do \
 	    echo "== wire_scale 2: $$part"; \
 	    cat $(WIRE2_OUT)/$$part/spec/table.md 2>/dev/null || echo "no results in $(WIRE2_OUT)/$$part"; \
 	done

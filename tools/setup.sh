@@ -6,7 +6,8 @@ set -euo pipefail
 
 # The machine image carries ngspice 45 with OSDI, the ASAP7 kit, signoff,
 # Verilator 5 and Icarus Verilog 13; the compilers, the two logic
-# simulators, FFTW and Catch2 come from Debian when they are missing.
+# simulators, FFTW, Catch2 and GNU time come from Debian when they are
+# missing.
 # The libraries are looked for by their headers, because a package can be
 # registered by dpkg after its files were removed.
 fftw_header=/usr/include/fftw3.h
@@ -17,6 +18,7 @@ command -v g++       >/dev/null 2>&1 || need_apt+=(g++)
 command -v make      >/dev/null 2>&1 || need_apt+=(make)
 command -v verilator >/dev/null 2>&1 || need_apt+=(verilator)
 command -v iverilog  >/dev/null 2>&1 || need_apt+=(iverilog)
+[ -x /usr/bin/time ]                 || need_apt+=(time)
 [ -f "$fftw_header" ]                || need_apt+=(libfftw3-dev)
 [ -f "$catch2_header" ]              || need_apt+=(libcatch2-dev)
 if [ "${#need_apt[@]}" -gt 0 ]; then

@@ -156,6 +156,43 @@ Two planted circuit faults aim at this bench. tests/faults/interp_unit_bit.patch
 
 The step limit of 4.5 ps holds at tt but not at ss or ff. The law is S-shaped at ss, where the first unit of a quadrant moves the phase by about 6.7 ps and the middle units by 1.4 to 1.7 ps, and the steps rise to 6.6 ps over units 4 to 6 at ff. One set of unit sizes fitted at tt does not hold at all three corners with this stage. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md.
 
+### 8.1 Spine
+
+Each spine side is one M6 wire of 0.544 um, the widest of the PDK's M6 width table, estimated at 0.7 ohm/um and 0.4 fF/um. The third chain stage is seven units with a 95 ohm load a side, and each wire carries 40 fF at its near end, which does not grow with the wire load. The interpolator's unit sizes were fitted to the far tap's slew at tt, and that capacitor keeps the normal-wire slew close to it while the stronger stage lifts the doubled-wire swing. The attempts are recorded in docs/notes/clk_spine-wire2-swing.md. The table below gives the far-tap swing, worse of I and Q, from the interp bench's path deck (signoff sim, runs by hand).
+
+| Corner | Normal wires | Wires doubled | Budget |
+|---|---|---|---|
+| tt | 655.5 mVppd | 420.0 mVppd | at least 300 mVppd |
+| ss | 534.8 mVppd | 304.7 mVppd | at least 300 mVppd |
+| ff | 732.0 mVppd | 538.0 mVppd | at least 300 mVppd |
+
+The spine meets its budget at ss with doubled wires, but the interpolator's output there falls to about 184 mVppd and clk_c2c passes only three or four edges in ten, so the lane clock does not work at that corner with doubled wires (interp bench: 32.4 ps steps and 42 reversals). This is listed in signoff/pending.
+
+### 8.2 Ripple jitter
+
+The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path from the bench clock drivers through the clock channels, clk_rx, the chain and the spines with every lane's interpolator input, and the lane's clk_interp and clk_c2c with both slicers, the divider and the demux latch as load. The ripple enters VDDRX through the package model, which starts at its 510 MHz steady state. Codes 0, 8, 16 to 56 run in two transients side by side, and each code is judged over one whole ripple period after it has settled. The jitter at a code is the peak-to-peak of each slicer clock's rising edges against a line fitted through them jointly with a 510 MHz sinusoid, the worse of the two slicers, so the duty-cycle error does not count as jitter. The figures below come from one run at ss on the circuits of this release (signoff sim, run by hand, 3 ps step ceiling, about 6.4 CPU minutes); the CI run's figure is in section 12.
+
+| Code | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 |
+|---|---|---|---|---|---|---|---|---|
+| Jitter, peak-to-peak (ps) | 3.80 | 2.78 | 3.59 | 2.76 | 3.81 | 2.81 | 3.55 | 2.70 |
+
+The worst is 3.81 ps against the 6 ps limit, with 31.3 mVpp of 510 MHz ripple at the die (31.5 mVpp raw) and a ring of 0.6% of the ripple at the first judged window. The quadrant-boundary codes read about 1 ps more than the mid-quadrant codes. Without ripple the same bench reads 0.06 to 0.18 ps. More than 90% of the jitter is added by clk_c2c: the far spine tap carries 0.16 ps and the interpolator's output 0.22 to 0.24 ps.
+
+The model takes the clock path's delay sensitivity to VDDRX from a 15 mV step held for two periods at the same eight codes. At ss that gave 0.094 ps/mV, 2.96 ps at 31.4 mVpp, 19% under the 3.66 ps that this bench measured on the same circuits, so the model's ripple jitter is optimistic by that much (listed in signoff/pending).
+
+### 8.3 Clock-path mismatch
+
+make clock-mismatch runs the interp bench and a duty-cycle run with eight delvtrand seeds (10 mV sigma at one fin over the square root of the fins) on every transistor of clk_rx, the chain, clk_interp and clk_c2c, and writes the worst figures of each corner to benches/clock_mismatch.txt, from which the model takes the larger of the nominal and the mismatch duty-cycle error. The duty-cycle error is the worst difference of either slicer clock's high time from 100 ps over codes 0, 8, 16 to 56. The run was made at tt on the chain before its third stage grew to seven units (about 9 CPU minutes a seed).
+
+| Figure | Nominal | Worst of 8 seeds | Limit |
+|---|---|---|---|
+| Largest step | 4.06 ps | 4.63 ps (seed 5) | at most 4.5 ps |
+| Reversals | 0 | 0 | 0 |
+| Slicer clock high-time error | 1.18 ps | 3.18 ps (seed 7) | at most 3 ps |
+| Odd sampling edge against half a period after the even | 0.68 ps | 2.52 ps (seed 7) | |
+
+Seed 7's error comes from clk_c2c's own devices: with mismatch in clk_c2c alone it is 3.06 ps, and the shared path adds 0.2 ps or less. A duty-cycle correction loop in clk_c2c, which low-pass filters both clocks and trims the bias of its self-biased input stage, is the repair that remains. At ss three seeds were run (largest step 8.17 ps, duty-cycle error 2.67 ps), and ff has not been run.
+
 ## 9. Slicer offset and trim
 
 The trim loads the slicer's integrating node xp with the code and xn with its complement, through series-capacitor units of 0.3 fF written once as the cell rx_slicer_trim, so the two nodes always carry 64 units between them and code 32 balances them. A higher code raises the threshold. The StrongARM's input pair and tail are 16 fins.
