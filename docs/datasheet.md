@@ -82,6 +82,23 @@ The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye
 
 The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The transient runs with a step ceiling of 4 ps. Against the former 2 ps ceiling, at tt on the same netlist and codes, it gave the same received words and an eye 216.62 mV tall against 216.65 mV, in 826 CPU seconds against 1028. A 10 ps ceiling stopped with a time step too small at ff. The attempts are recorded in docs/notes/lane-transient-speed.md.
 
+### 5.2 Supplies apart
+
+The transmitting and receiving chiplets may sit at opposite ends of the 5% supply band. make lane-supplies runs the lane bench at tt with VDDTX and VDDRX apart both ways, and the model's block runs take the same supplies, so the model trains on them. make model-supplies runs the model alone. The receive reference is VDDRX/2 from rx_term's own divider, so the data's mean and the reference part by about 17.5 mV when the supplies are apart, and offset calibration with tx_idle cannot see it. The figures below come from those runs (schematic, tt, normal wires, 256 bits each).
+
+| Figure | Equal supplies | VDDTX 0.735 V, VDDRX 0.665 V | VDDTX 0.665 V, VDDRX 0.735 V |
+|---|---|---|---|
+| Bit errors, bits compared | 0, 264 | 0, 256 | 0, 256 |
+| Eye height at the preamp output | see section 5 | 192.8 mV | 225.1 mV |
+| Eye width at the preamp output | see section 5 | 0.937 UI | 0.896 UI |
+| Eye width at the slicers' thresholds | see section 5 | 0.831 UI | 0.747 UI |
+| Centring error | see section 5 | 0.017 UI | 0.049 UI |
+| Model error on eye height | see section 5 | 15.6% | 8.4% |
+| Model margin at 1e-12, estimate | 0.814 UI | 0.720 UI | 0.560 UI |
+| Lanes trained on the model | 16 | 16 | 16 |
+
+The model's columns come from make model-supplies on the circuits before the chain and spine change of this release; the lane's from make lane-supplies on this release. The model's slicer thresholds and offsets still come from the offset bench at the common supply.
+
 ## 6. Power
 
 The energy figure counts the transmitter's serializer and data driver, the receiver's termination, preamp, slicers, divider and demux, the lane's interpolator and converter, and a sixteenth of the forwarded clock's four drivers, both clock receivers, the six chain stages and the bias block. The other lanes' interpolator inputs on the spine and the neighbours' terminations are not counted. Each block has its own supply meter in the lane deck. The table gives the average power over the compared bits of the tt lane run of .ci/run.
@@ -144,17 +161,17 @@ The interp bench (benches/interp.sh) runs the shared clock path from the bench c
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.06 ps | 7.90 ps | 6.70 ps | 7.90 ps |
-| Smallest step | | 2.39 ps | 1.07 ps | 1.60 ps | 1.02 ps |
+| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.31 ps | 6.71 ps | 8.04 ps | 5.80 ps |
+| Smallest step | | 2.01 ps | 1.00 ps | 1.51 ps | 0.97 ps |
 | Steps that are not positive | 0 | 0 | 0 | 0 | 0 |
-| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.10 ps | 0.04 ps | 0.12 ps | 0.00 ps |
-| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 576 mVppd | 496 mVppd | 625 mVppd | 344 mVppd |
+| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.12 ps | 0.04 ps | 0.12 ps | 0.08 ps |
+| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 655 mVppd | 535 mVppd | 732 mVppd | 420 mVppd |
 
 With two periods at every code in place of one (a run by hand, 30 ns of transient), the largest step was 3.75 ps at tt and 6.78 ps at ss, so part of the bench's figure is the converter's settling after a multi-bit code change.
 
-Two planted circuit faults aim at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and tests/faults/chain_spine_buffer_scale.patch builds the chain's third stage at two units in place of five. Both are caught by interp_step at tt (5.29 ps and 5.55 ps, runs by hand on patched copies). The chain fault also lowers the far-tap swing from 576 to 436 mVppd and moves the clock latency at code 0 by 21 ps, which is the latency that the model takes.
+Two planted circuit faults aim at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and tests/faults/chain_spine_buffer_scale.patch builds the chain's third stage at two units in place of seven. Both are caught by interp_step_typical at tt: the unit fault gave 5.29 ps on the chain before this release, and the chain fault gives 6.16 ps with the far-tap swing at 333 mVppd (runs by hand on patched copies); the faults check of .ci/run reruns both. The chain fault also moves the clock latency that the model takes.
 
-The step limit of 4.5 ps holds at tt but not at ss or ff. The law is S-shaped at ss, where the first unit of a quadrant moves the phase by about 6.7 ps and the middle units by 1.4 to 1.7 ps, and the steps rise to 6.6 ps over units 4 to 6 at ff. One set of unit sizes fitted at tt does not hold at all three corners with this stage. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md.
+The step limit of 4.5 ps holds at tt but not at ss or ff. With the stronger chain of this release the largest step moved from 4.06 to 4.31 ps at tt, from 7.90 to 6.71 ps at ss and from 6.70 to 8.04 ps at ff. Before that change the law was S-shaped at ss, where the first unit of a quadrant moves the phase by about 6.7 ps and the middle units by 1.4 to 1.7 ps, and the steps rise to 6.6 ps over units 4 to 6 at ff. One set of unit sizes fitted at tt does not hold at all three corners with this stage. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md.
 
 ### 8.1 Spine
 
@@ -262,53 +279,49 @@ The logic bench printed failures = 0, cases = 18 (eleven cases on the model and 
 
 ## 12. Wire loads doubled
 
-The lane, the model and the interpolator were rerun at tt with every local wire load and the spine's R and C doubled (wire_scale = 2), as the stand-in for layout. These rows gate nothing. The figures below come from .ci/run.
+Nothing is drawn, so every local wire load and the spine's R and C are doubled (wire_scale = 2) as the stand-in for layout. .ci/run runs the locked doubled-wire rows (lane, model and interp at tt, clock_ripple at ss), which gate nothing, and `make wire2` runs lane, model, interp, clock_ripple and rx_preamp_ac with signoff sim and the clk_chain design bench at tt, ss and ff. The tables below give each figure with normal and with doubled wires, block by block and then the lane. The normal-wire figures come from the 2-core run of .ci/run except where a row names another run, and the doubled-wire figures from make wire2 on the same commit (schematic).
 
-| Figure | Normal wires, tt | Doubled wires, tt | Change |
-|---|---|---|---|
-| Preamp gain, bandwidth | 1.72, 20.0 GHz | not run | |
-| Swing at the far spine tap | 576 mVppd | 344 mVppd | -232 mVppd |
-| Interpolator, largest step, reversals | 4.06 ps, 0 | 7.90 ps, 0 | +3.84 ps |
-| Lane bit errors, bits | 0, 264 | 0, 256 | |
-| Eye height at the preamp output | 213.2 mV | 215.2 mV | +2.0 mV |
-| Eye width at the preamp output | 0.926 UI | 0.848 UI | -0.078 UI |
-| Eye width at the slicers' thresholds | 0.908 UI | 0.805 UI | -0.103 UI |
-| Centring error | 0.030 UI | 0.073 UI | +0.043 UI |
-| Model margin at 1e-12, estimate | 0.814 UI | 0.642 UI | -0.172 UI |
+The preamp's figures come from rx_preamp_ac, with normal wires from signoff sim runs by hand on this release. The eye at the preamp output comes from the lane bench.
 
-The chain swings 257 mVppd at the far tap at ss with doubled wires and the new interpolator load (interp bench, run by hand), under the 300 mVppd budget, and the interpolator's steps there are unusable. A wider spine wire or a repeater at the spine's middle is the repair that remains.
+| Block | Figure | Corner | Normal wires | Wires doubled | Change |
+|---|---|---|---|---|---|
+| rx_preamp | gain | tt, ss, ff | 1.721, 1.599, 1.892 | 1.721, 1.599, 1.892 | none |
+| rx_preamp | bandwidth, worse slicer phase | tt, ss, ff | 47.0, 46.3, 47.1 GHz | 42.8, 41.2, 43.8 GHz | -4.2, -5.1, -3.3 GHz |
+| rx_preamp | eye height at its output (lane) | tt, ff | 211.9 mV, not run | 214.7, 229.0 mV | +2.8 mV at tt |
+| rx_preamp | eye width at its output (lane) | tt, ff | 0.926 UI, not run | 0.849, 0.946 UI | -0.077 UI at tt |
+| clk_rx, clk_buffer, clk_spine | swing at the far spine tap (interp) | tt, ss, ff | 655, 535, 732 mVppd | 420, 305, 538 mVppd | -235, -230, -194 mVppd |
+| clk_rx, clk_buffer, clk_spine | delay, pads to far tap (clk_chain) | tt, ss, ff | 34.0, 39.6, 28.6 ps | 55.9, 62.9, 48.4 ps | +21.9, +23.4, +19.8 ps |
+| clk_rx, clk_buffer, clk_spine | delay sensitivity to VDD (clk_chain) | tt, ss, ff | -0.003, -0.007, -0.002 ps/mV | -0.002, -0.005, -0.001 ps/mV | within 0.002 ps/mV |
+| clk_interp | largest step (interp) | tt, ss, ff | 4.31, 6.71, 8.04 ps | 5.80, 32.38, 4.22 ps | +1.49, +25.67, -3.82 ps |
+| clk_interp | reversals (interp) | tt, ss, ff | 0, 0, 0 | 0, 42, 0 | 42 at ss |
+| clk_c2c | duty-cycle error of the nominal path, model's block runs | tt, ss | 1.48, 1.72 ps | 1.21 ps, run stopped | -0.27 ps at tt |
+| clock path | ripple jitter, worst of eight codes (clock_ripple) | ss | 3.81 ps | run stopped | |
+| lane | bit errors, bits compared | tt, ss, ff | 0 of 264, 0 of 256, not run | 0 of 256, run stopped, 0 of 264 | |
+| lane | eye width at the slicers' thresholds | tt | 0.909 UI | 0.805 UI | -0.104 UI |
+| lane | centring error | tt, ss | 0.047, 0.022 UI | 0.087 UI, run stopped | +0.040 UI at tt |
+| model | margin at 1e-12, estimate | tt, ss | 0.795, 0.590 UI | 0.616 UI, run stopped | -0.179 UI at tt |
+
+At ff with doubled wires the lane compared 264 bits with no error (eye 229.0 mV by 0.946 UI, centring 0.016 UI), the model's margin was 0.848 UI and the clock_ripple bench read 1.20 ps. At tt with doubled wires clock_ripple read 2.47 ps. The normal-wire figures at ff of the lane and the model are missing from this run, because the model's clock run stopped there (section 14).
+
+At ss with doubled wires the far spine tap holds 304.7 mVppd, but the interpolator's output falls to about 184 mVppd and clk_c2c passes only three or four edges in ten. The interp bench then reads 32.4 ps steps and 42 reversals, the clock_ripple bench stops because it finds too few edges, and the model's clock run stops for the same reason, so neither the model nor the lane runs at ss with doubled wires. This is the one corner at which the lane does not work with doubled wires, and it is listed in signoff/pending.
 
 ## 13. Run time
 
-The whole run of .ci/run on this release took 194 CPU minutes and 39 minutes of wall time on 8 cores (`/usr/bin/time` around .ci/run), the build and the unit tests included. signoff does not report CPU time by bench, so the table below gives each run's wall time in that CI run, taken from the times of its run folder's files, and the CPU time of the model's block runs as the scripts measure it. Several benches ran at once on the 8 cores, and the offset bench runs three ngspice processes at a time, so a wall time is not a CPU time.
+.ci/run was run on this release on a clean clone held to two cores (`taskset -c 0,1`, `signoff run -j 2`), with an empty HOME. The command benches print their own CPU minutes (benches/cpu_time.sh, the bash times of their simulations); the wall minutes come from the times of each run folder's files. The table gives what that run had finished after about 90 minutes.
 
-| Bench | Corner | Wall minutes | Model block runs, CPU minutes |
+| Bench | Corner | CPU minutes | Wall minutes |
 |---|---|---|---|
-| channel | tt | 0.2 |  |
-| interp | ff | 8.3 |  |
-| interp | ss | 8.3 |  |
-| interp | tt | 8.7 |  |
-| interp | tt wire scale 2 | 5.9 |  |
-| lane | ff | 22.5 | 8.8 |
-| lane | ss | 19.8 | 7.6 |
-| lane | tt | 22.0 | 8.1 |
-| lane | tt wire scale 2 | 21.6 | 8.6 |
-| logic | tt | 0.1 |  |
-| model | ff | 8.5 | 8.3 |
-| model | ss | 10.2 | 8.6 |
-| model | tt | 10.4 | 9.0 |
-| model | tt wire scale 2 | 7.8 | 8.4 |
-| offset | ff | 5.5 |  |
-| offset | ss | 5.4 |  |
-| offset | tt | 5.4 |  |
-| rx_demux | tt | 5.6 |  |
-| rx_term_drift | ff | 0.4 |  |
-| rx_term_drift | ss | 0.4 |  |
-| rx_term_drift | tt | 0.4 |  |
-| faults, three together (interp_unit_bit and chain_spine_buffer_scale at tt, logic_first_clean_code) | | 6.6 | |
+| channel | tt | under 0.5 | 0.2 |
+| offset | tt, ss, ff | 10.8, 10.6, 11.1 | 10, 10, 7 |
+| interp | tt, ss, ff | 7.5, 6.6, 7.2 | 10, 6, 9 |
+| clock_ripple | ss | 7.5 | 5 |
+| model | tt, ss | about 9 each (block runs 7.5 to 8) | 8, 8 |
+| lane | tt, ss | 24.8, 24.6 | 24, 25 |
 
-The rx_preamp_ac, supply_ring and tx_driver_rout decks take a few seconds each. The lane bench takes about 22 minutes a corner against its budget of 15 CPU minutes: about 8 in the model's block runs and the model, and about 13 in the whole-lane transient. The offset and interp benches also take longer than planned (listed in signoff/pending).
+The model's and the lane's runs at ff stopped in the model's code-stepping clock run after 7 to 8 minutes. At this pace the whole run needs about 210 CPU minutes: four lane runs of about 25, four model runs of about 9, three offset runs of about 11, four interp runs of about 7, two clock_ripple runs of about 7.5, the rx_demux bench at tt (about 3) and the faults (two interp runs at tt and the logic bench, about 16). That is over the 200 CPU minutes of the budget, and on two cores over the 120-minute limit. The lane bench is the largest item, at about 25 CPU minutes a corner against its budget of 15, and the offset bench costs 11 against 4.
+
+Single runs by hand on this release: return_loss 0.1 CPU minutes a corner, rx_preamp_ac 0.3, rx_demux 2.7 to 3.5, the tx_serializer design bench 1.5, and make clock-mismatch about 9 CPU minutes a seed.
 
 ## 14. Open items
 
-Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the return-loss and clock-ripple benches, the logic's flow and the layout fault, the trim step window, the CPU budget of CI, and the cases listed there.
+Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's flow and the layout fault, the trim step window, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the transmit clocks' drive, the CPU budget of CI, and the cases listed there. In the two-core run of .ci/run the model's code-stepping clock run stopped at ff with a time step too small at the interpolator's input, so the model and lane benches gave no figure at ff on this release.

@@ -63,3 +63,7 @@ The harmonic probe takes 11% fewer time points and, within the machine's spread,
 A 2.5 ps ceiling with the harmonic probe (run N) also ran through at tt and ss, with 28% fewer time points than A and every code within 0.23 ps, and it is the only larger ceiling that did. It also ran through at ff (15017 points) and at tt with wire loads doubled (14965 points) on the same netlist, where no reference was run. Because 3 ps failed at a code change at tt and the failures came from the state left by one accepted step, the 2.5 ps ceiling is not yet taken into the bench. It needs a run at every corner and wire setting on the netlist that CI will use, since the divider and demux loads of the stepping run have changed since.
 
 At ss the return to code 0 after the sweep lands 1.5 ps away from code 0 at the start in both settings, so the 1.6 ns of settling at the start limits the ss table more than any of the settings above.
+
+## Step ceiling at ff after the chain change
+
+After the chain's third stage grew to seven units, the stepping run stopped at ff with a time step too small at the interpolator's input ip, at 35.4 ns of 36.4 ns with the 2 ps ceiling, in both the model and the lane bench of a two-core .ci/run. Rerun by hand on that run's own files: the former PULSE probe stopped at 21.1 ns, Gear integration stopped at 9.4 ns, and the 2.5 ps ceiling with the harmonic probe ran through (349 CPU seconds). The stepping run now uses the 2.5 ps ceiling, which was compared with 2 ps above on the chain before the change (within 0.23 ps at every code at tt and ss). A 1.5 ps ceiling was started as well and had not finished when the change was made.
