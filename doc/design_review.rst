@@ -59,7 +59,7 @@ The findings of the first reading are listed in the table below.
      - high on 2 cores
      - One decision a search step on transistors; doubled wires at tt only; circuit faults aim at short benches.
      - .ci/run on two cores (taskset to two cores, signoff run -j 2); the command benches print their own CPU minutes.
-     - open: on two cores the run had passed 90 minutes before its last lane benches, so it would not finish within the 120-minute limit; the lane bench costs about 25 CPU minutes a corner and the offset bench about 11 (datasheet, run time).
+     - open: on two cores the run had passed 97 minutes before its last lane benches (it was then stopped because of a failure at ff), so it would not finish within the 120-minute limit; the lane bench costs about 25 CPU minutes a corner and the offset bench about 11 (datasheet, run time).
    * - DR-7
      - A reference made from VDDRX alone sits 17.5 mV off the data's mean when the chiplets' supplies sit at opposite ends of the band, and no corner shows it.
      - medium

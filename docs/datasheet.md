@@ -307,7 +307,7 @@ At ss with doubled wires the far spine tap holds 304.7 mVppd, but the interpolat
 
 ## 13. Run time
 
-.ci/run was run on this release on a clean clone held to two cores (`taskset -c 0,1`, `signoff run -j 2`), with an empty HOME. The command benches print their own CPU minutes (benches/cpu_time.sh, the bash times of their simulations); the wall minutes come from the times of each run folder's files. The table gives what that run had finished after about 90 minutes.
+.ci/run was run on this release on a clean clone held to two cores (`taskset -c 0,1`, `signoff run -j 2`), with an empty HOME. The command benches print their own CPU minutes (benches/cpu_time.sh, the bash times of their simulations); the wall minutes come from the times of each run folder's files. The table gives what that run had finished when it was stopped after about 97 minutes, once its model and lane runs at ff had failed.
 
 | Bench | Corner | CPU minutes | Wall minutes |
 |---|---|---|---|
