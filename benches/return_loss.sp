@@ -22,13 +22,15 @@ Vs_low   s_low   0  0
 Vs_high  s_high  0  {vddtx}
 Vs_rxlow s_rxlow 0  0
 Vs_rxhi  s_rxhi  0  {vddrx}
+* Each static input is driven from these levels through 100 ohm of bench
+* source impedance, as a logic output would hold it.
 
 * ----------------------------------------------------------------------------
 * Transmit pad, data high
 * ----------------------------------------------------------------------------
 
-Xb_dhi   0 vdd_tx s_high din_hi   BUFx2_ASAP7_75t_R
-Xb_ihi   0 vdd_tx s_low  idle_hi  BUFx2_ASAP7_75t_R
+Rb_dhi   s_high  din_hi   100
+Rb_ihi   s_low   idle_hi  100
 Xdrv_hi  din_hi idle_hi pad_tx_high vdd_tx 0 tx_driver
 Xesd_hi  pad_tx_high vdd_tx 0 pad_esd
 Vp_hi    port_tx_high 0  dc {vddrx/2} ac 1
@@ -38,8 +40,8 @@ Rp_hi    port_tx_high pad_tx_high {rport}
 * Transmit pad, data low
 * ----------------------------------------------------------------------------
 
-Xb_dlo   0 vdd_tx s_low  din_lo   BUFx2_ASAP7_75t_R
-Xb_ilo   0 vdd_tx s_low  idle_lo  BUFx2_ASAP7_75t_R
+Rb_dlo   s_low   din_lo   100
+Rb_ilo   s_low   idle_lo  100
 Xdrv_lo  din_lo idle_lo pad_tx_low vdd_tx 0 tx_driver
 Xesd_lo  pad_tx_low vdd_tx 0 pad_esd
 Vp_lo    port_tx_low 0  dc {vddrx/2} ac 1
@@ -58,9 +60,9 @@ Xesd_rx  pad_rx vdd_rx 0 pad_esd
 Xterm    pad_rx ref vdd_rx 0 rx_term
 Xbias    nbias vdd_rx 0 bias
 Xpre     pad_rx ref prep pren nbias vdd_rx 0 rx_preamp
-Xb_clk   0 vdd_rx s_rxlow clk   BUFx2_ASAP7_75t_R
-Xb_trim0 0 vdd_rx s_rxlow trim0 BUFx2_ASAP7_75t_R
-Xb_trim5 0 vdd_rx s_rxhi  trim5 BUFx2_ASAP7_75t_R
+Rb_clk   s_rxlow clk      100
+Rb_trim0 s_rxlow trim0    100
+Rb_trim5 s_rxhi  trim5    100
 Xeven    prep pren clk trim0 trim0 trim0 trim0 trim0 trim5 even evenb vdd_rx 0 rx_slicer
 Xodd     prep pren clk trim0 trim0 trim0 trim0 trim0 trim5 odd  oddb  vdd_rx 0 rx_slicer
 Cw_ref   ref  0 {0.15f*wire_scale*cscale}

@@ -29,13 +29,13 @@ Vsense   pad   inp  0
 Xbias    nbias vdd  0  bias
 Xamp     inp   ref  outp outn nbias vdd_amp 0 rx_preamp
 
-* static clocks and mid trim
+* static clocks and mid trim, each through 100 ohm of bench source impedance
 Vs_low   s_low  0 0
 Vs_high  s_high 0 {vddrx}
-Xb_ckev  0 vdd s_even clk_even BUFx2_ASAP7_75t_R
-Xb_ckod  0 vdd s_odd  clk_odd  BUFx2_ASAP7_75t_R
-Xb_trim0 0 vdd s_low  trim0    BUFx2_ASAP7_75t_R
-Xb_trim5 0 vdd s_high trim5    BUFx2_ASAP7_75t_R
+Rb_ckev  s_even  clk_even 100
+Rb_ckod  s_odd   clk_odd  100
+Rb_trim0 s_low   trim0    100
+Rb_trim5 s_high  trim5    100
 
 Xeven    outp outn clk_even trim0 trim0 trim0 trim0 trim0 trim5 even evenb vdd 0 rx_slicer
 Xodd     outp outn clk_odd  trim0 trim0 trim0 trim0 trim0 trim5 odd  oddb  vdd 0 rx_slicer
