@@ -2,6 +2,7 @@
 // test_block_runs.cpp  model inputs from the block runs
 // ----------------------------------------------------------------------------
 #include "block_runs.hpp"
+#include "sampled_wave.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
@@ -11,34 +12,16 @@
 #include <cstdio>
 #include <exception>
 #include <fstream>
-#include <functional>
 #include <string>
 #include <vector>
 
 using Catch::Matchers::WithinAbs;
+using test_signals::sampled;
 
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
 constexpr double ps = 1e-12;
-
-struct Wave {
-    std::vector<double> time;
-    std::vector<double> v;
-};
-
-// uneven grid of 0.7, 1.9 and 1.3 ps steps, as a simulator's would be
-Wave sampled(const std::function<double(double)>& signal, double end) {
-    const double steps[] = {0.7 * ps, 1.9 * ps, 1.3 * ps};
-    Wave wave;
-    double t = 0.0;
-    for (std::size_t n = 0; t <= end; ++n) {
-        wave.time.push_back(t);
-        wave.v.push_back(signal(t));
-        t += steps[n % 3];
-    }
-    return wave;
-}
 
 const double period = 200 * ps;
 
