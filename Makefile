@@ -27,6 +27,7 @@ STDCELL_VIEWS := $(patsubst %,$(BUILD)/stdcells/%.sp,$(STDCELLS))
 .PHONY: logic-lib
 .PHONY: model-speed
 .PHONY: clock-mismatch
+.PHONY: crossed-corners
 
 all: build
 
@@ -164,6 +165,12 @@ design-benches: build
 	        signoff sim benches/design.toml $$bench --corner $$corner --out build/signoff/design_$${bench}_$$corner || exit 1; \
 	    done; \
 	done
+
+# block benches once at the crossed corners of benches/crossed.toml, two
+# runs at a time, into benches/crossed_corners.txt; a miss is recorded, not
+# fatal
+crossed-corners: build
+	-bash benches/crossed_corners.sh --jobs 2
 
 test:
 	$(MAKE) -k unit signoff

@@ -38,6 +38,7 @@ if [ "${1:-}" = --table ]; then
         echo "# logs: $*"
         echo "# delvtrand, sigma 10 mV at one fin over sqrt(fins), every transistor of clk_rx, clk_buffer, clk_interp and clk_c2c"
         echo "# duty_error_ps: worst high-time error of either slicer clock over codes 0, 8, ..., 56 and the seeds"
+        echo "# step_max_ps and reversals read - where the corner ran without the code sweep (CLOCK_MISMATCH_STEPS=0)"
         echo "# spacing_error_ps: worst error of the odd clock's rising edge against half a period after the even clock's"
         echo "# corner seeds step_max_ps reversals duty_error_ps spacing_error_ps duty_error_nominal_ps"
         for item in "$@"; do
@@ -55,16 +56,21 @@ if [ "${1:-}" = --table ]; then
                 $2 == "=" && $1 == "duty_error_ps_nominal" { nominal = $3 + 0 }
                 END {
                     for (seed in seen) {
-                        for (n = split("step_max_ps reversals duty_error_ps spacing_error_ps", names, " "); n > 0; n--)
+                        for (n = split("duty_error_ps spacing_error_ps", names, " "); n > 0; n--)
                             if (!((names[n], seed) in value)) { print "seed " seed " lacks " names[n] > "/dev/stderr"; exit 1 }
+                        swept = (("step_max_ps", seed) in value) && (("reversals", seed) in value)
+                        if (count > 0 && swept != all_swept) { print "seeds with and without the code sweep" > "/dev/stderr"; exit 1 }
+                        all_swept = swept
                         count++
-                        if (value["step_max_ps", seed] > step) step = value["step_max_ps", seed]
-                        if (value["reversals", seed] > reversals) reversals = value["reversals", seed]
+                        if (swept && value["step_max_ps", seed] > step) step = value["step_max_ps", seed]
+                        if (swept && value["reversals", seed] > reversals) reversals = value["reversals", seed]
                         if (value["duty_error_ps", seed] > duty) duty = value["duty_error_ps", seed]
                         if (value["spacing_error_ps", seed] > spacing) spacing = value["spacing_error_ps", seed]
                     }
                     if (count == 0 || nominal == "") { print "no seeds or no nominal run" > "/dev/stderr"; exit 1 }
-                    printf "%-6s %5d %11.4f %9d %13.4f %16.4f %21.4f\n", corner, count, step, reversals, duty, spacing, nominal
+                    step_text = all_swept ? sprintf("%.4f", step) : "-"
+                    reversals_text = all_swept ? sprintf("%d", reversals) : "-"
+                    printf "%-6s %5d %11s %9s %13.4f %16.4f %21.4f\n", corner, count, step_text, reversals_text, duty, spacing, nominal
                 }' "${logs[@]}") || fail "cannot read the figures of $corner"
             echo "$line"
         done
@@ -94,7 +100,8 @@ run=$(pwd)
 # nominal run.
 sigma_mv=10
 seeds=${CLOCK_MISMATCH_SEEDS:-0 1 2 3 4 5 6 7 8}
-parts=2                      # ngspice processes at a time
+parts=${CLOCK_MISMATCH_PARTS:-2}   # ngspice processes at a time
+steps=${CLOCK_MISMATCH_STEPS:-1}   # 0 leaves out the code sweep and its step figures
 duty_codes="0 8 16 24 32 40 48 56"
 settle_code=56               # held from the operating point and not read
 settle_ps=1800
@@ -106,6 +113,8 @@ read -r -a seed_list <<<"$seeds"
 for seed in "${seed_list[@]}"; do
     [[ $seed =~ ^[0-9]+$ ]] || fail "CLOCK_MISMATCH_SEEDS holds '$seed', not a seed number"
 done
+[[ $parts =~ ^[1-9][0-9]*$ ]] || fail "CLOCK_MISMATCH_PARTS holds '$parts', not a process count"
+[[ $steps =~ ^[01]$ ]] || fail "CLOCK_MISMATCH_STEPS holds '$steps', not 0 or 1"
 [ "${#seed_list[@]}" -gt 0 ] || fail "CLOCK_MISMATCH_SEEDS is empty"
 
 # ----------------------------------------------------------------------------
@@ -239,14 +248,34 @@ check_log() {
     fi
 }
 
+# path_only FOLDER: the interp bench's path deck and far tap sources alone,
+# written as interp.sh writes them
+path_only() {
+    local folder=$1 cross delay
+    (cd "$folder" && ngspice -b "$root/benches/interp_path.sp" >path.log 2>&1) \
+        || { tail -n 20 "$folder/path.log" >&2; fail "ngspice failed on the path deck in $folder"; }
+    check_log "$folder/path.log"
+    cross=$(figure tap_cross "$folder/path.log")
+    (cd "$folder" && "$bin/period_pwl" --wave far_tap.txt --from "$cross" --period 200e-12 --step 5e-12 \
+        --signal 'tap_ip=s_ip' --signal 'tap_in=s_in' --signal 'tap_qp=s_qp' --signal 'tap_qn=s_qn' \
+        --out tap_period.sp) || fail "far tap capture failed in $folder"
+    delay=$(awk -v t="$cross" 'BEGIN { p = 200e-12; x = t - p * int(t / p); printf "%.6g", x }')
+    sed "s/) r=0\$/) r=0 td=$delay/" "$folder/tap_period.sp" >"$folder/tap_sources.sp"
+    [ "$(grep -c "td=$delay\$" "$folder/tap_sources.sp")" = 4 ] || fail "far tap sources not delayed in $folder"
+}
+
 one_seed() {
     local seed=$1 folder=$run/seed$1
-    (cd "$root" && SIGNOFF_DIR=$folder bash benches/interp.sh) >"$folder/interp.out" 2>"$folder/interp.err" \
-        || { tail -n 20 "$folder/interp.err" >&2; fail "interp bench failed for seed $seed"; }
+    if [ "$steps" = 1 ]; then
+        (cd "$root" && SIGNOFF_DIR=$folder bash benches/interp.sh) >"$folder/interp.out" 2>"$folder/interp.err" \
+            || { tail -n 20 "$folder/interp.err" >&2; fail "interp bench failed for seed $seed"; }
+        readback "$folder/codes.log" "$folder"
+        stage "$folder/codes.log" 2
+    else
+        path_only "$folder"
+    fi
     readback "$folder/path.log" "$folder"
-    readback "$folder/codes.log" "$folder"
     stage "$folder/path.log" 1
-    stage "$folder/codes.log" 2
 
     cp "$folder/tap_sources.sp" "$folder/duty/tap_sources.sp"
     duty_plan "$folder/duty"
@@ -322,8 +351,12 @@ for seed in "${seed_list[@]}"; do
     folder=$run/seed$seed
     name=seed$seed
     [ "$seed" -eq 0 ] && name=nominal
-    step=$(figure step_max_ps "$folder/interp.out")
-    reversals=$(figure reversals "$folder/interp.out")
+    step=-
+    reversals=-
+    if [ "$steps" = 1 ]; then
+        step=$(figure step_max_ps "$folder/interp.out")
+        reversals=$(figure reversals "$folder/interp.out")
+    fi
     duty=0
     spacing=0
     where=none
@@ -345,8 +378,9 @@ for seed in "${seed_list[@]}"; do
     done
     read -r user system <"$folder/cpu.txt"
     cpu=$(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.2f", (u + s) / 60 }')
-    for item in "step_max_ps $step" "reversals $reversals" "duty_error_ps $duty" "spacing_error_ps $spacing" \
-        "cpu_minutes $cpu"; do
+    items=("duty_error_ps $duty" "spacing_error_ps $spacing" "cpu_minutes $cpu")
+    [ "$steps" = 0 ] || items=("step_max_ps $step" "reversals $reversals" "${items[@]}")
+    for item in "${items[@]}"; do
         echo "${item% *}_$name = ${item#* }"
     done
     echo "duty_worst_at_$name = $where" >>"$run/where.txt"
@@ -362,17 +396,19 @@ done
 echo "cpu_minutes = $total"
 [ -s "$summary" ] || exit 0
 
-awk '{
+awk -v swept="$steps" '{
         count++
-        if ($2 > step) step = $2
-        if ($3 > reversals) reversals = $3
+        if (swept && $2 > step) step = $2
+        if (swept && $3 > reversals) reversals = $3
         if ($4 > duty) { duty = $4; duty_seed = $1 }
         if ($5 > spacing) { spacing = $5; spacing_seed = $1 }
     }
     END {
         printf "seeds = %d\n", count
-        printf "step_max_ps = %.4f\n", step
-        printf "reversals = %d\n", reversals
+        if (swept) {
+            printf "step_max_ps = %.4f\n", step
+            printf "reversals = %d\n", reversals
+        }
         printf "duty_error_ps = %.4f\n", duty
         printf "duty_error_seed = %d\n", duty_seed
         printf "spacing_error_ps = %.4f\n", spacing

@@ -70,13 +70,58 @@ model_figures=(margin_ui margin_slow_root_ui trained_lanes centring_ps
                victim_pi_code victim_trim_even victim_trim_odd victim_sampling_ps
                eye_height_mv eye_width_ui eye_height_no_supply_mv)
 
+# The model and lane benches need the same block runs and model at a
+# corner, so the first of the two to get there stores its results under a
+# hash of everything they read, and the other copies them. The lock holds
+# the second back while the first is still running. The netlist's comment
+# lines are left out of the hash, because its first line names the bench.
+model_store_key() {
+    local tool tools=(pulse_table preamp_table spine_sources code_schedule clock_table clock_edges duty_error
+                 mismatch_alters offset_figures lane_model)
+    {
+        echo "corner ${SIGNOFF_CORNER:-} vddtx ${LANE_VDDTX:-} vddrx ${LANE_VDDRX:-}"
+        sed '/^\*/d' "$header" "$netlist"
+        awk 'tolower($1) == ".include" { gsub(/"/, "", $2); print $2 }' "$header" "$netlist" \
+            | while read -r file; do cat "$file"; done
+        cat "$root"/benches/lane.sh "$root"/benches/model_inputs.sh "$root"/benches/model_*.sp \
+            "$root"/benches/lane_levels.sp "$root"/benches/offset.sh "$root"/benches/offset.sp \
+            "$root"/benches/cpu_time.sh "$root"/channel/*.sp
+        [ ! -f "$root/benches/clock_mismatch.txt" ] || cat "$root/benches/clock_mismatch.txt"
+        for tool in "${tools[@]}"; do cat "$bin/$tool"; done
+    } | sha256sum | cut -c1-24
+}
+
 run_model() {
     [ -f "$root/benches/model_inputs.sh" ] || fail "missing benches/model_inputs.sh (the model's block runs)"
     [ -x "$bin/lane_model" ] || fail "missing $bin/lane_model (run make build)"
-    bash "$root/benches/model_inputs.sh" "$run/model_inputs" >"$run/model_inputs.log" 2>&1 \
-        || { tail -n 20 "$run/model_inputs.log" >&2; fail "model inputs failed (see model_inputs.log)"; }
-    "$bin/lane_model" --inputs "$run/model_inputs" >"$run/model.txt" 2>"$run/model.log" \
-        || { tail -n 20 "$run/model.log" >&2; fail "lane_model failed (see model.log)"; }
+    local stores=$root/build/model_store key store
+    key=$(model_store_key) || fail "no key for the model store"
+    store=$stores/$key
+    mkdir -p "$stores"
+    exec 9>"$store.lock"
+    flock 9 || fail "could not lock $store.lock"
+
+    if [ -f "$store/complete" ]; then
+        cp -r "$store/model_inputs" "$run/model_inputs"
+        cp "$store/model_inputs.log" "$store/model.txt" "$store/model.log" "$run/"
+        echo "lane: block runs and model taken from $store" >&2
+    else
+        bash "$root/benches/model_inputs.sh" "$run/model_inputs" >"$run/model_inputs.log" 2>&1 \
+            || { tail -n 20 "$run/model_inputs.log" >&2; fail "model inputs failed (see model_inputs.log)"; }
+        "$bin/lane_model" --inputs "$run/model_inputs" >"$run/model.txt" 2>"$run/model.log" \
+            || { tail -n 20 "$run/model.log" >&2; fail "lane_model failed (see model.log)"; }
+        rm -rf "$store.part"
+        mkdir -p "$store.part"
+        cp -r "$run/model_inputs" "$store.part/model_inputs"
+        cp "$run/model_inputs.log" "$run/model.txt" "$run/model.log" "$store.part/"
+        touch "$store.part/complete"
+        rm -rf "$store"
+        mv "$store.part" "$store"
+        echo "lane: block runs and model stored in $store" >&2
+    fi
+    flock -u 9
+    exec 9>&-
+
     local name
     for name in "${model_figures[@]}"; do
         figure "$name" "$run/model.txt" >/dev/null

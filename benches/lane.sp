@@ -38,10 +38,11 @@ lane: whole transistor lane, PRBS7 through the package channel
 .csparam supply_current = {lane_supply_current}
 * Most steps are set by the restart after each corner of the bench sources.
 * A step ceiling of 5 or 10 ps stopped the start-up at ff with "timestep too
-* small" at tx_clk5, and so did looser reltol, vntol, chgtol or trtol at tt,
-* so the ceiling is 4 ps.
+* small" at tx_clk5, and so did looser reltol, vntol, chgtol or trtol at tt.
+* At 4 ps the ff lane still stopped for some interpolator codes, so the
+* ceiling is 3 ps.
 .option rshunt=1e7
-.tran 1p {lane_stop} 0 4p uic
+.tran 1p {lane_stop} 0 3p uic
 
 .save v(prep) v(pren) v(clk) v(clkb) v(rx_clk1p25)
 + v(rx0) v(rx1) v(rx2) v(rx3) v(rx4) v(rx5) v(rx6) v(rx7)

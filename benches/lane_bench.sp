@@ -42,9 +42,17 @@ Vm_nb    vddrx_die vrx_neighbours 0
 Vs_clk5    s_clk5    0 pulse(0 {vddtx} 190p 20p 20p 80p  200p)
 Vs_clk2p5  s_clk2p5  0 pulse(0 {vddtx} 190p 20p 20p 180p 400p)
 Vs_clk1p25 s_clk1p25 0 pulse(0 {vddtx} 190p 20p 20p 380p 800p)
-Xb_clk5    0 vbench s_clk5    tx_clk5    BUFx4_ASAP7_75t_R
-Xb_clk2p5  0 vbench s_clk2p5  tx_clk2p5  BUFx4_ASAP7_75t_R
-Xb_clk1p25 0 vbench s_clk1p25 tx_clk1p25 BUFx4_ASAP7_75t_R
+* Each transmit clock passes two equal INVx2, whose edge asymmetries cancel.
+* A BUFx4 stretched the high time of tx_clk5 at the serializer to 102.8 ps
+* at ss. The nodeset holds the middle nodes at their level before the first
+* edge. Without it an INVx3 pair failed the data path operating point.
+Xa_clk5    0 vbench s_clk5    n_clk5     INVx2_ASAP7_75t_R
+Xb_clk5    0 vbench n_clk5    tx_clk5    INVx2_ASAP7_75t_R
+Xa_clk2p5  0 vbench s_clk2p5  n_clk2p5   INVx2_ASAP7_75t_R
+Xb_clk2p5  0 vbench n_clk2p5  tx_clk2p5  INVx2_ASAP7_75t_R
+Xa_clk1p25 0 vbench s_clk1p25 n_clk1p25  INVx2_ASAP7_75t_R
+Xb_clk1p25 0 vbench n_clk1p25 tx_clk1p25 INVx2_ASAP7_75t_R
+.nodeset v(n_clk5)={vddtx} v(n_clk2p5)={vddtx} v(n_clk1p25)={vddtx}
 
 * forwarded root clock
 Vs_ckip s_ckip 0 pulse(0 {vddtx} 190p 20p 20p 80p 200p)

@@ -1,6 +1,6 @@
 model_clock: lane clock stepping every interpolator code, driven by the spine's own waveforms
 * ----------------------------------------------------------------------------
-* model_clock.sp  interpolator code phases, supply steps, slicer delay
+* model_clock.sp  interpolator code phases, supply ripple, slicer delay
 * ----------------------------------------------------------------------------
 
 * models, cells and levels, then the spine sources, codes, supply, probe
@@ -13,7 +13,8 @@ model_clock: lane clock stepping every interpolator code, driven by the spine's 
 * ----------------------------------------------------------------------------
 * One settled period of the far-tap clocks from the whole clock path run,
 * held at its mean until the first edge and repeated after it, drives the
-* lane through the spine's estimated source resistance.
+* lane through the spine's estimated source resistance. It follows the die
+* supply as the whole run's taps did, once the ripple starts after the sweep.
 Rs_ip  s_ip  ip  150
 Rs_in  s_in  in  150
 Rs_qp  s_qp  qp  150

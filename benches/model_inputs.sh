@@ -43,8 +43,9 @@ vddtx_param=${LANE_VDDTX:-"{vdd}"}
 vddrx_param=${LANE_VDDRX:-"{vdd}"}
 half_rx=$(awk -v v="$vddrx" 'BEGIN { printf "%.6g", v / 2 }')
 t_ref=200e-12                # rising edge of the bench clocks that launches word 0
-supply_step=0.015            # die supply step either way for the sensitivity
+supply_step=0.015            # die supply step either way for the upstream sensitivity
 ripple_mvpp=31.5             # 510 MHz ripple at the die in the whole-lane run
+ripple_hz=510e6
 
 # victim's lone one: bit 0 of word 3
 victim_word=3
@@ -173,11 +174,27 @@ timed model_pulses &
 pulses_job=$!
 wait "$path_job" || fail "whole clock path run failed"
 
-# one settled period of the far taps drives the stepping run
-"$bin/spine_sources" --wave model_clock_path/model_clock_path_wave.txt --from "$tap_from" --period 200e-12 \
-    --harmonics 11 --start "$spine_start" \
-    --signal 'v(ia8p)=s_ip' --signal 'v(ia8n)=s_in' --signal 'v(qa8p)=s_qp' --signal 'v(qa8n)=s_qn' \
-    --out model_clock/spine.inc >spine.txt || fail "spine capture failed"
+# One settled period of the far taps drives the stepping run. The last
+# periods with the die supply raised and lowered give the taps' change with
+# the supply, common mode and swing alike, which the stepping run applies in
+# proportion to its own die supply. The lane clock follows the taps' swing,
+# and with the taps held fixed the ripple would act on it only 60% as much.
+spine_capture() {
+    "$bin/spine_sources" --wave model_clock_path/model_clock_path_wave.txt --from "$1" --period 200e-12 \
+        --harmonics 11 --start "$spine_start" \
+        --signal "v(ia8p)=$2_ip" --signal "v(ia8n)=$2_in" --signal "v(qa8p)=$2_qp" --signal "v(qa8n)=$2_qn" \
+        --out "model_clock/$3.inc" >"$3.txt" || fail "spine capture $3 failed"
+}
+spine_capture "$tap_from" b spine
+spine_capture "$(awk -v t="$supply_down" 'BEGIN { printf "%.9g", t - 200e-12 }')" p spine_plus
+spine_capture "$(awk -v t="$path_stop" 'BEGIN { printf "%.9g", t - 200e-12 }')" m spine_minus
+{
+    echo "* far taps following the die supply"
+    echo "Vs_nominal s_nominal 0 {vddrx}"
+    for pin in ip in qp qn; do
+        echo "B_$pin s_$pin 0 v = v(b_$pin) + (v(p_$pin) - v(m_$pin)) * (v(vddrx_die) - v(s_nominal)) / $(awk -v s="$supply_step" 'BEGIN { print 2 * s }')"
+    done
+} >model_clock/spine_supply.inc
 
 # Windows are placed so that each judged rising clk edge falls just before
 # its window ends. The expected phase comes from the whole run's converter,
@@ -187,9 +204,18 @@ wait "$path_job" || fail "whole clock path run failed"
     --from 0.6e-9 --to 1.3e-9 --period 200e-12 \
     --origin "$(awk -v f="$tap_from" -v s="$spine_start" 'BEGIN { printf "%.9g", f - s }')" >phase.txt \
     || fail "clock phase of the whole run failed"
-"$bin/code_schedule" --even-phase "$(figure phase_ps phase.txt)e-12" --settle 1.6e-9 --lead 40e-12 \
-    --step-periods 2 --long-periods 5 --long-codes 16,32,48 --sensitivity-codes 0,8,16,24,32,40,48,56 \
-    --supply-step "$supply_step" --sources model_clock/codes.inc --windows windows.txt >schedule.txt \
+
+# The lane clock's supply sensitivity is taken as the ripple acts, with the
+# ripple on the die supply after the sweep, at codes 16 and 0. Codes 32 and
+# 48 give the same circuit with both spine pairs swapped, and the quadrant
+# boundaries are the most sensitive codes. Code 16 comes first, because the
+# step from code 63 to code 0 ahead of the ripple stopped the ff run with a
+# time step too small. Code 0 is settled for 2.6 ns at the start, because at
+# ss it still moves 0.25 ps a period at 1.6 ns.
+"$bin/code_schedule" --even-phase "$(figure phase_ps phase.txt)e-12" --settle 2.6e-9 --lead 40e-12 \
+    --step-periods 2 --long-periods 5 --long-codes 16,32,48 --ripple-codes 16,0 --ripple-hz "$ripple_hz" \
+    --ripple-mvpp "$ripple_mvpp" --ripple-lead 1.5e-9 --ripple-settle 1.0e-9 \
+    --sources model_clock/codes.inc --windows windows.txt >schedule.txt \
     || fail "code schedule failed"
 
 # The probe's crossings come 0.9 ps later against each even clock edge of
@@ -226,7 +252,8 @@ probe_sources() {
     }'
 }
 {
-    cat model_clock/spine.inc model_clock/codes.inc
+    cat model_clock/spine.inc model_clock/spine_plus.inc model_clock/spine_minus.inc model_clock/spine_supply.inc \
+        model_clock/codes.inc
     probe_sources
     echo ".nodeset v(even)=0 v(evenb)=$vddrx v(odd)=0 v(oddb)=$vddrx"
 } >model_clock/model_clock_run.inc
@@ -265,6 +292,7 @@ wait "$clock_job" || fail "stepping run failed"
     --whole-plus-end "$supply_down" --whole-minus-end "$path_stop" --reduced model_clock/model_clock_wave.txt \
     --windows windows.txt --spine-start "$spine_start" --origin "$t_ref" --period 200e-12 \
     --threshold "$half_rx" --supply-step "$supply_step" --allowance 20e-12 --ripple-mvpp "$ripple_mvpp" \
+    --ripple-hz "$ripple_hz" \
     --table "$out/clock.txt" --scalars "$out/clock_scalars.txt" >clock.txt || fail "clock table failed"
 
 # The model takes the larger of the nominal path's duty-cycle error and the
@@ -300,7 +328,8 @@ echo "preamp_out_max_mv = $(figure preamp_out_max_mv preamp.txt)"
 echo "preamp_out_min_mv = $(figure preamp_out_min_mv preamp.txt)"
 echo "preamp_delay_ps = $(figure preamp_delay_ps preamp.txt)"
 for name in clock_latency_code0_ps tap_latency_ps slicer_delay_even_ps slicer_delay_odd_ps sensitivity_ps_per_mv \
-    sensitivity_upstream_ps_per_mv duty_error_ps duty_error_sweep_ps code_step_max_ps code_reversals repeat_error_ps; do
+    sensitivity_upstream_ps_per_mv ripple_jitter_pp_ps_code0 ripple_jitter_pp_ps_code16 duty_error_ps \
+    duty_error_sweep_ps code_step_max_ps code_reversals repeat_error_ps; do
     echo "$name = $(figure "$name" clock.txt)"
 done
 echo "spine_fit_error_mv = $(figure spine_fit_error_mv spine.txt)"

@@ -24,9 +24,14 @@ Xdecap   vddrx_die  0 decap
 Vs_clk5    s_clk5    0  pulse(0 {vddtx} {t_ref0-10p} 20p 20p 80p 200p)
 Vs_clk2p5  s_clk2p5  0  pulse(0 {vddtx} {t_ref0-10p} 20p 20p 180p 400p)
 Vs_clk1p25 s_clk1p25 0  pulse(0 {vddtx} {t_ref0-10p} 20p 20p 380p 800p)
-Xb_clk5    0 vbench s_clk5    tx_clk5    BUFx4_ASAP7_75t_R
-Xb_clk2p5  0 vbench s_clk2p5  tx_clk2p5  BUFx4_ASAP7_75t_R
-Xb_clk1p25 0 vbench s_clk1p25 tx_clk1p25 BUFx4_ASAP7_75t_R
+* clocks through two equal INVx2 each, as in the lane
+Xa_clk5    0 vbench s_clk5    n_clk5     INVx2_ASAP7_75t_R
+Xb_clk5    0 vbench n_clk5    tx_clk5    INVx2_ASAP7_75t_R
+Xa_clk2p5  0 vbench s_clk2p5  n_clk2p5   INVx2_ASAP7_75t_R
+Xb_clk2p5  0 vbench n_clk2p5  tx_clk2p5  INVx2_ASAP7_75t_R
+Xa_clk1p25 0 vbench s_clk1p25 n_clk1p25  INVx2_ASAP7_75t_R
+Xb_clk1p25 0 vbench n_clk1p25 tx_clk1p25 INVx2_ASAP7_75t_R
+.nodeset v(n_clk5)={vddtx} v(n_clk2p5)={vddtx} v(n_clk1p25)={vddtx}
 Xb_d0      0 vbench s_d0 d0 BUFx2_ASAP7_75t_R
 Xb_d1      0 vbench s_d1 d1 BUFx2_ASAP7_75t_R
 Xb_d2      0 vbench s_d2 d2 BUFx2_ASAP7_75t_R

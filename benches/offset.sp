@@ -113,14 +113,14 @@ let divider = 0
 let above_e = 0
 let above_o = 0
 
-op
-let supply = v(vdd)
-let idle = v(pad) - v(ref)
-destroy all
-let probe = supply/2 + 0.01
-alter vsrc dc = $&probe
-op
-let divider = (v(pad) - v(ref) - idle)/0.01
+* One DC sweep over both source levels, because a second operating point
+* on its own did not converge on the ss models at 0 C.
+let probe_lo = @vdd[dc]/2
+let probe_hi = @vdd[dc]/2 + 0.01
+dc vsrc $&probe_lo $&probe_hi 0.01
+let supply = v(vdd)[0]
+let idle = v(pad)[0] - v(ref)[0]
+let divider = (v(pad)[1] - v(ref)[1] - idle)/0.01
 destroy all
 print supply idle divider
 

@@ -27,15 +27,16 @@ Vc1    gc1    0  pulse(0 {vddtx} 200p 20p 20p 380p 800p)
 Rc5    gc5    sc5  100
 Rc2    gc2    sc2  100
 Rc1    gc1    sc1  100
-* Each clock passes two equal INVx3 so that their edge asymmetries cancel.
-* A BUFx4 here stretched the high time of tx_clk5 to 102.7 ps at ss, which
-* gave 3.3 ps of duty-cycle distortion at the pad.
-Xac5   0  vbch  sc5  nc5      INVx3_ASAP7_75t_R
-Xbc5   0  vbch  nc5  clk5     INVx3_ASAP7_75t_R
-Xac2   0  vbch  sc2  nc2      INVx3_ASAP7_75t_R
-Xbc2   0  vbch  nc2  clk2p5   INVx3_ASAP7_75t_R
-Xac1   0  vbch  sc1  nc1      INVx3_ASAP7_75t_R
-Xbc1   0  vbch  nc1  clk1p25  INVx3_ASAP7_75t_R
+* Each clock passes two equal INVx2 so that their edge asymmetries cancel,
+* the same drive as in the lane decks. A BUFx4 here stretched the high time
+* of tx_clk5 to 102.7 ps at ss, which gave 3.3 ps of duty-cycle distortion
+* at the pad.
+Xac5   0  vbch  sc5  nc5      INVx2_ASAP7_75t_R
+Xbc5   0  vbch  nc5  clk5     INVx2_ASAP7_75t_R
+Xac2   0  vbch  sc2  nc2      INVx2_ASAP7_75t_R
+Xbc2   0  vbch  nc2  clk2p5   INVx2_ASAP7_75t_R
+Xac1   0  vbch  sc1  nc1      INVx2_ASAP7_75t_R
+Xbc1   0  vbch  nc1  clk1p25  INVx2_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
 * Data words
@@ -155,10 +156,36 @@ while k <= 7
 end
 let dout_high_ps = 1e12*hsum/7
 
-* high time of tx_clk5 at the serializer pin
-meas tran tr when v(clk5)=vhalf rise=1 td=$&tdo
-meas tran tf when v(clk5)=vhalf fall=1 td=tr
-let clk5_high_ps = 1e12*(tf-tr)
+* Clock high times at the serializer pins, mean over 1.6 ns. The clock
+* duty-cycle distortion is the worst high time against half the period.
+let hsum = 0
+let k = 1
+while k <= 8
+  meas tran tr when v(clk5)=vhalf rise=$&k td=$&tdo
+  meas tran tf when v(clk5)=vhalf fall=1 td=$&tr
+  let hsum = hsum+tf-tr
+  let k = k+1
+end
+let clk5_high_ps = 1e12*hsum/8
+let hsum = 0
+let k = 1
+while k <= 4
+  meas tran tr when v(clk2p5)=vhalf rise=$&k td=$&tdo
+  meas tran tf when v(clk2p5)=vhalf fall=1 td=$&tr
+  let hsum = hsum+tf-tr
+  let k = k+1
+end
+let clk2p5_high_ps = 1e12*hsum/4
+let hsum = 0
+let k = 1
+while k <= 2
+  meas tran tr when v(clk1p25)=vhalf rise=$&k td=$&tdo
+  meas tran tf when v(clk1p25)=vhalf fall=1 td=$&tr
+  let hsum = hsum+tf-tr
+  let k = k+1
+end
+let clk1p25_high_ps = 1e12*hsum/2
+let clk_dcd_ps = max(abs(clk5_high_ps-100), max(abs(clk2p5_high_ps-200), abs(clk1p25_high_ps-400)))
 
 * ----------------------------------------------------------------------------
 * Power over the 64 PRBS7 bits
@@ -206,7 +233,7 @@ while k <= 4
 end
 
 print latency_ps pad_high_mv pad_low_mv width_high_ps width_low_ps dcd_ps dout_high_ps
-print clk5_high_ps
+print clk5_high_ps clk2p5_high_ps clk1p25_high_ps clk_dcd_ps
 print p_serializer_mw p_driver_mw
 print s1_setup_ps s1_hold_ps s2_setup_ps s2_hold_ps s3_setup_ps s3_hold_ps
 .endc

@@ -19,27 +19,27 @@ MTqn  srcqn  gqn  vss  vss  nmos_lvt l=20n nfin={fin}
 
 * I+ tail: rail 0 before the unit moves, rail 3 after
 MSip0n r0  tb  gip  vss  nmos_lvt l=20n nfin=1   $ the pmos carries the bias level, so it is the wider
-MSip0p r0  t   gip  vdd  pmos_lvt l=20n nfin=2
+MSip0p r0  t   gip  vdd  pmos_slvt l=20n nfin=2   $ SLVT: the bias level is near 0.4 V at ss
 MSip3n r3  t   gip  vss  nmos_lvt l=20n nfin=1
-MSip3p r3  tb  gip  vdd  pmos_lvt l=20n nfin=2
+MSip3p r3  tb  gip  vdd  pmos_slvt l=20n nfin=2
 
 * Q+ tail: rail 1 before, rail 0 after
 MSqp1n r1  tb  gqp  vss  nmos_lvt l=20n nfin=1
-MSqp1p r1  t   gqp  vdd  pmos_lvt l=20n nfin=2
+MSqp1p r1  t   gqp  vdd  pmos_slvt l=20n nfin=2
 MSqp0n r0  t   gqp  vss  nmos_lvt l=20n nfin=1
-MSqp0p r0  tb  gqp  vdd  pmos_lvt l=20n nfin=2
+MSqp0p r0  tb  gqp  vdd  pmos_slvt l=20n nfin=2
 
 * I- tail: rail 2 before, rail 1 after
 MSin2n r2  tb  gin  vss  nmos_lvt l=20n nfin=1
-MSin2p r2  t   gin  vdd  pmos_lvt l=20n nfin=2
+MSin2p r2  t   gin  vdd  pmos_slvt l=20n nfin=2
 MSin1n r1  t   gin  vss  nmos_lvt l=20n nfin=1
-MSin1p r1  tb  gin  vdd  pmos_lvt l=20n nfin=2
+MSin1p r1  tb  gin  vdd  pmos_slvt l=20n nfin=2
 
 * Q- tail: rail 3 before, rail 2 after
 MSqn3n r3  tb  gqn  vss  nmos_lvt l=20n nfin=1
-MSqn3p r3  t   gqn  vdd  pmos_lvt l=20n nfin=2
+MSqn3p r3  t   gqn  vdd  pmos_slvt l=20n nfin=2
 MSqn2n r2  t   gqn  vss  nmos_lvt l=20n nfin=1
-MSqn2p r2  tb  gqn  vdd  pmos_lvt l=20n nfin=2
+MSqn2p r2  tb  gqn  vdd  pmos_slvt l=20n nfin=2
 
 Cw_gip  gip  vss  {0.15f*wire_scale*cscale}
 Cw_gqp  gqp  vss  {0.15f*wire_scale*cscale}
@@ -77,12 +77,28 @@ MQn1  outp  qp    srcqn  vss  nmos_slvt l=20n nfin=24   $ crossed drains give -Q
 MQn2  outn  qn    srcqn  vss  nmos_slvt l=20n nfin=24
 
 * ----------------------------------------------------------------------------
+* Tail bias at half density
+* ----------------------------------------------------------------------------
+* The tails run at half the current a fin that nbias sets, so the weights
+* step in half the current of a kit fin, and the tails saturate at a lower
+* drain voltage where the pair source nodes sit near 0.15 V at ss. The bias
+* diode carries four nbias fins of current, so a quadrant change that charges
+* every tail gate from nbf pulls it down little and it recovers within a few
+* periods.
+MBr   bpd   nbias  vss  vss  nmos_lvt l=20n nfin=4   $ four nbias fins, 100 uA
+MBpd  bpd   bpd    vdd  vdd  pmos_lvt l=20n nfin=16
+MBpm  nbh   bpd    vdd  vdd  pmos_lvt l=20n nfin=16
+MBd   nbh   nbh    vss  vss  nmos_lvt l=20n nfin=8   $ eight fins share the 100 uA
+Cw_bpd  bpd  vss  {0.15f*wire_scale*cscale}
+Cw_nbh  nbh  vss  {0.15f*wire_scale*cscale}
+
+* ----------------------------------------------------------------------------
 * Quadrant rails
 * ----------------------------------------------------------------------------
 * Quadrant 2*code5 + code4 runs from I to Q, Q to -I, -I to -Q and -Q to I.
 * Rail r carries the filtered bias in quadrant r and sits at ground otherwise.
-Rbf   nbias nbf   {200*rscale}   $ isolates the shared bias net from tail kickback
-Cbf   nbf   vss   {2p*cscale}    $ a quadrant change charges every tail gate from here, about 2 mV of droop
+Rbf   nbh   nbf   {200*rscale}   $ isolates the bias diode from tail kickback
+Cbf   nbf   vss   {2p*cscale}    $ a quadrant change charges every tail gate from here
 
 Xc4b  vss vdd code4 c4b INVxp33_ASAP7_75t_R   $ static select, smallest cells
 Xc5b  vss vdd code5 c5b INVxp33_ASAP7_75t_R
@@ -95,17 +111,17 @@ Xq1b  vss vdd q1 q1b INVxp33_ASAP7_75t_R
 Xq2b  vss vdd q2 q2b INVxp33_ASAP7_75t_R
 Xq3b  vss vdd q3 q3b INVxp33_ASAP7_75t_R
 
-MR0n  nbf  q0   r0   vss  nmos_lvt l=20n nfin=2   $ little overdrive at the bias level, and the rail must settle within a period
-MR0p  nbf  q0b  r0   vdd  pmos_lvt l=20n nfin=4
+MR0n  nbf  q0   r0   vss  nmos_slvt l=20n nfin=2   $ little overdrive at the bias level, and the rail must settle within a period
+MR0p  nbf  q0b  r0   vdd  pmos_slvt l=20n nfin=4   $ SLVT for the same reason as the unit switches
 MR0z  r0   q0b  vss  vss  nmos_lvt l=20n nfin=1   $ holds the idle rail at ground
-MR1n  nbf  q1   r1   vss  nmos_lvt l=20n nfin=2
-MR1p  nbf  q1b  r1   vdd  pmos_lvt l=20n nfin=4
+MR1n  nbf  q1   r1   vss  nmos_slvt l=20n nfin=2
+MR1p  nbf  q1b  r1   vdd  pmos_slvt l=20n nfin=4
 MR1z  r1   q1b  vss  vss  nmos_lvt l=20n nfin=1
-MR2n  nbf  q2   r2   vss  nmos_lvt l=20n nfin=2
-MR2p  nbf  q2b  r2   vdd  pmos_lvt l=20n nfin=4
+MR2n  nbf  q2   r2   vss  nmos_slvt l=20n nfin=2
+MR2p  nbf  q2b  r2   vdd  pmos_slvt l=20n nfin=4
 MR2z  r2   q2b  vss  vss  nmos_lvt l=20n nfin=1
-MR3n  nbf  q3   r3   vss  nmos_lvt l=20n nfin=2
-MR3p  nbf  q3b  r3   vdd  pmos_lvt l=20n nfin=4
+MR3n  nbf  q3   r3   vss  nmos_slvt l=20n nfin=2
+MR3p  nbf  q3b  r3   vdd  pmos_slvt l=20n nfin=4
 MR3z  r3   q3b  vss  vss  nmos_lvt l=20n nfin=1
 
 * ----------------------------------------------------------------------------
@@ -150,31 +166,30 @@ Xt15  vss vdd t15b t15 INVxp33_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 * Weighted tails
 * ----------------------------------------------------------------------------
-* Unit j moves to the next phase once code3:0 > j. A lightly loaded pair
-* moves the phase further per fin than the sine law predicts, so the sizes
-* are fitted to the simulated phase steps.
-* nbias sets 25 uA a fin; about 17 uA a fin flows at the pair source voltage.
-XU0   srcip srcqp srcin srcqn r0 r1 r2 r3 t1    t1b  vdd vss clk_interp_unit fin=2
-XU1   srcip srcqp srcin srcqn r0 r1 r2 r3 t2    t2b  vdd vss clk_interp_unit fin=2
-XU2   srcip srcqp srcin srcqn r0 r1 r2 r3 t3    t3b  vdd vss clk_interp_unit fin=2
-XU3   srcip srcqp srcin srcqn r0 r1 r2 r3 h1    h1b  vdd vss clk_interp_unit fin=2
+* Unit j moves to the next phase once code3:0 > j. The sizes are fitted to
+* the phase of the converter's clock at tt, ss and ff together, in fins of
+* about 12 uA.
+XU0   srcip srcqp srcin srcqn r0 r1 r2 r3 t1    t1b  vdd vss clk_interp_unit fin=5
+XU1   srcip srcqp srcin srcqn r0 r1 r2 r3 t2    t2b  vdd vss clk_interp_unit fin=1
+XU2   srcip srcqp srcin srcqn r0 r1 r2 r3 t3    t3b  vdd vss clk_interp_unit fin=4
+XU3   srcip srcqp srcin srcqn r0 r1 r2 r3 h1    h1b  vdd vss clk_interp_unit fin=4
 XU4   srcip srcqp srcin srcqn r0 r1 r2 r3 t5    t5b  vdd vss clk_interp_unit fin=2
-XU5   srcip srcqp srcin srcqn r0 r1 r2 r3 t6    t6b  vdd vss clk_interp_unit fin=3
-XU6   srcip srcqp srcin srcqn r0 r1 r2 r3 t7    t7b  vdd vss clk_interp_unit fin=3
-XU7   srcip srcqp srcin srcqn r0 r1 r2 r3 code3 h2b  vdd vss clk_interp_unit fin=3
-XU8   srcip srcqp srcin srcqn r0 r1 r2 r3 t9    t9b  vdd vss clk_interp_unit fin=3
-XU9   srcip srcqp srcin srcqn r0 r1 r2 r3 t10   t10b vdd vss clk_interp_unit fin=3
-XU10  srcip srcqp srcin srcqn r0 r1 r2 r3 t11   t11b vdd vss clk_interp_unit fin=3
-XU11  srcip srcqp srcin srcqn r0 r1 r2 r3 h3    h3b  vdd vss clk_interp_unit fin=3
-XU12  srcip srcqp srcin srcqn r0 r1 r2 r3 t13   t13b vdd vss clk_interp_unit fin=3
-XU13  srcip srcqp srcin srcqn r0 r1 r2 r3 t14   t14b vdd vss clk_interp_unit fin=3
-XU14  srcip srcqp srcin srcqn r0 r1 r2 r3 t15   t15b vdd vss clk_interp_unit fin=2
+XU5   srcip srcqp srcin srcqn r0 r1 r2 r3 t6    t6b  vdd vss clk_interp_unit fin=4
+XU6   srcip srcqp srcin srcqn r0 r1 r2 r3 t7    t7b  vdd vss clk_interp_unit fin=4
+XU7   srcip srcqp srcin srcqn r0 r1 r2 r3 code3 h2b  vdd vss clk_interp_unit fin=5
+XU8   srcip srcqp srcin srcqn r0 r1 r2 r3 t9    t9b  vdd vss clk_interp_unit fin=7
+XU9   srcip srcqp srcin srcqn r0 r1 r2 r3 t10   t10b vdd vss clk_interp_unit fin=7
+XU10  srcip srcqp srcin srcqn r0 r1 r2 r3 t11   t11b vdd vss clk_interp_unit fin=8
+XU11  srcip srcqp srcin srcqn r0 r1 r2 r3 h3    h3b  vdd vss clk_interp_unit fin=4
+XU12  srcip srcqp srcin srcqn r0 r1 r2 r3 t13   t13b vdd vss clk_interp_unit fin=8
+XU13  srcip srcqp srcin srcqn r0 r1 r2 r3 t14   t14b vdd vss clk_interp_unit fin=6
+XU14  srcip srcqp srcin srcqn r0 r1 r2 r3 t15   t15b vdd vss clk_interp_unit fin=7
 
 * The last unit never moves within a quadrant, so its tails sit on the rails.
-MT15ip srcip  r0  vss  vss  nmos_lvt l=20n nfin=1
-MT15qp srcqp  r1  vss  vss  nmos_lvt l=20n nfin=1
-MT15in srcin  r2  vss  vss  nmos_lvt l=20n nfin=1
-MT15qn srcqn  r3  vss  vss  nmos_lvt l=20n nfin=1
+MT15ip srcip  r0  vss  vss  nmos_lvt l=20n nfin=4
+MT15qp srcqp  r1  vss  vss  nmos_lvt l=20n nfin=4
+MT15in srcin  r2  vss  vss  nmos_lvt l=20n nfin=4
+MT15qn srcqn  r3  vss  vss  nmos_lvt l=20n nfin=4
 
 * ----------------------------------------------------------------------------
 * Keep-alive tails

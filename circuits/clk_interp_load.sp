@@ -26,18 +26,26 @@ MQn1  outp  qp    srcqn  vss  nmos_slvt l=20n nfin=24
 MQn2  outn  qn    srcqn  vss  nmos_slvt l=20n nfin=24
 
 * ----------------------------------------------------------------------------
+* Tail bias at half density
+* ----------------------------------------------------------------------------
+MBr   bpd   nbias  vss  vss  nmos_lvt l=20n nfin=4   $ as clk_interp
+MBpd  bpd   bpd    vdd  vdd  pmos_lvt l=20n nfin=16
+MBpm  nbh   bpd    vdd  vdd  pmos_lvt l=20n nfin=16
+MBd   nbh   nbh    vss  vss  nmos_lvt l=20n nfin=8
+
+* ----------------------------------------------------------------------------
 * Tails at mid quadrant
 * ----------------------------------------------------------------------------
-* Code 8 splits the 40 weight fins between I+ and Q+. The idle tails are
+* Code 8 splits the 80 weight fins between I+ and Q+. The idle tails are
 * kept, since their drains load the source nodes.
-Rbf   nbias nbf   {2k*rscale}    $ keeps the copies' tail kickback off nbias; the spine does not see it
+Rbf   nbh   nbf   {2k*rscale}    $ keeps the copies' tail kickback off the bias diode; the spine does not see it
 Cbf   nbf   vss   {100f*cscale}
-MTip   srcip  nbf  vss  vss  nmos_lvt l=20n nfin=21   $ units 8 to 15
-MTipo  srcip  vss  vss  vss  nmos_lvt l=20n nfin=19
-MTqp   srcqp  nbf  vss  vss  nmos_lvt l=20n nfin=19   $ units 0 to 7
-MTqpo  srcqp  vss  vss  vss  nmos_lvt l=20n nfin=21
-MTino  srcin  vss  vss  vss  nmos_lvt l=20n nfin=40
-MTqno  srcqn  vss  vss  vss  nmos_lvt l=20n nfin=40
+MTip   srcip  nbf  vss  vss  nmos_lvt l=20n nfin=51   $ units 8 to 15
+MTipo  srcip  vss  vss  vss  nmos_lvt l=20n nfin=29
+MTqp   srcqp  nbf  vss  vss  nmos_lvt l=20n nfin=29   $ units 0 to 7
+MTqpo  srcqp  vss  vss  vss  nmos_lvt l=20n nfin=51
+MTino  srcin  vss  vss  vss  nmos_lvt l=20n nfin=80
+MTqno  srcqn  vss  vss  vss  nmos_lvt l=20n nfin=80
 
 * keep-alive tails
 MKip   srcip  nbf  vss  vss  nmos_lvt l=20n nfin=1
@@ -55,5 +63,7 @@ Cw_srcin  srcin  vss  {0.15f*wire_scale*cscale}
 Cw_srcqp  srcqp  vss  {0.15f*wire_scale*cscale}
 Cw_srcqn  srcqn  vss  {0.15f*wire_scale*cscale}
 Cw_nbf    nbf    vss  {0.15f*wire_scale*cscale}
+Cw_bpd    bpd    vss  {0.15f*wire_scale*cscale}
+Cw_nbh    nbh    vss  {0.15f*wire_scale*cscale}
 
 .ends clk_interp_load

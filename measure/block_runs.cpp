@@ -68,8 +68,11 @@ std::vector<Window> code_schedule(const ScheduleSetup& setup) {
     if (!(setup.lead > 0.0) || setup.lead >= period) throw std::runtime_error("code_schedule: lead must lie inside a period");
     if (setup.step_periods < 1 || setup.long_periods < 1)
         throw std::runtime_error("code_schedule: a code needs at least one period");
-    for (int code : setup.sensitivity_codes)
-        if (code < 0 || code >= setup.codes) throw std::runtime_error("code_schedule: sensitivity code out of range");
+    for (int code : setup.ripple_codes)
+        if (code < 0 || code >= setup.codes) throw std::runtime_error("code_schedule: ripple code out of range");
+    if (!(setup.ripple_period > 0.0) || setup.ripple_settle < 0.0 || setup.ripple_delay < 0.0
+        || setup.ripple_delay >= setup.ripple_lead)
+        throw std::runtime_error("code_schedule: bad ripple period, settling or delay");
 
     // phase advance of a code change, codes counted upwards around the circle
     const auto advance = [&](int from, int to) {
@@ -81,37 +84,33 @@ std::vector<Window> code_schedule(const ScheduleSetup& setup) {
     std::vector<Window> windows;
     const double target = setup.even_phase + setup.lead;
     const double first = setup.settle + wrap_positive(target - setup.settle, period);
-    windows.push_back({"settle", 0, 0.0, first, 0.0});
+    windows.push_back({"settle", 0, 0.0, first});
 
     int previous = 0;
     double t = first;
-    const auto add = [&](const std::string& kind, int code, double length, double step) {
-        windows.push_back({kind, code, t, t + length, step});
+    const auto add = [&](const std::string& kind, int code, double length) {
+        windows.push_back({kind, code, t, t + length});
         t += length;
         previous = code;
     };
-    const auto supply_steps = [&](int code) {
-        if (!listed(setup.sensitivity_codes, code)) return;
-        add("plus", code, 2 * period, setup.supply_step);
-        add("minus", code, 2 * period, -setup.supply_step);
-    };
-    supply_steps(0);
-    for (int code = 1; code < setup.codes; ++code) {
-        add("step", code, periods(code) * period + advance(previous, code), 0.0);
-        supply_steps(code);
+    for (int code = 1; code < setup.codes; ++code) add("step", code, periods(code) * period + advance(previous, code));
+
+    for (std::size_t i = 0; i < setup.ripple_codes.size(); ++i) {
+        const int code = setup.ripple_codes[i];
+        add("ripple_settle", code, (i == 0 ? setup.ripple_lead : setup.ripple_settle) + advance(previous, code));
+        add("ripple", code, setup.ripple_period);
     }
-    add("repeat", 0, setup.long_periods * period + advance(previous, 0), 0.0);
     return windows;
 }
 
 void write_windows(const std::string& path, const std::vector<Window>& windows) {
     std::ofstream out(path);
     if (!out) throw std::runtime_error("cannot write " + path);
-    out << "# kind code start_s end_s supply_step_v\n";
+    out << "# kind code start_s end_s\n";
     char buffer[160];
     for (const auto& window : windows) {
-        std::snprintf(buffer, sizeof buffer, "%s %d %.9g %.9g %.6g\n", window.kind.c_str(), window.code,
-                      window.start, window.end, window.supply_step);
+        std::snprintf(buffer, sizeof buffer, "%s %d %.9g %.9g\n", window.kind.c_str(), window.code, window.start,
+                      window.end);
         out << buffer;
     }
     if (!out) throw std::runtime_error("write to " + path + " failed");
@@ -129,7 +128,7 @@ std::vector<Window> read_windows(const std::string& path) {
         std::istringstream stream(line);
         Window window;
         std::string extra;
-        if (!(stream >> window.kind >> window.code >> window.start >> window.end >> window.supply_step) || (stream >> extra))
+        if (!(stream >> window.kind >> window.code >> window.start >> window.end) || (stream >> extra))
             throw std::runtime_error(path + ":" + std::to_string(number) + ": garbled window '" + line + "'");
         if (!(window.end > window.start))
             throw std::runtime_error(path + ":" + std::to_string(number) + ": window ends before it starts");

@@ -37,14 +37,14 @@ double series_value(const PeriodicSeries& series, double t);
 // Code schedule of the stepping run
 // ----------------------------------------------------------------------------
 
-// A stretch of the run at one code and one supply step. The judged edges are
-// the last ones before the window ends (plus the judging allowance).
+// A stretch of the run at one code. The judged edges of a settle or step
+// window are the last ones before it ends (plus the judging allowance), and
+// a ripple window judges every edge inside it.
 struct Window {
-    std::string kind;        // settle, step, repeat, plus, minus
+    std::string kind;        // settle, step, ripple_settle, ripple
     int code = 0;
     double start = 0.0;
     double end = 0.0;
-    double supply_step = 0.0;
 };
 
 struct ScheduleSetup {
@@ -56,15 +56,19 @@ struct ScheduleSetup {
     int step_periods = 2;            // periods at each code
     int long_periods = 5;            // periods at a long code and at the repeat of code 0
     std::vector<int> long_codes;
-    std::vector<int> sensitivity_codes;
-    double supply_step = 0.015;
+    std::vector<int> ripple_codes;       // held with the supply ripple on, after the sweep
+    double ripple_period = 1 / 510e6;
+    double ripple_lead = 1.5e-9;         // first ripple code, before its window
+    double ripple_delay = 100e-12;       // ripple start after the first ripple code's change
+    double ripple_settle = 1.0e-9;       // after each later code change with the ripple on
 };
 
-// Code 0 until the settle time, then every code once and code 0 again. A
-// sensitivity code is followed by two periods with the supply raised and two
-// with it lowered, so the slow nodes see no net change. Every window lasts
-// whole periods plus the phase advance of its code change, so the rising clk
-// edges keep the same place in their windows throughout.
+// Code 0 until the settle time, then every code once. Each settle and step
+// window lasts whole periods plus the phase advance of its code change, so
+// the rising clk edges keep the same place in their windows throughout.
+// The supply ripple then starts shortly after the change to the first ripple
+// code, and each ripple code is judged over one ripple period after its
+// settling.
 std::vector<Window> code_schedule(const ScheduleSetup& setup);
 
 std::vector<Window> read_windows(const std::string& path);

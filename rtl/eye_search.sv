@@ -15,6 +15,7 @@ module eye_search #(
     output logic [5:0]  pi_code,
     output logic [15:0] window_errors,
     output logic        counting,
+    output logic        shifted,
     output logic        finished,
     output logic        timeout
 );
@@ -28,6 +29,7 @@ module eye_search #(
     logic [4:0]  wait_count;
     logic [5:0]  window_count;
     logic [63:0] clean;
+    logic [63:0] folded;
     logic        window_sync;
 
     // longest circular run, scanned twice round
@@ -41,6 +43,10 @@ module eye_search #(
     logic [5:0]  centre;
     logic [5:0]  edge_low;
     logic [5:0]  edge_high;
+
+    // Code c + 32 samples the same phase of the eye as code c, half a clock
+    // period later, so a code counts as clean only when both were.
+    assign folded = clean & {clean[31:0], clean[63:32]};
 
     assign centre    = best_end - best_length[6:1];
     assign edge_low  = best_end - best_length[5:0];
@@ -66,6 +72,7 @@ module eye_search #(
             best_end      <= '0;
             errors_low    <= '0;
             errors_high   <= '0;
+            shifted       <= 1'b0;
             finished      <= 1'b0;
             timeout       <= 1'b0;
         end else begin
@@ -78,6 +85,7 @@ module eye_search #(
                         pi_code    <= '0;
                         wait_count <= '0;
                         clean      <= '0;
+                        shifted    <= 1'b0;
                         finished   <= 1'b0;
                         timeout    <= 1'b0;
                     end
@@ -135,7 +143,7 @@ module eye_search #(
 
                 SCAN: begin
                     scan_index <= scan_index + 7'd1;
-                    if (clean[scan_index[5:0]]) begin
+                    if (folded[scan_index[5:0]]) begin
                         if (run_length != 7'd64) run_length <= run_length + 7'd1;
                         if (run_length + 7'd1 > best_length && run_length != 7'd64) begin
                             best_length <= run_length + 7'd1;
@@ -148,12 +156,23 @@ module eye_search #(
                     if (scan_index == 7'd127) phase <= DECIDE;
                 end
 
+                // With every folded code clean, each crossing fell between two codes.
+                // The sweep runs again with the slicer thresholds moved apart, which
+                // narrows the eye until the crossings show. A second sweep with no
+                // clean code leaves code 32, as a sweep with every code clean does.
                 DECIDE: begin
-                    if (best_length == 0) begin
+                    if (best_length == 0 && !shifted) begin
                         timeout  <= 1'b1;
                         finished <= 1'b1;
                         phase    <= IDLE;
-                    end else if (best_length[0] || best_length == 7'd64) begin
+                    end else if (best_length == 7'd64 && !shifted) begin
+                        shifted <= 1'b1;
+                        target  <= SWEEP;
+                        code    <= '0;
+                        pi_code <= '0;
+                        clean   <= '0;
+                        phase   <= WAIT;
+                    end else if (best_length[0] || best_length == 7'd64 || best_length == 0) begin
                         phase <= CHOOSE;
                     end else begin
                         target  <= EDGE_LOW;
@@ -165,12 +184,13 @@ module eye_search #(
                 // An even run centres half a code between two codes. The edge code that
                 // failed with fewer errors lies nearer the true edge, so round toward it.
                 CHOOSE: begin
-                    if (best_length == 7'd64)
+                    if (best_length == 7'd64 || best_length == 0)
                         pi_code <= 6'd32;
                     else if (!best_length[0] && errors_high < errors_low)
                         pi_code <= centre + 6'd1;
                     else
                         pi_code <= centre;
+                    shifted  <= 1'b0;
                     finished <= 1'b1;
                     phase    <= IDLE;
                 end

@@ -2,7 +2,9 @@
 // lane_logic.sv  gearboxes, checker and training of one lane
 // ----------------------------------------------------------------------------
 
-module lane_logic (
+module lane_logic #(
+    parameter int SEARCH_TRIM_SHIFT = 8   // trim codes by which the second sweep moves each threshold
+) (
     input  logic        word_clk,
     input  logic        rst_n,
     input  logic        tx_clk,
@@ -102,6 +104,7 @@ module lane_logic (
     logic       eye_start;
     logic       eye_finished;
     logic       eye_failed;
+    logic       eye_shifted;
     logic [5:0] trained_pi_code;
     logic [5:0] trained_trim_even;
     logic [5:0] trained_trim_odd;
@@ -152,6 +155,7 @@ module lane_logic (
         .pi_code       (trained_pi_code),
         .window_errors (window_errors),
         .counting      (eye_counting),
+        .shifted       (eye_shifted),
         .finished      (eye_finished),
         .timeout       (eye_failed)
     );
@@ -169,9 +173,24 @@ module lane_logic (
 
     assign error_count = done ? mission_errors : window_errors;
 
+    // trims of the second sweep, even raised and odd lowered, held at the rails
+    logic [6:0] raised_even;
+    logic [6:0] lowered_odd;
+    logic [5:0] search_trim_even;
+    logic [5:0] search_trim_odd;
+
+    assign raised_even      = {1'b0, trained_trim_even} + 7'(SEARCH_TRIM_SHIFT);
+    assign lowered_odd      = {1'b0, trained_trim_odd} - 7'(SEARCH_TRIM_SHIFT);
+    assign search_trim_even = raised_even[6] ? 6'd63 : raised_even[5:0];
+    assign search_trim_odd  = lowered_odd[6] ? 6'd0  : lowered_odd[5:0];
+
     // codes to the lane
-    assign pi_code   = override_enable ? override_pi_code   : trained_pi_code;
-    assign trim_even = override_enable ? override_trim_even : trained_trim_even;
-    assign trim_odd  = override_enable ? override_trim_odd  : trained_trim_odd;
+    assign pi_code   = override_enable ? override_pi_code : trained_pi_code;
+    assign trim_even = override_enable ? override_trim_even
+                     : eye_shifted     ? search_trim_even
+                                       : trained_trim_even;
+    assign trim_odd  = override_enable ? override_trim_odd
+                     : eye_shifted     ? search_trim_odd
+                                       : trained_trim_odd;
 
 endmodule

@@ -8,7 +8,7 @@ module train_seq #(
     parameter int RESET_LIMIT   = 16,
     parameter int SETTLE_LIMIT  = 64,
     parameter int OFFSET_LIMIT  = 512,   // search takes 177
-    parameter int EYE_LIMIT     = 4096   // search takes 3268, or 3366 with an even run
+    parameter int EYE_LIMIT     = 7168   // search takes 3268, 6533 with a second sweep, 98 more for an even run
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -4,6 +4,7 @@
 #include "bits.hpp"
 #include "block_runs.hpp"
 #include "clocking.hpp"
+#include "edge_jitter.hpp"
 #include "options.hpp"
 #include "waveform.hpp"
 
@@ -45,15 +46,16 @@ double first_crossing(const std::vector<double>& time, const std::vector<double>
     return starts.front() - rise;
 }
 
-// Decisions of one slicer against the probe's input crossings.
+// Decisions of one slicer against the probe's input crossings, for clock
+// edges in [from, to).
 std::vector<measure::DecisionSample> decisions(const std::vector<double>& time, const std::vector<double>& q,
                                                const std::vector<double>& clock_edges,
                                                const std::vector<double>& rising, const std::vector<double>& falling,
-                                               double threshold, double period, double from) {
+                                               double threshold, double period, double from, double to) {
     std::vector<measure::DecisionSample> samples;
     for (std::size_t k = 0; k + 1 < clock_edges.size(); ++k) {
         const double edge = clock_edges[k];
-        if (edge < from) continue;
+        if (edge < from || edge >= to) continue;
         double nearest = 1e9;
         bool up = false;
         for (double x : rising)
@@ -85,14 +87,16 @@ int main(int argc, char** argv) {
         const measure::Options options(argc, argv, {
             "whole", "whole-nominal-end", "whole-plus-end", "whole-minus-end", "reduced", "windows",
             "spine-start", "origin", "period", "threshold", "supply-step", "allowance", "ripple-mvpp",
-            "table", "scalars"});
+            "ripple-hz", "table", "scalars"});
         const double period = options.number("period", 200e-12);
         const double origin = options.number("origin");
         const double threshold = options.number("threshold");
         const double step = options.number("supply-step");
         const double allowance = options.number("allowance", 40e-12);
         const double ripple = options.number("ripple-mvpp");
+        const double ripple_hz = options.number("ripple-hz", 510e6);
         if (!(step > 0.0)) throw std::runtime_error("--supply-step must be positive");
+        if (!(ripple > 0.0) || !(ripple_hz > 0.0)) throw std::runtime_error("--ripple-mvpp and --ripple-hz must be positive");
 
         // ----------------------------------------------------------------------------
         // Whole clock path: far tap against the bench clock
@@ -127,6 +131,10 @@ int main(int argc, char** argv) {
             throw std::runtime_error("the schedule must start with code 0 settling");
         const double settle_end = windows.front().end;
         const double pin_reference = measure::last_edge(pin_edges, settle_end - period, settle_end);
+        const auto ripple_start = std::find_if(windows.begin(), windows.end(),
+                                               [](const measure::Window& window) { return window.kind == "ripple_settle"; });
+        if (ripple_start == windows.end()) throw std::runtime_error("the schedule has no ripple windows");
+        const double sweep_end = ripple_start->start;
 
         std::vector<Edges> judged;
         for (const auto& window : windows)
@@ -134,15 +142,15 @@ int main(int argc, char** argv) {
                               measure::last_edge(odd_edges, window.start, window.end + allowance)});
 
         // ----------------------------------------------------------------------------
-        // Slicer sampling delay from the probe
+        // Slicer sampling delay from the probe, before the ripple starts
         // ----------------------------------------------------------------------------
         const auto input = difference(reduced, "v(prep)", "v(pren)");
         const auto up = measure::crossings(time, input, 0.0, Edge::rising, 0.0);
         const auto down = measure::crossings(time, input, 0.0, Edge::falling, 0.0);
         const auto even_boundary = measure::decision_boundary(
-            decisions(time, reduced.column("v(even)"), even_edges, up, down, threshold, period, settle_end));
+            decisions(time, reduced.column("v(even)"), even_edges, up, down, threshold, period, settle_end, sweep_end));
         const auto odd_boundary = measure::decision_boundary(
-            decisions(time, reduced.column("v(odd)"), odd_edges, up, down, threshold, period, settle_end));
+            decisions(time, reduced.column("v(odd)"), odd_edges, up, down, threshold, period, settle_end, sweep_end));
         for (const auto* boundary : {&even_boundary, &odd_boundary})
             if (boundary->misplaced * 50 > boundary->samples || boundary->gap > 5e-12)
                 throw std::runtime_error("slicer decisions give no clear sampling instant ("
@@ -192,31 +200,47 @@ int main(int argc, char** argv) {
             measure::wrap_positive(table.at(0).even - pin_reference, period), lane_first - pin_first, period);
 
         // ----------------------------------------------------------------------------
-        // Supply sensitivity and duty-cycle error at the sensitivity codes
+        // Supply sensitivity and duty-cycle error at the ripple codes
         // ----------------------------------------------------------------------------
-        std::map<int, Edges> plus;
-        std::map<int, Edges> minus;
-        for (std::size_t i = 0; i < windows.size(); ++i) {
-            if (windows[i].kind == "plus") plus[windows[i].code] = judged[i];
-            if (windows[i].kind == "minus") minus[windows[i].code] = judged[i];
-        }
-        if (plus.empty() || plus.size() != minus.size())
-            throw std::runtime_error("the schedule has no matching raised and lowered supply windows");
+        // The spine follows the die supply as it did in the whole run's steps,
+        // so the ripple acts on the whole path. Each slicer clock is timed
+        // where it rises through half the die supply, and its edges over one
+        // ripple period are fitted with a line and a sinusoid at the ripple
+        // frequency, as the ripple bench judges them. The sensitivity is the
+        // sinusoid's peak to peak over the ripple's.
+        std::vector<double> half_supply;
+        for (const double supply : reduced.column("v(vddrx_die)")) half_supply.push_back(0.5 * supply);
         double sensitivity = 0.0;
         double duty = 0.0;
-        double lane_least = 1e9;
-        double lane_most = -1e9;
-        for (const auto& [code, raised] : plus) {
-            const auto lowered = minus.at(code);
-            for (const double lane : {measure::wrap_centred(lowered.even - raised.even, period) / (2.0 * step) * 1e9,
-                                      measure::wrap_centred(lowered.odd - raised.odd, period) / (2.0 * step) * 1e9}) {
-                lane_least = std::min(lane_least, lane);
-                lane_most = std::max(lane_most, lane);
-                sensitivity = std::max(sensitivity, std::fabs(upstream + lane));
+        double repeat = 0.0;
+        bool repeated = false;
+        std::map<int, double> ripple_jitter;
+        for (const auto& window : windows) {
+            if (window.kind != "ripple") continue;
+            const auto even = measure::rising_crossings(time, reduced.column("v(clk)"), half_supply, window.start, window.end);
+            const auto odd = measure::rising_crossings(time, reduced.column("v(clkb)"), half_supply, window.start, window.end);
+            double jitter = 0.0;
+            for (const auto* edges : {&even, &odd}) {
+                const double pp = measure::grid_jitter(*edges, period, ripple_hz).fitted_peak_to_peak;
+                jitter = std::max(jitter, pp);
+                sensitivity = std::max(sensitivity, pp * 1e12 / ripple);
             }
-            for (const auto& edges : {raised, lowered})
-                duty = std::max(duty, std::fabs(measure::wrap_centred(edges.odd - edges.even - period / 2, period)));
+            ripple_jitter[window.code] = jitter;
+            for (const double edge : even) {
+                const auto next = std::upper_bound(odd.begin(), odd.end(), edge);
+                if (next != odd.end() && *next - edge < period)
+                    duty = std::max(duty, std::fabs(*next - edge - period / 2));
+            }
+
+            // code 0 after the sweep, its ripple averaged out over the window
+            if (window.code == 0 && !repeated) {
+                double sum = 0.0;
+                for (const double edge : even) sum += measure::wrap_centred(edge - table.at(0).even, period);
+                repeat = sum / static_cast<double>(even.size());
+                repeated = true;
+            }
         }
+        if (ripple_jitter.empty()) throw std::runtime_error("the schedule has no ripple windows");
 
         std::ofstream scalars(options.text("scalars"));
         if (!scalars) throw std::runtime_error("cannot write " + options.text("scalars"));
@@ -235,18 +259,17 @@ int main(int argc, char** argv) {
         measure::print_figure("slicer_delay_odd_ps", odd_boundary.at * 1e12);
         measure::print_figure("slicer_decisions", static_cast<double>(even_boundary.samples + odd_boundary.samples));
         measure::print_figure("slicer_misplaced", static_cast<double>(even_boundary.misplaced + odd_boundary.misplaced));
+        measure::print_figure("slicer_gap_even_ps", even_boundary.gap * 1e12);
+        measure::print_figure("slicer_gap_odd_ps", odd_boundary.gap * 1e12);
         measure::print_figure("sensitivity_ps_per_mv", sensitivity);
         measure::print_figure("sensitivity_upstream_ps_per_mv", upstream);
-        measure::print_figure("sensitivity_lane_min_ps_per_mv", lane_least);
-        measure::print_figure("sensitivity_lane_max_ps_per_mv", lane_most);
         measure::print_figure("duty_error_ps", duty * 1e12);
         measure::print_figure("duty_error_sweep_ps", duty_sweep * 1e12);
         measure::print_figure("code_step_max_ps", step_max * 1e12);
         measure::print_figure("code_step_min_ps", step_min * 1e12);
         measure::print_figure("code_reversals", reversals);
-        for (std::size_t i = 0; i < windows.size(); ++i)
-            if (windows[i].kind == "repeat")
-                measure::print_figure("repeat_error_ps",
-                                      measure::wrap_centred(judged[i].even - table.at(0).even, period) * 1e12);
+        for (const auto& [code, jitter] : ripple_jitter)
+            measure::print_figure("ripple_jitter_pp_ps_code" + std::to_string(code), jitter * 1e12);
+        if (repeated) measure::print_figure("repeat_error_ps", repeat * 1e12);
     });
 }

@@ -4,6 +4,7 @@
 #include "block_runs.hpp"
 #include "options.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <stdexcept>
@@ -41,8 +42,8 @@ void write_pwl(std::ostream& out, const std::string& name, const std::string& no
 int main(int argc, char** argv) {
     return measure::run_tool("code_schedule", [&] {
         const measure::Options options(argc, argv, {"period", "settle", "even-phase", "lead", "step-periods", "long-periods", "long-codes",
-                                                    "sensitivity-codes", "supply-step", "ramp", "sources",
-                                                    "windows"});
+                                                    "ripple-codes", "ripple-hz", "ripple-mvpp", "ripple-lead",
+                                                    "ripple-settle", "ripple-delay", "ramp", "sources", "windows"});
         measure::ScheduleSetup setup;
         setup.period = options.number("period", setup.period);
         setup.settle = options.number("settle", setup.settle);
@@ -51,9 +52,14 @@ int main(int argc, char** argv) {
         setup.step_periods = static_cast<int>(options.integer("step-periods", setup.step_periods));
         setup.long_periods = static_cast<int>(options.integer("long-periods", setup.long_periods));
         setup.long_codes = code_list(options.text("long-codes"));
-        setup.sensitivity_codes = code_list(options.text("sensitivity-codes"));
-        setup.supply_step = options.number("supply-step", setup.supply_step);
+        setup.ripple_codes = code_list(options.text("ripple-codes"));
+        setup.ripple_period = 1 / options.number("ripple-hz", 510e6);
+        setup.ripple_lead = options.number("ripple-lead", setup.ripple_lead);
+        setup.ripple_settle = options.number("ripple-settle", setup.ripple_settle);
+        setup.ripple_delay = options.number("ripple-delay", setup.ripple_delay);
+        const double ripple_mvpp = options.number("ripple-mvpp");
         const double ramp = options.number("ramp", 20e-12);
+        if (!(ripple_mvpp > 0.0)) throw std::runtime_error("--ripple-mvpp must be positive");
         const auto windows = measure::code_schedule(setup);
 
         std::ofstream out(options.text("sources"));
@@ -63,13 +69,16 @@ int main(int argc, char** argv) {
             for (const auto& window : windows) levels.push_back((window.code >> bit) & 1 ? "{vddrx}" : "0");
             write_pwl(out, "Vs_pi" + std::to_string(bit), "s_pi" + std::to_string(bit), windows, levels, ramp);
         }
-        std::vector<std::string> supply;
-        for (const auto& window : windows) {
-            char level[64];
-            std::snprintf(level, sizeof level, "{vddrx%+.6g}", window.supply_step);
-            supply.push_back(level);
-        }
-        write_pwl(out, "Vrx", "vddrx_die", windows, supply, ramp);
+
+        // The ripple starts after the code change, whose decoder and unit
+        // switches need the simulator's short steps to themselves at ff.
+        const auto ripple_start = std::find_if(windows.begin(), windows.end(),
+                                               [](const measure::Window& window) { return window.kind == "ripple_settle"; });
+        if (ripple_start == windows.end()) throw std::runtime_error("the schedule has no ripple codes");
+        char supply[160];
+        std::snprintf(supply, sizeof supply, "Vrx vddrx_die 0 sin({vddrx} %.6g %.9g %.9g 0 0)\n", ripple_mvpp / 2000,
+                      1 / setup.ripple_period, ripple_start->start + setup.ripple_delay);
+        out << supply;
         char stop[96];
         std::snprintf(stop, sizeof stop, ".param t_stop=%.9g\n", windows.back().end);
         out << stop;

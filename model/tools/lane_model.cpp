@@ -32,7 +32,9 @@ constexpr double bench_to_ps              = 33400;
 using model::LaneConditions;
 
 // Skews spread evenly over -0.5 to +0.5 UI; offsets cycled through the seeds.
-std::vector<LaneConditions> sixteen_lanes(const model::CornerInputs& inputs) {
+// The neighbours' seeds and the victim's pulse can be moved a little to show
+// that training does not hang on them.
+std::vector<LaneConditions> sixteen_lanes(const model::CornerInputs& inputs, double eye_scale, int seed_offset) {
     std::vector<LaneConditions> lanes;
     for (int k = 0; k < lane_count; ++k) {
         LaneConditions lane;
@@ -40,7 +42,8 @@ std::vector<LaneConditions> sixteen_lanes(const model::CornerInputs& inputs) {
         const auto& offset = inputs.offsets[static_cast<std::size_t>(k) % inputs.offsets.size()];
         lane.offset_even_mv = offset.even_mv;
         lane.offset_odd_mv = offset.odd_mv;
-        lane.seed = (static_cast<std::uint32_t>(k) + 1) * 0x2f1d3u & 0xfffffu;
+        lane.seed = (static_cast<std::uint32_t>(k + seed_offset) + 1) * 0x2f1d3u & 0xfffffu;
+        lane.eye_scale = eye_scale;
         lanes.push_back(lane);
     }
     return lanes;
@@ -128,7 +131,8 @@ std::string lane_name(int lane, const char* what) {
 int main(int argc, char** argv) {
     return measure::run_tool("lane_model", [&] {
         const measure::Options options(argc, argv, {"inputs", "victim-skew-ps", "trace", "bathtub", "prbs31",
-                                                    "max-cycles", "ripple-phase-deg", "step-ps"});
+                                                    "max-cycles", "ripple-phase-deg", "step-ps", "eye-scale",
+                                                    "seed-offset"});
         const auto inputs = model::load_corner(options.text("inputs"));
 
         model::FrontEndOptions front;
@@ -145,7 +149,8 @@ int main(int argc, char** argv) {
         // ----------------------------------------------------------------------
         // Sixteen lanes
         // ----------------------------------------------------------------------
-        const auto lanes = sixteen_lanes(inputs);
+        const auto lanes = sixteen_lanes(inputs, options.number("eye-scale", 1),
+                                         static_cast<int>(options.integer("seed-offset", 0)));
         model::Link link(inputs, lanes, front);
         model::Trainer trainer(link, training);
         const auto results = trainer.train();
@@ -181,6 +186,7 @@ int main(int argc, char** argv) {
         LaneConditions victim;
         victim.skew_ps = options.number("victim-skew-ps", 0);
         victim.seed = model::bench_neighbour_seed;
+        victim.eye_scale = lanes.front().eye_scale;
         model::Link victim_link(inputs, {victim}, front);
         model::TrainerOptions victim_training = training;
         victim_training.trace = options.has("trace");

@@ -40,11 +40,12 @@ const int settle_min_cycles = static_cast<int>(std::ceil(6 * reference_tau_ss_ns
 constexpr int reference_settle_cycles = 8;
 constexpr int reference_count_cycles = 64;
 
-// Trainings tried for a run across the wrap that the logic also finds longest.
-constexpr std::size_t max_wrap_trials = 8;
+// Trim codes by which the logic's second sweep raises the even threshold and
+// lowers the odd one (SEARCH_TRIM_SHIFT of lane_logic).
+constexpr int search_trim_shift = 8;
 
-// Training of one lane must end within this many word cycles.
-constexpr long lane_cycle_budget = 5000;
+// Training of one lane must end within this many word cycles, two sweeps included.
+constexpr long lane_cycle_budget = 7500;
 
 // Activity register of the logic: tx_idle and offset_cal voting.
 constexpr std::uint8_t activity_register = 0x40;
@@ -84,6 +85,16 @@ Run longest_run(const std::array<bool, codes>& clean) {
         if (length > best.length) best = {(index - length + 1 + 2 * codes) % codes, length};
     }
     return best;
+}
+
+// Code c and code c + 32 sample the same phase of the eye, so the logic takes
+// a code as clean only when both were.
+std::array<bool, codes> folded(const std::array<bool, codes>& clean) {
+    std::array<bool, codes> both{};
+    for (int code = 0; code < codes; ++code)
+        both[static_cast<std::size_t>(code)] =
+            clean[static_cast<std::size_t>(code)] && clean[static_cast<std::size_t>((code + codes / 2) % codes)];
+    return both;
 }
 
 Run run_containing(const std::array<bool, codes>& clean, int code) {
@@ -157,36 +168,60 @@ EyeMap reference_map(const CornerInputs& inputs, const LaneConditions& lane, int
     return map;
 }
 
-// Map that the logic itself measured, from its trace: the first 64 points are
-// the sweep in code order, and an even run adds its two edge codes.
+// Map that the logic itself measured, from its trace: 64 points of the sweep
+// in code order, 64 more when a second sweep at shifted trims followed, and
+// the two edge codes of an even run.
 struct LogicSweep {
     bool complete = false;
+    bool shifted = false;
     EyeMap map;
     long edge_low_errors = -1;
     long edge_high_errors = -1;
 };
 
+bool sweep_at(const LaneResult& result, std::size_t first, EyeMap& map) {
+    if (result.trace.size() < first + codes) return false;
+    for (int code = 0; code < codes; ++code) {
+        const auto& point = result.trace[first + static_cast<std::size_t>(code)];
+        if (point.pi_code != code) return false;
+        map.errors[static_cast<std::size_t>(code)] = point.errors;
+        map.clean[static_cast<std::size_t>(code)] = point.errors == 0;
+    }
+    return true;
+}
+
+// The trainer records a trace point when pi_code changes. An even run whose
+// low edge is code 63 measures that edge without a change after the sweep, so
+// the sweep's last point then holds the edge's count.
 LogicSweep sweep_of(const LaneResult& result) {
     LogicSweep sweep;
-    if (result.trace.size() < static_cast<std::size_t>(codes)) return sweep;
-    for (int code = 0; code < codes; ++code) {
-        const auto& point = result.trace[static_cast<std::size_t>(code)];
-        if (point.pi_code != code) return sweep;
-        sweep.map.errors[static_cast<std::size_t>(code)] = point.errors;
-        sweep.map.clean[static_cast<std::size_t>(code)] = point.errors == 0;
-    }
+    if (!sweep_at(result, 0, sweep.map)) return sweep;
     sweep.complete = true;
-    if (result.trace.size() >= static_cast<std::size_t>(codes + 2)) {
-        sweep.edge_low_errors = result.trace[static_cast<std::size_t>(codes)].errors;
-        sweep.edge_high_errors = result.trace[static_cast<std::size_t>(codes + 1)].errors;
+    sweep.shifted = sweep_at(result, codes, sweep.map);
+    const std::size_t edges = sweep.shifted ? 2 * codes : codes;
+    const Run run = longest_run(folded(sweep.map.clean));
+    if (run.length == 0 || run.length == codes || run.length % 2 != 0) return sweep;
+    const int edge_low = (run.start + codes - 1) % codes;
+    const int edge_high = (run.end() + 1) % codes;
+    const auto& trace = result.trace;
+    if (trace.size() >= edges + 2 && trace[edges].pi_code == edge_low && trace[edges + 1].pi_code == edge_high) {
+        sweep.edge_low_errors = trace[edges].errors;
+        sweep.edge_high_errors = trace[edges + 1].errors;
+    } else if (edge_low == codes - 1 && trace.size() >= edges + 1 && trace[edges].pi_code == edge_high) {
+        sweep.edge_low_errors = trace[edges - 1].errors;
+        sweep.edge_high_errors = trace[edges].errors;
     }
     return sweep;
 }
 
-// Centre of the longest run at half-code resolution. An even run rounds toward
-// the edge code that failed with fewer errors, a tie rounds down.
+int shifted_trim(int trim, int shift) {
+    return std::clamp(trim + shift, 0, model::trim_codes - 1);
+}
+
+// Centre of the longest folded run at half-code resolution. An even run rounds
+// toward the edge code that failed with fewer errors, a tie rounds down.
 int centre_code(const LogicSweep& sweep) {
-    const Run run = longest_run(sweep.map.clean);
+    const Run run = longest_run(folded(sweep.map.clean));
     if (run.length == codes) return codes / 2;
     int code = (run.end() - run.length / 2 + codes) % codes;
     if (run.length % 2 == 0 && sweep.edge_high_errors < sweep.edge_low_errors) code = (code + 1) % codes;
@@ -295,9 +330,11 @@ void check_trained(Verdict& verdict, const CornerInputs& inputs, const LaneCondi
                                                    + std::to_string(expected) + " of the logic's longest run");
     }
 
-    // the code against an independent sweep with the trained trims
-    const EyeMap reference = reference_map(inputs, lane, r.trim_even, r.trim_odd, order);
-    const Run chosen = run_containing(reference.clean, r.pi_code);
+    // the code against an independent sweep with the trims of the logic's last sweep
+    const int shift = sweep.shifted ? search_trim_shift : 0;
+    const EyeMap reference = reference_map(inputs, lane, shifted_trim(r.trim_even, shift),
+                                           shifted_trim(r.trim_odd, -shift), order);
+    const Run chosen = run_containing(folded(reference.clean), r.pi_code);
     verdict.require(chosen.length > 0, who + "code " + std::to_string(r.pi_code) + " fails in the reference sweep");
     if (chosen.length == 0) return;
     const int centre = (chosen.start + chosen.length / 2) % codes;
@@ -435,83 +472,31 @@ void case_offset_44mv(Tally& tally, const CornerInputs& inputs) {
 }
 
 // Code 0 in the middle of a crossing, or a clean run across codes 63 and 0.
+// The folded map repeats every 32 codes, so the run across the wrap has a twin
+// that the scan from code 0 meets first, and the lane must train on the twin.
 void case_code_zero(Tally& tally, const CornerInputs& inputs, bool clean_at_zero, int order) {
     LaneConditions lane;
     lane.skew_ps = skew_to_code_zero(inputs, lane, order, clean_at_zero);
-    std::vector<double> candidates{lane.skew_ps};
-
-    // The two eyes in 64 codes give runs of nearly equal length, and their
-    // edge codes fail or pass by a few errors. Skews that give a run across
-    // the wrap in the reference sweep are ranked by how much longer it is than
-    // the other run, and the first at which the logic's own sweep also finds
-    // it longest is kept. Where the interpolator's steps are wider near code 0
-    // the run across the wrap holds fewer codes at every skew, and the last
-    // trial is kept; the eye_search test covers the choice of such a run.
-    if (clean_at_zero) {
-        struct Candidate {
-            double skew;
-            int lead;
-            int distance;
-        };
-        Link first_link(inputs, {lane});
-        const LaneResult first = train(first_link, order == 31).front();
-        std::vector<Candidate> ranked;
-        for (int k = -32; k <= 32; ++k) {
-            const double skew = lane.skew_ps + 0.5 * k;
-            if (std::fabs(skew) > model::ui_ps / 2) continue;
-            LaneConditions trial;
-            trial.skew_ps = skew;
-            auto clean = reference_map(inputs, trial, first.trim_even, first.trim_odd, order).clean;
-            const Run run = run_containing(clean, 0);
-            if (!run.contains(63)) continue;
-            for (int code = 0; code < run.length; ++code) clean[static_cast<std::size_t>((run.start + code) % codes)] = false;
-            ranked.push_back({skew, run.length - longest_run(clean).length,
-                              circular_distance((run.start + run.length / 2) % codes, 0)});
-        }
-        std::stable_sort(ranked.begin(), ranked.end(), [](const Candidate& a, const Candidate& b) {
-            return a.lead != b.lead ? a.lead > b.lead : a.distance < b.distance;
-        });
-        candidates.clear();
-        for (const auto& candidate : ranked) candidates.push_back(candidate.skew);
-        if (candidates.size() > max_wrap_trials) candidates.resize(max_wrap_trials);
-    }
-
-    LaneResult r;
-    int trials = 0;
-    for (const double skew : candidates) {
-        lane.skew_ps = skew;
-        Link link(inputs, {lane});
-        r = train(link, order == 31).front();
-        ++trials;
-        const LogicSweep trial = sweep_of(r);
-        if (!clean_at_zero || (trial.complete && longest_run(trial.map.clean).contains(0)
-                               && longest_run(trial.map.clean).contains(63)))
-            break;
-    }
+    Link link(inputs, {lane});
+    const LaneResult r = train(link, order == 31).front();
 
     Verdict verdict;
-    verdict.require(!candidates.empty(), "no skew gives a reference run across codes 63 and 0");
     check_trained(verdict, inputs, lane, r, order, 0);
     const EyeMap reference = reference_map(inputs, lane, r.trim_even, r.trim_odd, order);
     const LogicSweep sweep = sweep_of(r);
-    bool wrap_chosen = false;
+    const Run run = sweep.complete ? longest_run(folded(sweep.map.clean)) : Run{};
     if (clean_at_zero) {
         verdict.require(reference.clean[0] && reference.clean[63], "codes 63 and 0 not both clean in the reference sweep");
         verdict.require(sweep.complete && sweep.map.clean[0] && sweep.map.clean[63],
                         "codes 63 and 0 not both clean in the logic's sweep");
-        wrap_chosen = sweep.complete && longest_run(sweep.map.clean).contains(0) && longest_run(sweep.map.clean).contains(63);
+        verdict.require(run.length > 0 && !run.contains(0), "the logic's run is not the twin of the run across the wrap");
     } else {
         verdict.require(!reference.clean[0], "code 0 is clean in the reference sweep");
         verdict.require(sweep.complete && sweep.map.errors[0] > 0, "the logic counted no error at code 0");
     }
-    const Run run = sweep.complete ? longest_run(sweep.map.clean) : Run{};
-    std::string choice;
-    if (clean_at_zero)
-        choice = wrap_chosen ? ", run across the wrap chosen"
-                             : ", other run as long or longer at all " + std::to_string(trials) + " skews";
     char note[240];
-    std::snprintf(note, sizeof note, "skew %.1f ps, PRBS%d, code 0 errors %ld, run %d+%d, code %d%s", lane.skew_ps,
-                  order, sweep.complete ? sweep.map.errors[0] : -1L, run.start, run.length, r.pi_code, choice.c_str());
+    std::snprintf(note, sizeof note, "skew %.1f ps, PRBS%d, code 0 errors %ld, run %d+%d, code %d", lane.skew_ps, order,
+                  sweep.complete ? sweep.map.errors[0] : -1L, run.start, run.length, r.pi_code);
     report(tally, std::string(clean_at_zero ? "wrap_run" : "crossing_at_code0") + "_prbs" + std::to_string(order),
            verdict, r.cycles, note);
 }
@@ -528,7 +513,7 @@ void case_even_run(Tally& tally, const CornerInputs& inputs) {
         LaneConditions trial;
         trial.skew_ps = 0.25 * k;
         const EyeMap map = reference_map(inputs, trial, 32, 32, 7);
-        const Run run = longest_run(map.clean);
+        const Run run = longest_run(folded(map.clean));
         if (run.length % 2 != 0 || run.length == codes) continue;
         const double low = static_cast<double>(map.errors[static_cast<std::size_t>((run.start + codes - 1) % codes)]);
         const double high = static_cast<double>(map.errors[static_cast<std::size_t>((run.end() + 1) % codes)]);
@@ -549,7 +534,7 @@ void case_even_run(Tally& tally, const CornerInputs& inputs) {
         Link link(inputs, {lane});
         const auto r = train(link, false).front();
         const LogicSweep sweep = sweep_of(r);
-        const Run run = sweep.complete ? longest_run(sweep.map.clean) : Run{};
+        const Run run = sweep.complete ? longest_run(folded(sweep.map.clean)) : Run{};
         const bool even = run.length > 0 && run.length % 2 == 0 && sweep.edge_low_errors >= 0
                           && sweep.edge_low_errors != sweep.edge_high_errors;
         if (!even && tried + 1 < candidates.size()) continue;

@@ -75,39 +75,38 @@ measure::ScheduleSetup setup_for_tests() {
     setup.step_periods = 2;
     setup.long_periods = 5;
     setup.long_codes = {16, 32, 48};
-    setup.sensitivity_codes = {8, 16, 24, 32, 40, 48, 56, 0};
-    setup.supply_step = 0.015;
+    setup.ripple_codes = {0, 16};
+    setup.ripple_period = 1960 * ps;
+    setup.ripple_lead = 1500 * ps;
+    setup.ripple_settle = 1000 * ps;
     return setup;
 }
 
 TEST_CASE("schedule_windows_have_the_planned_lengths", "[block_runs]") {
     const auto windows = measure::code_schedule(setup_for_tests());
-    REQUIRE(windows.size() == 1 + 63 + 1 + 16);
+    REQUIRE(windows.size() == 1 + 63 + 4);
     CHECK(windows[0].kind == "settle");
     CHECK_THAT(windows[0].end, WithinAbs(1690 * ps, 1e-3 * ps));
-    CHECK(windows[1].kind == "plus");
-    CHECK(windows[1].code == 0);
-    CHECK_THAT(windows[1].supply_step, WithinAbs(0.015, 1e-12));
-    CHECK(windows[2].kind == "minus");
-    CHECK(windows[2].code == 0);
-    CHECK_THAT(windows[2].supply_step, WithinAbs(-0.015, 1e-12));
-    CHECK_THAT(windows[2].end - windows[2].start, WithinAbs(400 * ps, 1e-3 * ps));
-    CHECK(windows[3].kind == "step");
-    CHECK(windows[3].code == 1);
-    CHECK_THAT(windows[3].end - windows[3].start, WithinAbs(403.125 * ps, 1e-3 * ps));
-    // code 8 is followed by its supply steps, code 16 gets five periods
-    CHECK(windows[10].code == 8);
-    CHECK(windows[11].kind == "plus");
-    CHECK(windows[12].kind == "minus");
-    CHECK(windows[20].code == 16);
-    CHECK_THAT(windows[20].end - windows[20].start, WithinAbs(1003.125 * ps, 1e-3 * ps));
-    CHECK(windows[72].kind == "minus");
-    CHECK(windows[72].code == 56);
-    CHECK(windows[79].kind == "step");
-    CHECK(windows[79].code == 63);
-    CHECK(windows[80].kind == "repeat");
-    CHECK(windows[80].code == 0);
-    CHECK_THAT(windows[80].end - windows[80].start, WithinAbs(1003.125 * ps, 1e-3 * ps));
+    CHECK(windows[1].kind == "step");
+    CHECK(windows[1].code == 1);
+    CHECK_THAT(windows[1].end - windows[1].start, WithinAbs(403.125 * ps, 1e-3 * ps));
+    // code 16 gets five periods
+    CHECK(windows[16].code == 16);
+    CHECK_THAT(windows[16].end - windows[16].start, WithinAbs(1003.125 * ps, 1e-3 * ps));
+    CHECK(windows[63].kind == "step");
+    CHECK(windows[63].code == 63);
+    // ripple codes 0 and 16, each settled and then judged over one ripple period
+    CHECK(windows[64].kind == "ripple_settle");
+    CHECK(windows[64].code == 0);
+    CHECK_THAT(windows[64].end - windows[64].start, WithinAbs(1503.125 * ps, 1e-3 * ps));
+    CHECK(windows[65].kind == "ripple");
+    CHECK(windows[65].code == 0);
+    CHECK_THAT(windows[65].end - windows[65].start, WithinAbs(1960 * ps, 1e-3 * ps));
+    CHECK(windows[66].kind == "ripple_settle");
+    CHECK(windows[66].code == 16);
+    CHECK_THAT(windows[66].end - windows[66].start, WithinAbs(1050 * ps, 1e-3 * ps));
+    CHECK(windows[67].kind == "ripple");
+    CHECK(windows[67].code == 16);
     for (std::size_t i = 1; i < windows.size(); ++i)
         CHECK_THAT(windows[i].start, WithinAbs(windows[i - 1].end, 1e-6 * ps));
 }
@@ -118,6 +117,7 @@ TEST_CASE("schedule_keeps_the_judged_edge_in_place", "[block_runs]") {
     const auto setup = setup_for_tests();
     const auto windows = measure::code_schedule(setup);
     for (const auto& window : windows) {
+        if (window.kind != "settle" && window.kind != "step") continue;
         const double phase = setup.even_phase + window.code * period / 64;
         std::vector<double> edges;
         for (int k = -2; k < 200; ++k) edges.push_back(phase + k * period);
@@ -131,7 +131,13 @@ TEST_CASE("schedule_rejects_bad_setups", "[block_runs]") {
     setup.lead = 250 * ps;
     CHECK_THROWS_AS(measure::code_schedule(setup), std::exception);
     setup = setup_for_tests();
-    setup.sensitivity_codes = {64};
+    setup.ripple_codes = {64};
+    CHECK_THROWS_AS(measure::code_schedule(setup), std::exception);
+    setup = setup_for_tests();
+    setup.ripple_period = 0;
+    CHECK_THROWS_AS(measure::code_schedule(setup), std::exception);
+    setup = setup_for_tests();
+    setup.ripple_delay = setup.ripple_lead;
     CHECK_THROWS_AS(measure::code_schedule(setup), std::exception);
     setup = setup_for_tests();
     setup.step_periods = 0;
@@ -147,13 +153,15 @@ TEST_CASE("windows_round_trip_and_garbled_files_fail", "[block_runs]") {
     measure::write_windows(path, windows);
     const auto back = measure::read_windows(path);
     REQUIRE(back.size() == windows.size());
-    CHECK(back[11].kind == "plus");
-    CHECK(back[11].code == 8);
-    CHECK_THAT(back[11].start, WithinAbs(windows[11].start, 1e-6 * ps));
+    CHECK(back[66].kind == "ripple_settle");
+    CHECK(back[66].code == 16);
+    CHECK_THAT(back[66].start, WithinAbs(windows[66].start, 1e-6 * ps));
 
-    std::ofstream(temporary("garbled.txt")) << "step 3 1e-9 oops 0\n";
+    std::ofstream(temporary("garbled.txt")) << "step 3 1e-9 oops\n";
     CHECK_THROWS_AS(measure::read_windows(temporary("garbled.txt")), std::exception);
-    std::ofstream(temporary("backwards.txt")) << "step 3 2e-9 1e-9 0\n";
+    std::ofstream(temporary("extra.txt")) << "step 3 1e-9 2e-9 0\n";
+    CHECK_THROWS_AS(measure::read_windows(temporary("extra.txt")), std::exception);
+    std::ofstream(temporary("backwards.txt")) << "step 3 2e-9 1e-9\n";
     CHECK_THROWS_AS(measure::read_windows(temporary("backwards.txt")), std::exception);
     std::ofstream(temporary("empty.txt")) << "# nothing\n";
     CHECK_THROWS_AS(measure::read_windows(temporary("empty.txt")), std::exception);

@@ -16,7 +16,7 @@ Each unit is one module in one file, as listed below.
 | prbs_gen | PRBS7 (x^7+x^6+1) or PRBS31 (x^31+x^28+1), 16 bits a cycle |
 | prbs_check | self-synchronising checker with sync detection |
 | offset_cal | binary search of both trim codes, majority of 64 decisions |
-| eye_search | sweep of 64 codes, longest circular clean run, half-code centre |
+| eye_search | sweep of 64 codes folded onto one UI, longest clean run, half-code centre, second sweep at shifted trims |
 | train_seq | sequence and cycle limits of one lane |
 | regs | registers |
 | sync_bits, reset_sync | two-flop synchronisers of data and reset |
@@ -90,11 +90,11 @@ The states of train_seq, their duration with the parameters below, and their cyc
 | 1 | RESET | 0 | 4 | 16 | STATUS bit 7 |
 | 2 | SETTLE | 1 | 32 | 64 | STATUS bit 7 |
 | 3 | OFFSET | 1 | 177 | 512 | offset_timeout |
-| 4 | EYE | 0 | 3268, or 3366 with an even run | 4096 | window_timeout |
+| 4 | EYE | 0 | 3268, or 6533 with a second sweep, 98 more with an even run | 7168 | window_timeout |
 | 5 | DONE | 0 | until start | none | |
 | 6 | FAIL | 0 | until start | none | |
 
-A lane takes 3482 word cycles (5.6 us) from the start write to DONE with an odd clean run, and 3580 with an even one. A search that ends with a trim code at a rail that still doesn't flip its slicer does not stop the lane. The eye search runs with that trim, so a dead lane also sets window_timeout, and offset_timeout rises when the lane ends in FAIL. A lane whose eye search finds no clean code ends in FAIL with window_timeout. A state that reaches its limit stops the lane in FAIL at once.
+A lane takes 3482 word cycles (5.6 us) from the start write to DONE with an odd clean run, and 3580 with an even one. A second sweep adds 3265 cycles. A search that ends with a trim code at a rail that still doesn't flip its slicer does not stop the lane. The eye search runs with that trim, so a dead lane also sets window_timeout, and offset_timeout rises when the lane ends in FAIL. A lane whose eye search finds no clean code ends in FAIL with window_timeout. A state that reaches its limit stops the lane in FAIL at once.
 
 ## 6. Offset calibration
 
@@ -116,7 +116,11 @@ eye_search steps pi_code from 0 to 63. At each code it waits a fixed count, clea
 
 The checker's sync state is taken with each counted word, so it belongs to the last word of the window.
 
-It then scans the clean codes twice round to find the longest circular run, the first found from code 0 on a tie, so a run across codes 63 and 0 counts as one. An odd run sets its middle code. An even run has its centre half a code between two codes, so the search measures the failing code on each side of the run once more and rounds toward the side with fewer errors, which lies nearer the true edge of the eye. A tie rounds down. All 64 codes clean sets code 32, and no clean code sets window_timeout.
+The 64 codes span two UI, and code c + 32 samples the same phase of the eye as code c, one UI later. The search therefore folds the sweep onto one UI: a code counts as clean only when it and its twin 32 codes away were both clean. A crossing seen at either twin then bounds the run on both halves. Without the fold, a crossing that fell between two codes in one half and was caught in the other left a run of 63 codes whose centre lay on the caught crossing.
+
+It then scans the folded codes twice round to find the longest circular run, the first found from code 0 on a tie. Every run has a twin 32 codes away, so the run met first is taken, and a run across codes 63 and 0 is never chosen over its twin. An odd run sets its middle code. An even run has its centre half a code between two codes, so the search measures the failing code on each side of the run once more and rounds toward the side with fewer errors, which lies nearer the true edge of the eye. A tie rounds down. No clean code sets window_timeout.
+
+When every folded code is clean, each crossing was narrower than the interpolator step around it and fell between two codes, so the sweep holds no edge. This happens on a wide eye with the widest steps, at ff. The search then sweeps all 64 codes again with the even slicer's trim raised and the odd slicer's trim lowered by SEARCH_TRIM_SHIFT codes (held at the rails). The eye is narrower at thresholds away from the middle, so the crossings now fail over several codes, and the centre is found from this second sweep by the same rules. The edge codes of an even run are measured at the same shifted trims. The eye at shifted thresholds leans with the pulse's slow tail, so its centre may lie a code or two from the centre at the trained threshold (up to 5 ps on the ff inputs, 11 ps on the tt inputs), and the second sweep therefore runs only when the first finds no crossing. If the second sweep finds no clean code, code 32 is set, as when every code is clean in both sweeps. STATUS shows the shifted trims while the second sweep runs, and the trained trims again at DONE.
 
 The fixed counts are given below with their reasons.
 
@@ -124,6 +128,7 @@ The fixed counts are given below with their reasons.
 |---|---|---|
 | STEP_WAIT | 16 cycles | code to counted word: interpolator, demux, gearbox, FIFO and 31 bits of checker history, about 8 cycles, with the rest spare |
 | WINDOW_WORDS | 32 words, 512 bits | four PRBS7 periods, so every bit pattern of PRBS7 is met at each code |
+| SEARCH_TRIM_SHIFT | 8 codes | at ff, 21 mV up and 26 mV down at the preamp input, which widens each crossing to at least three codes on the model's ff inputs |
 
 ## 8. PRBS checker
 
@@ -144,9 +149,9 @@ Every lane that must train is held to three checks. Its trim residual (threshold
 | start_after_zeros | 2048 cycles of zeros sent before start | first decision at least 24 cycles after tx_idle, trained |
 | offset_44mv | offsets of +44 mV (even) and -44 mV (odd) | trained |
 | crossing_at_code0_prbs7, _prbs31 | code 0 in the middle of a crossing | trained, errors counted at code 0 |
-| wrap_run_prbs7, _prbs31 | a clean run across codes 63 and 0 | trained, codes 63 and 0 clean in the logic's sweep |
+| wrap_run_prbs7, _prbs31 | a clean run across codes 63 and 0 | trained on the run's twin, codes 63 and 0 clean in the logic's sweep |
 | even_run_unequal_edges | an even run whose edge codes fail unequally | trained, on the rounded half-code centre |
 
-The two eyes within 64 codes give clean runs whose lengths differ by a code at most, so the wrap cases try up to eight skews for one at which the logic's own sweep finds the run across the wrap longest, and print whether it did. Where the interpolator's steps are wider near code 0, that run holds fewer codes at every skew. The choice of a run across the wrap is therefore also covered by the eye_search test (tests/logic/eye_search_test.sv), which drives eye_search alone with scripted clean maps and error counts and checks its code in seven cases: an even run across the wrap, an even run with the fewer errors at either edge, an odd run, two equal runs, every code clean and no code clean.
+The bench judges the logic's code by the folded map of the logic's last sweep, and the independent sweep runs at that sweep's trims. The tt inputs never leave every code clean, so the second sweep is covered by the eye_search test (tests/logic/eye_search_test.sv). It drives eye_search alone with scripted clean maps and error counts, one map for each sweep, and checks its code and whether the second sweep ran in ten cases: twin runs across and beside the wrap, an even run with the fewer errors at either edge, an odd run, two equal runs, a crossing caught in one half only, a second sweep that finds a run, a second sweep that finds no clean code, every code clean and no code clean.
 
 The reset test (tests/logic/reset_test.sh, Icarus with -g2012) holds rst_n low for eight word cycles with every clock running and random received bits, then reads every output bit at every cycle for 64 cycles and reg_rdata at all 256 addresses, and prints reset_unknown_outputs, the count of output bits that were ever x or z.

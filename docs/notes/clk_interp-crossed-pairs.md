@@ -48,3 +48,7 @@ At ss, and at tt with doubled wire loads, the large steps fall on codes where se
 The phase at clk settles slowly after a code change because clk_c2c's inputs are AC-coupled onto self-biased inverters. Held at code 0 from its operating point, the clk edge moved from 31.6 ps to 22.9 ps with a time constant of about 0.6 ns, following the coupling node (0.310 V to 0.335 V). Any change of the interpolator's output waveform, and most of all a decoder glitch when several code bits change at once (codes 4, 8 and 12 of each quadrant), moves that node again.
 
 The bench therefore settles the lane clock on codes 48 to 63 before it reads codes 0 to 63 and code 0 again, so both reads of code 0 follow the same codes, and it holds the first code of each quadrant for two periods. With one period at every other code, the phase at a code read after a multi-bit change differs by up to 1.6 ps from a run with two periods at every code. With the sizes of attempt H the largest step read 4.06 ps at tt and 7.90 ps at ss, against 3.75 ps and 6.78 ps with two periods at every code. Two periods at every code would double the transient, which already costs about 5.5 CPU minutes a corner.
+
+## 6. Later change
+
+The tails were later halved in current a fin and the units refitted against the interp bench at all three corners (clk_interp: one set of unit sizes for tt, ss and ff). The sizes and figures above apply to the stage of this note only.

@@ -20,4 +20,15 @@ Each code is held for 1.8 ns and read on three periods 600 ps apart, the last en
 
 ## 4. First code after the operating point
 
-In the runs of this round the first code (0) was held from the operating point. Its settling is far larger than after a code change and does not decay geometrically: at ss, seed 1, its three reads gave -20.2, -8.6 and -2.5 ps on clk, and the extrapolation gave +4.1 ps where the other codes of the seed lie between -0.5 and 0 ps. The bench now holds code 56 from the operating point for 1.8 ns without reading it, so every code that is read follows an ordinary code change. That change was made after the runs and has not been run yet.
+In the runs of this round the first code (0) was held from the operating point. Its settling is far larger than after a code change and does not decay geometrically: at ss, seed 1, its three reads gave -20.2, -8.6 and -2.5 ps on clk, and the extrapolation gave +4.1 ps where the other codes of the seed lie between -0.5 and 0 ps. The bench now holds code 56 from the operating point for 1.8 ns without reading it, so every code that is read follows an ordinary code change. Section 5 gives the first run with that change.
+
+## 5. Settling at ss
+
+The first run with code 56 held from the operating point was made at ss (eight seeds and the nominal run). The converter settles more slowly there than at tt. The table below gives the three reads of the nominal run at two codes, with the figure that the bench takes from them.
+
+| Code | Slicer clock | Reads at 0.24, 0.84 and 1.44 ns after the change (ps) | Figure taken (ps) |
+|---|---|---|---|
+| 0 | clk | -5.83, -2.84, -1.81 | -1.28 |
+| 24 | clk | -2.00, -1.87, -1.76 | -1.38 |
+
+At code 24 the change between reads shrinks only to 0.79 of the one before, so the extrapolation adds 0.38 ps to the last read, and the ss figures carry an uncertainty of a few tenths of a picosecond. A hold long enough to read the settled value at ss directly would cost about twice the duty-cycle run.
