@@ -59,7 +59,7 @@ The findings of the first reading are listed in the table below.
      - high on 2 cores
      - One decision a search step on transistors; doubled wires at tt only; circuit faults aim at short benches.
      - .ci/run on two cores (taskset to two cores, signoff run -j 2); the command benches print their own CPU minutes.
-     - open: on two cores the run had passed 97 minutes before its last lane benches (it was then stopped because of a failure at ff), so it would not finish within the 120-minute limit; the lane bench costs about 25 CPU minutes a corner and the offset bench about 11 (datasheet, run time).
+     - open: the model and lane benches now share their block runs at each corner, which brings the lane bench to about 14 to 16 CPU minutes a corner; the offset bench still costs about 9 to 11 against 4 and clock_ripple about 7.5 against 3, and the whole run is estimated at about 199 CPU minutes against 200 (datasheet, run time).
    * - DR-7
      - A reference made from VDDRX alone sits 17.5 mV off the data's mean when the chiplets' supplies sit at opposite ends of the band, and no corner shows it.
      - medium
@@ -123,7 +123,7 @@ The findings of the second reading are listed in the table below. Each of them h
      - high
      - Run the clock path and interpolator with fixed mismatch seeds, report the worst step and reversals, give the model the worst duty-cycle error, and add duty-cycle correction if sizing cannot hold 3 ps.
      - make clock-mismatch: clk_rx, clk_buffer, clk_interp and clk_c2c with eight delvtrand seeds, every code swept and the slicer clocks' high times read at eight codes; the worst duty-cycle error goes to the model through benches/clock_mismatch.txt.
-     - open: at tt the worst high-time error is 3.18 ps (seed 7), which comes from clk_c2c's own devices, so a duty-cycle correction in clk_c2c is still to be built; ss ran three seeds and ff none.
+     - open: on the present interpolator the worst high-time error at tt is 3.55 ps (seed 5 of 8), and at ss 4.14 ps (seed 7 of 8, on the interpolator before its last change), from clk_c2c's own devices; ten duty-cycle loops were tried in clk_c2c and none is built, because the best one's operating point failed with the ss resistor scale; ff has no figure, because the duty run stops there (datasheet, clock-path mismatch).
    * - SR-5
      - Ripple jitter depends on the interpolator code. At mid-quadrant the interpolator's output slew falls to 0.71 of its value at the quadrant boundary, and the jitter can reach 6.6 ps against the 6 ps limit.
      - medium

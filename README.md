@@ -22,31 +22,31 @@ The table below gives the figures of the final run of .ci/run on this release (`
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| PRBS7 bit errors, whole lane | 0 | 0 of 264 at tt, 0 of 256 at ss; ff not reached (see below) | schematic, lane bench |
-| Eye height at the preamp output | at least 45 mVppd | 212 mV tt, 211 mV ss | schematic, lane bench |
-| Eye width at the preamp output | at least 0.55 UI | 0.93 UI tt, 0.77 UI ss | schematic, lane bench |
-| Centring error of the trained code | at most 0.1 UI | 0.047 UI tt, 0.022 UI ss | schematic, lane bench, codes from the logic on the model |
-| Model against transistors, eye height | at most 20% | 11.6% tt, 11.7% ss | model and schematic, lane bench |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.6 mVpp tt, 31.3 ss (lane); 31.3 ss (clock_ripple) | schematic, lane and clock_ripple benches |
-| Ripple jitter at the slicer clock, worst of eight codes | at most 6 ps | 3.81 ps at ss | schematic, clock_ripple bench |
-| Energy | at most 2.1 pJ/bit | 0.591 pJ/bit at tt | schematic, lane bench |
-| Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.80 UI tt, 0.59 UI ss | model estimate, 0.25 ps rms random jitter and the ripple jitter as a sinusoid, model bench |
-| Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.58 UI tt, 0.37 UI ss | model estimate, 1.8 ps rms, model bench |
-| Lanes trained | 16 | 16 at tt and ss | model with the Verilated logic, model bench |
-| Interpolator step, 64 codes and the wrap | at most 4.5 ps | 4.31 ps tt, 6.71 ps ss, 8.04 ps ff (open) | schematic, interp bench |
+| PRBS7 bit errors, whole lane | 0 | 0 of 264 at tt, 0 of 256 at ss, 0 of 264 at ff | schematic, lane bench |
+| Eye height at the preamp output | at least 45 mVppd | 240 mV tt, 237 mV ss, 256 mV ff | schematic, lane bench |
+| Eye width at the preamp output | at least 0.55 UI | 0.94 UI tt, 0.77 UI ss, 0.95 UI ff | schematic, lane bench |
+| Centring error of the trained code | at most 0.1 UI | 0.059 UI tt, 0.081 UI ss, 0.028 UI ff | schematic, lane bench, codes from the logic on the model |
+| Model against transistors, eye height | at most 20% | 1.9% tt, 0.6% ss, 2.4% ff | model and schematic, lane bench |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 tt, 31.1 ss, 31.2 ff (lane); 31.1 ss (clock_ripple) | schematic, lane and clock_ripple benches |
+| Ripple jitter at the slicer clock, worst of eight codes | at most 6 ps | 3.58 ps at ss | schematic, clock_ripple bench |
+| Energy | at most 2.1 pJ/bit | 0.610 pJ/bit at tt | schematic, lane bench |
+| Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.79 UI tt, 0.50 UI ss, 0.85 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter as a sinusoid, model bench |
+| Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.57 UI tt, 0.29 UI ss, 0.63 UI ff | model estimate, 1.8 ps rms, model bench |
+| Lanes trained | 16 | 16 at tt, 16 at ss, 16 at ff | model with the Verilated logic, model bench |
+| Interpolator step, 64 codes and the wrap | at most 4.5 ps | 4.11 ps tt, 5.59 ps ss, 7.22 ps ff (open) | schematic, interp bench |
 | Interpolator reversals | 0 | 0 at tt, ss and ff | schematic, interp bench |
 | Data-pad return loss, 10 MHz to 5 GHz | at most -12 dB | -18.0 dB tt, -15.2 dB ss, -17.3 dB ff | schematic, return_loss deck |
 | Slicer offset after trim, worst of 16 seeds | at most 12 mV | 2.25 mV at tt, ss and ff | schematic, offset bench |
 | Trim reach each way | at least 45 mV | 76.5 mV tt, 57.0 mV ss, 71.6 mV ff | schematic, offset bench |
-| Logic bench | 0 failures, at least 8 cases, 2 time-outs | 0 failures, 18 cases, 3 time-outs | RTL on the model, logic bench |
+| Logic bench | 0 failures, at least 8 cases, 2 time-outs | 0 failures, 21 cases, 3 time-outs | RTL on the model, logic bench |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus, logic bench |
 | Channel loss at 5 GHz | 5.0 to 5.3 dB | 5.15 dB | channel model, channel bench at tt |
 | Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
 | Channel pulse against inverse FFT of S21 | at most 5% | 0.013% | channel model, channel bench at tt |
 
-The figures come from the run of .ci/run on two cores described in the datasheet's run-time section, except return loss (signoff sim of the return_loss deck on this release). In that run the model's code-stepping clock run stopped at ff with a time step too small, so the model and lane benches gave no figure at ff, and the run ended in SIGNOFF FAIL.
+The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores (SIGNOFF OPEN, exit status 0, 192 CPU minutes, 43.7 minutes of wall time).
 
-The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the return-loss and clock-ripple benches, the logic's OpenROAD flow and the layout fault, the trim step window and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
+The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the trim step window, the crossed-corner misses and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
 
 ## 3. Set-up and commands
 
@@ -71,6 +71,7 @@ bash .ci/run
 | `make model-speed` | times sixteen lanes training on the model and prints bits a second a core |
 | `make demux-corners` | the demux timing bench at ss and ff |
 | `make design-benches` | the blocks' design benches of benches/design.toml at every corner |
+| `make crossed-corners` | each block's shortest bench at five crossed corners of the specification's ranges, written to benches/crossed_corners.txt; misses are recorded |
 
 ## 4. Repository
 

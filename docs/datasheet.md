@@ -18,6 +18,30 @@ The corners of the specification are listed below. Every resistor and capacitor 
 | ss | slow | 0.665 V | 100 C | 1.15 | 1.10 |
 | ff | fast | 0.735 V | 0 C | 0.85 | 0.90 |
 
+### 2.1 Crossed corners
+
+The locked corners pair slow transistors with the hot end, the low supply and high passives, and fast transistors with the cold end, the high supply and low passives. Each block's shortest bench was also run once, outside CI, at five crossings of the specification's ranges (make crossed-corners, benches/crossed.toml, which includes the sign-off configuration so that every row a bench carries is judged). The results, misses included, are in benches/crossed_corners.txt and docs/notes/crossed-corners.md (schematic, signoff sim on this release's circuits, about 150 CPU minutes for the five).
+
+| Corner | Models | VDD | Temperature | rscale | cscale |
+|---|---|---|---|---|---|
+| ss_cold | slow | 0.665 V | 0 C | 1.15 | 1.10 |
+| ss_cold_high | slow | 0.735 V | 0 C | 1.15 | 1.10 |
+| ff_hot_low | fast | 0.665 V | 100 C | 0.85 | 0.90 |
+| ss_fast_rc | slow | 0.665 V | 100 C | 0.85 | 0.90 |
+| ff_slow_rc | fast | 0.735 V | 0 C | 1.15 | 1.10 |
+
+The rows and budgets missed at the crossed corners are listed below. Every other row of the transmitter, pads, termination, supply, slicer, demux, chain and interpolator benches was met at all five.
+
+| Corner | Bench | Row or budget | Value | Limit |
+|---|---|---|---|---|
+| ss_cold | rx_preamp_ac | preamp gain | 1.489 | at least 1.5 |
+| ss_fast_rc | rx_preamp_ac | preamp gain | 1.229 | at least 1.5 |
+| ss_cold, ss_cold_high, ff_hot_low | rx_preamp_ac | tail current against tt's 104.8 uA | 70.1, 81.0, 168.4 uA | within 10% |
+| ss_cold | interp | largest step, reversals | 5.10 ps, 4 | at most 4.5 ps, 0 |
+| ss_fast_rc | interp | largest step | 7.80 ps | at most 4.5 ps |
+
+The bias block makes a current of n VT ln 8 / R, which the locked corners keep near typical by pairing the hot end with high resistors. The crossings break that pairing, and at ss with fast passives the bias feed also runs out of headroom (nbias at 0.649 V on 0.665 V), so the preamp's tail cannot follow its lower load and the gain falls. The interpolator reverses at every quadrant boundary at ss_cold, where the low bias current moves the last code of each quadrant past the next quadrant's first. These are listed in signoff/pending. The offset bench first stopped at ss_cold, because its second operating point did not converge. It now takes the pad's divider from one DC sweep, gives the same figures at tt, and at ss_cold meets its rows (2.25 mV residual, 92.0 mV reach). The trim step misses its window there as at the locked corners.
+
 ## 3. Ports
 
 The lane's ports are listed below. Codes and resets are static CMOS levels.
@@ -62,19 +86,21 @@ The figures below come from the whole run of .ci/run on this release (`signoff r
 |---|---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | at least 254 | 264 | 256 | 264 | 256 |
-| Eye height at the preamp output | at least 45 mVppd | 213.2 mV | 210.6 mV | 225.8 mV | 215.2 mV |
-| Eye width at the preamp output | at least 0.55 UI | 0.926 UI | 0.768 UI | 0.948 UI | 0.848 UI |
-| Eye width at the slicers' own thresholds | | 0.908 UI | 0.745 UI | 0.938 UI | 0.805 UI |
-| Centring error of the trained code | at most 0.1 UI | 0.030 UI | 0.012 UI | 0.047 UI | 0.073 UI |
-| Model error on eye height | at most 20% | 10.9% | 11.7% | 11.7% | 10.1% |
-| Model error without the ripple at the preamp input | | 11.9% | 14.3% | 12.5% | 11.2% |
-| Interpolator code, trim codes even and odd (from the logic on the model) | | 36, 31, 31 | 30, 32, 31 | 40, 31, 31 | 25, 31, 31 |
-| Slicer sampling delay, even and odd | | 11.8, 12.4 ps | 16.9, 18.1 ps | 8.7, 8.1 ps | 13.9, 12.5 ps |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.7 mVpp | 31.4 mVpp | 31.7 mVpp | 31.7 mVpp |
-| Raw ripple, peak-to-peak | | 38.8 mVpp | 37.6 mVpp | 39.8 mVpp | 38.8 mVpp |
-| Energy | at most 2.1 pJ/bit | 0.584 pJ/bit | 0.472 pJ/bit | 0.739 pJ/bit | 0.591 pJ/bit |
+| Eye height at the preamp output | at least 45 mVppd | 239.7 mV | 237.5 mV | 255.6 mV | 243.8 mV |
+| Eye width at the preamp output | at least 0.55 UI | 0.939 UI | 0.766 UI | 0.947 UI | 0.931 UI |
+| Eye width at the slicers' own thresholds | | 0.932 UI | 0.752 UI | 0.940 UI | 0.926 UI |
+| Centring error of the trained code | at most 0.1 UI | 0.059 UI | 0.081 UI | 0.028 UI | 0.055 UI |
+| Model error on eye height | at most 20% | 1.9% | 0.6% | 2.4% | 3.1% |
+| Model error without the ripple at the preamp input | | 0.9% | 1.5% | 1.5% | 2.2% |
+| Interpolator code, trim codes even and odd (from the logic on the model) | | 34, 31, 31 | 28, 32, 31 | 40, 31, 31 | 25, 31, 31 |
+| Slicer sampling delay, even and odd | | 12.3, 12.5 ps | 17.3, 19.2 ps | 7.9, 7.6 ps | 12.8, 14.4 ps |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 mVpp | 31.1 mVpp | 31.2 mVpp | 31.2 mVpp |
+| Raw ripple, peak-to-peak | | 38.4 mVpp | 37.1 mVpp | 39.0 mVpp | 38.3 mVpp |
+| Energy | at most 2.1 pJ/bit | 0.610 pJ/bit | 0.494 pJ/bit | 0.777 pJ/bit | 0.619 pJ/bit |
 
 The centring error is the distance from each slicer's sampling instant (its clock edge plus the slicer's own sampling delay, measured in the model's block runs) to the centre of the transistor eye at the preamp output, the worse of the two slicers. The model error compares the model's eye height at the preamp output with the transistor lane's, with and without the supply ripple that reaches the preamp input.
+
+The lane reads its eye height at the model's sampling instant. Against the previous release's final run, that instant moved from 149.7 to 140.5 ps at tt, and the eye height read there rose from 211.9 to 239.7 mV (ss 210.7 to 237.5 mV) while the model's stayed at 235 to 237 mV, so the model error fell from 11.6% to 1.9% at tt. The instant moved with the model's new clock run (section 10) and the transmit clocks' new drive (section 7), and the two effects were not separated.
 
 The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye_tt.png (tools/plots.sh, from the tt lane run of .ci/run, which `make lane` repeats).
 
@@ -89,11 +115,11 @@ The transmitting and receiving chiplets may sit at opposite ends of the 5% suppl
 | Figure | Equal supplies | VDDTX 0.735 V, VDDRX 0.665 V | VDDTX 0.665 V, VDDRX 0.735 V |
 |---|---|---|---|
 | Bit errors, bits compared | 0, 264 | 0, 256 | 0, 256 |
-| Eye height at the preamp output | see section 5 | 192.8 mV | 225.1 mV |
-| Eye width at the preamp output | see section 5 | 0.937 UI | 0.896 UI |
+| Eye height at the preamp output | see section 5 | 239.7 mV | 237.5 mV | 255.6 mV | 243.8 mV |
+| Eye width at the preamp output | see section 5 | 0.939 UI | 0.766 UI | 0.947 UI | 0.931 UI |
 | Eye width at the slicers' thresholds | see section 5 | 0.831 UI | 0.747 UI |
 | Centring error | see section 5 | 0.017 UI | 0.049 UI |
-| Model error on eye height | see section 5 | 15.6% | 8.4% |
+| Model error on eye height | see section 5 | 1.9% | 0.6% | 2.4% | 3.1% |
 | Model margin at 1e-12, estimate | 0.814 UI | 0.720 UI | 0.560 UI |
 | Lanes trained on the model | 16 | 16 | 16 |
 
@@ -106,21 +132,21 @@ The energy figure counts the transmitter's serializer and data driver, the recei
 | Block | Power (mW) |
 |---|---|
 | tx_serializer | 0.045 |
-| tx_driver (data) | 1.480 |
-| rx_term | 2.431 |
-| rx_preamp | 0.099 |
-| rx_slicer, both | 0.157 |
+| tx_driver (data) | 1.485 |
+| rx_term | 2.425 |
+| rx_preamp | 0.116 |
+| rx_slicer, both | 0.156 |
 | rx_divider and rx_clk1p25 buffer | 0.022 |
-| rx_demux | 0.052 |
-| clk_interp | 0.541 |
-| clk_c2c | 0.050 |
-| tx_driver (four clock lines), a sixteenth | 0.481 |
-| clk_rx (both), a sixteenth | 0.047 |
-| clk_buffer (six), a sixteenth | 0.436 |
-| bias, a sixteenth | 0.004 |
-| Total | 5.843 |
+| rx_demux | 0.051 |
+| clk_interp | 0.617 |
+| clk_c2c | 0.047 |
+| tx_driver (four clock lines), a sixteenth | 0.487 |
+| clk_rx (both), a sixteenth | 0.050 |
+| clk_buffer (six), a sixteenth | 0.594 |
+| bias, a sixteenth | 0.003 |
+| Total | 6.098 |
 
-The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The interpolator draws more than before (0.54 mW against 0.38 mW), because its tails now carry 40 weight fins and four keep-alive fins, and the slicers draw twice as much (0.16 mW against 0.08 mW) with their wider input pairs.
+The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The interpolator draws 0.62 mW, against 0.54 mW before its tails went to half density, because its four-fin bias mirror carries 100 uA of its own.
 
 ## 7. Blocks
 
@@ -129,7 +155,8 @@ The figures below come from the blocks' own decks, run by signoff sim at the cor
 | Block | Figure | tt | ss | ff | Deck |
 |---|---|---|---|---|---|
 | tx_driver | output resistance, worse leg | 50.0 ohm | 60.5 ohm | 41.7 ohm | tx_driver_rout |
-| tx_serializer | duty-cycle distortion at 10 Gb/s | 0.34 ps | 0.92 ps | 0.19 ps | tx_serializer (design.toml) |
+| tx_serializer | duty-cycle distortion at 10 Gb/s, clocks through two INVx2 | 0.30 ps | 0.87 ps | 0.20 ps | tx_serializer (design.toml) |
+| tx_serializer | clock duty-cycle distortion at its pins | 0.47 ps | 0.44 ps | 0.48 ps | tx_serializer (design.toml) |
 | tx_serializer, tx_driver | pad high and low | 525 / 175 mV | 495 / 169 mV | 553 / 183 mV | tx_serializer (design.toml) |
 | pad_esd | capacitance at VDD/2 | 149.8 fF | 164.1 fF | 135.4 fF | pad_esd_ac (design.toml) |
 | rx_preamp | gain | 1.72 | 1.60 | 1.90 | rx_preamp_ac |
@@ -155,60 +182,61 @@ The rx_demux bench finds each slicer's threshold after a one and after a zero in
 
 ## 8. Interpolator
 
-Each lane's clk_interp turns the far spine tap's I and Q into its sampling phase in 64 codes per 200 ps. Each phase drives two differential pairs with crossed drains (+I, -I, +Q, -Q), so no switch sits between the spine and a gate. Sixteen weight units, written once as clk_interp_unit with their fin count, each carry four tails, and static transmission gates at each tail's gate pick one of four quadrant rails by the unit's thermometer bit. Rail r carries the filtered bias in quadrant r only. The unit sizes (2 2 2 2 2 3 3 3 3 3 3 3 3 3 2 1 fins) were fitted at tt for equal phase steps. The other fifteen lanes' input stages on the spine are clk_interp_load, with the same four pairs at code 8.
+Each lane's clk_interp turns the far spine tap's I and Q into its sampling phase in 64 codes per 200 ps. Each phase drives two differential pairs with crossed drains (+I, -I, +Q, -Q), so no switch sits between the spine and a gate. Sixteen weight units, written once as clk_interp_unit with their fin count, each carry four tails, and static transmission gates at each tail's gate pick one of four quadrant rails by the unit's thermometer bit. Rail r carries the filtered bias in quadrant r only. The tails run at half the current a fin that nbias sets, from a local four-fin mirror into an eight-fin diode, so the 80 weight fins (sizes 5 1 4 4 2 4 4 5 7 7 8 4 8 6 7 4) saturate at a low drain voltage. The sizes were fitted to the interp bench at tt, ss and ff together. The other fifteen lanes' input stages on the spine are clk_interp_load, with the same four pairs and mirror at code 8.
 
-The interp bench (benches/interp.sh) runs the shared clock path from the bench clocks through the clock drivers, clock channels, clk_rx, the chain and the spines with every lane's input stage, captures one period of the far tap, and drives the real interpolator, clk_c2c, both slicers and the divider with it through 150 ohm. One transient steps the code through kit buffers over codes 48 to 63 to settle, then 0 to 63 and code 0 again. The figures below come from the interp bench of .ci/run.
+The interp bench (benches/interp.sh) runs the shared clock path from the bench clocks through the clock drivers, clock channels, clk_rx, the chain and the spines with every lane's input stage, captures one period of the far tap, and drives the real interpolator, clk_c2c, both slicers and the divider with it through 150 ohm. One transient steps the code through kit buffers over codes 48 to 63 to settle, then 0 to 63 and code 0 again. The figures below come from the interp bench (signoff sim on this release, wire_scale 1 and 2), and the final .ci/run repeats them (section 13).
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.31 ps | 6.71 ps | 8.04 ps | 5.80 ps |
-| Smallest step | | 2.01 ps | 1.00 ps | 1.51 ps | 0.97 ps |
+| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.11 ps | 5.59 ps | 7.22 ps | 4.91 ps |
+| Smallest step | | 0.72 ps | 1.46 ps | 0.43 ps | 1.49 ps |
 | Steps that are not positive | 0 | 0 | 0 | 0 | 0 |
-| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.12 ps | 0.04 ps | 0.12 ps | 0.08 ps |
-| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 655 mVppd | 535 mVppd | 732 mVppd | 420 mVppd |
+| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.025 ps | 0.005 ps | 0.010 ps | 0.046 ps |
+| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 719 mVppd | 571 mVppd | 803 mVppd | 467 mVppd |
+| Interpolator power at code 0 and code 8, deck by hand | at most 1.5 mW | 0.62 and 0.71 mW | | | |
 
-With two periods at every code in place of one (a run by hand, 30 ns of transient), the largest step was 3.75 ps at tt and 6.78 ps at ss, so part of the bench's figure is the converter's settling after a multi-bit code change.
+On the former stage, two periods at every code in place of one (a run by hand, 30 ns of transient) gave a largest step of 3.75 ps at tt and 6.78 ps at ss, so part of the bench's figure is the converter's settling after a multi-bit code change.
 
-Two planted circuit faults aim at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and tests/faults/chain_spine_buffer_scale.patch builds the chain's third stage at two units in place of seven. Both are caught by interp_step_typical at tt: the unit fault gave 5.29 ps on the chain before this release, and the chain fault gives 6.16 ps with the far-tap swing at 333 mVppd (runs by hand on patched copies); the faults check of .ci/run reruns both. The chain fault also moves the clock latency that the model takes.
+Two planted circuit faults aim at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and tests/faults/chain_spine_buffer_scale.patch builds the chain's third stage at two units in place of seven. Both are caught by interp_step_typical at tt on this release's interpolator: the unit fault gives 7.23 ps and the chain fault 6.15 ps with the far-tap swing at 377 mVppd (interp bench on patched copies, by hand); the faults check of .ci/run reruns both. The chain fault also moves the clock latency that the model takes.
 
-The step limit of 4.5 ps holds at tt but not at ss or ff. With the stronger chain of this release the largest step moved from 4.06 to 4.31 ps at tt, from 7.90 to 6.71 ps at ss and from 6.70 to 8.04 ps at ff. Before that change the law was S-shaped at ss, where the first unit of a quadrant moves the phase by about 6.7 ps and the middle units by 1.4 to 1.7 ps, and the steps rise to 6.6 ps over units 4 to 6 at ff. One set of unit sizes fitted at tt does not hold at all three corners with this stage. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md.
+The step limit of 4.5 ps holds at tt but not at ss or ff. The former stage, with full-density tails and sizes fitted at tt alone, gave 4.31, 6.71 and 8.04 ps. At ss its pairs hardly switched and its tails ran in triode, so the first and last units of a quadrant moved the phase most, while at ff the pairs switched hard and the steps peaked mid-quadrant. With half-density tails and sizes fitted at all three corners the steps fell to 4.11, 5.59 and 7.22 ps. At ss the largest steps fall on codes 2, 12 and 14 of each quadrant, which read 3 to 4 ps late one period after a change of two or three code bits whatever the sizes, and at ff on units 5 to 8. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md and clk_interp-corner-law.md.
 
 ### 8.1 Spine
 
-Each spine side is one M6 wire of 0.544 um, the widest of the PDK's M6 width table, estimated at 0.7 ohm/um and 0.4 fF/um. The third chain stage is seven units with a 95 ohm load a side, and each wire carries 40 fF at its near end, which does not grow with the wire load. The interpolator's unit sizes were fitted to the far tap's slew at tt, and that capacitor keeps the normal-wire slew close to it while the stronger stage lifts the doubled-wire swing. The attempts are recorded in docs/notes/clk_spine-wire2-swing.md. The table below gives the far-tap swing, worse of I and Q, from the interp bench's path deck (signoff sim, runs by hand).
+Each spine side is one M6 wire of 0.544 um, the widest of the PDK's M6 width table, estimated at 0.7 ohm/um and 0.4 fF/um. The third chain stage is seven units with a 95 ohm load a side, and each wire carries 40 fF at its near end, which does not grow with the wire load. The interpolator's unit sizes were fitted to the far tap's slew at tt, and that capacitor keeps the normal-wire slew close to it while the stronger stage lifts the doubled-wire swing. The attempts are recorded in docs/notes/clk_spine-wire2-swing.md. The table below gives the far-tap swing, worse of I and Q, from the interp bench's path deck (signoff sim, runs by hand). The swing rose by 36 to 71 mVppd with the interpolator's new input stage on the spine, with the same chain.
 
 | Corner | Normal wires | Wires doubled | Budget |
 |---|---|---|---|
-| tt | 655.5 mVppd | 420.0 mVppd | at least 300 mVppd |
-| ss | 534.8 mVppd | 304.7 mVppd | at least 300 mVppd |
-| ff | 732.0 mVppd | 538.0 mVppd | at least 300 mVppd |
+| tt | 718.8 mVppd | 467.3 mVppd | at least 300 mVppd |
+| ss | 570.6 mVppd | 327.4 mVppd | at least 300 mVppd |
+| ff | 803.4 mVppd | 538.0 mVppd, with the former interpolator's loads | at least 300 mVppd |
 
-The spine meets its budget at ss with doubled wires, but the interpolator's output there falls to about 184 mVppd and clk_c2c passes only three or four edges in ten, so the lane clock does not work at that corner with doubled wires (interp bench: 32.4 ps steps and 42 reversals). This is listed in signoff/pending.
+The spine meets its budget at ss with doubled wires, but the interpolator's output there is 194 to 212 mVppd and clk_c2c misses edges, so the lane clock does not work at that corner with doubled wires (interp bench: 56.7 ps steps and 40 reversals). This is listed in signoff/pending.
 
 ### 8.2 Ripple jitter
 
-The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path from the bench clock drivers through the clock channels, clk_rx, the chain and the spines with every lane's interpolator input, and the lane's clk_interp and clk_c2c with both slicers, the divider and the demux latch as load. The ripple enters VDDRX through the package model, which starts at its 510 MHz steady state. Codes 0, 8, 16 to 56 run in two transients side by side, and each code is judged over one whole ripple period after it has settled. The jitter at a code is the peak-to-peak of each slicer clock's rising edges against a line fitted through them jointly with a 510 MHz sinusoid, the worse of the two slicers, so the duty-cycle error does not count as jitter. The figures below come from one run at ss on the circuits of this release (signoff sim, run by hand, 3 ps step ceiling, about 6.4 CPU minutes); the CI run's figure is in section 12.
+The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path from the bench clock drivers through the clock channels, clk_rx, the chain and the spines with every lane's interpolator input, and the lane's clk_interp and clk_c2c with both slicers, the divider and the demux latch as load. The ripple enters VDDRX through the package model, which starts at its 510 MHz steady state. Codes 0, 8, 16 to 56 run in two transients side by side, and each code is judged over one whole ripple period after it has settled. The jitter at a code is the peak-to-peak of each slicer clock's rising edges against a line fitted through them jointly with a 510 MHz sinusoid, the worse of the two slicers, so the duty-cycle error does not count as jitter. The figures below come from the clock_ripple bench of the final .ci/run at ss (3 ps step ceiling, 6.9 CPU minutes).
 
 | Code | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 |
 |---|---|---|---|---|---|---|---|---|
-| Jitter, peak-to-peak (ps) | 3.80 | 2.78 | 3.59 | 2.76 | 3.81 | 2.81 | 3.55 | 2.70 |
+| Jitter, peak-to-peak (ps) | 3.55 | 2.90 | 3.49 | 2.79 | 3.58 | 2.81 | 3.51 | 2.87 |
 
-The worst is 3.81 ps against the 6 ps limit, with 31.3 mVpp of 510 MHz ripple at the die (31.5 mVpp raw) and a ring of 0.6% of the ripple at the first judged window. The quadrant-boundary codes read about 1 ps more than the mid-quadrant codes. Without ripple the same bench reads 0.06 to 0.18 ps. More than 90% of the jitter is added by clk_c2c: the far spine tap carries 0.16 ps and the interpolator's output 0.22 to 0.24 ps.
+The worst is 3.58 ps against the 6 ps limit, with 31.1 mVpp of 510 MHz ripple at the die (31.3 mVpp raw) and a ring of 0.6% of the ripple at the first judged window. The quadrant-boundary codes read about 0.7 ps more than the mid-quadrant codes. The far spine tap carries 0.18 to 0.20 ps and the interpolator's output 0.26 to 0.58 ps, so most of the jitter is added by clk_c2c. On the former interpolator the same bench read 3.81 ps.
 
-The model takes the clock path's delay sensitivity to VDDRX from a 15 mV step held for two periods at the same eight codes. At ss that gave 0.094 ps/mV, 2.96 ps at 31.4 mVpp, 19% under the 3.66 ps that this bench measured on the same circuits, so the model's ripple jitter is optimistic by that much (listed in signoff/pending).
+The model takes the clock path's delay sensitivity to VDDRX from its own code-stepping clock run, which ends with 31.5 mVpp of 510 MHz ripple on the die supply at codes 16 and 0. The captured spine taps follow the supply there as the whole path showed they do (common mode 0.69 mV/mV), and the edges are fitted with a line and a 510 MHz sinusoid as in this bench. In the final .ci/run at ss the model assumed 3.56 ps of ripple jitter (0.113 ps/mV at 31.5 mVpp) against the 3.58 ps that this bench measured. The former method, a 15 mV step with the taps held fixed, read 19% low (docs/notes/model-inputs-ripple-sensitivity.md).
 
 ### 8.3 Clock-path mismatch
 
-make clock-mismatch runs the interp bench and a duty-cycle run with eight delvtrand seeds (10 mV sigma at one fin over the square root of the fins) on every transistor of clk_rx, the chain, clk_interp and clk_c2c, and writes the worst figures of each corner to benches/clock_mismatch.txt, from which the model takes the larger of the nominal and the mismatch duty-cycle error. The duty-cycle error is the worst difference of either slicer clock's high time from 100 ps over codes 0, 8, 16 to 56. The run was made at tt on the chain before its third stage grew to seven units (about 9 CPU minutes a seed).
+make clock-mismatch runs the interp bench and a duty-cycle run with eight delvtrand seeds (10 mV sigma at one fin over the square root of the fins) on every transistor of clk_rx, the chain, clk_interp and clk_c2c, and writes the worst figures of each corner to benches/clock_mismatch.txt. The model takes the larger of its own duty-cycle error and that file's figure for its corner. The duty-cycle error is the worst difference of either slicer clock's high time from 100 ps over codes 0, 8, 16 to 56. The tt run is on this release's circuits. The ss run left out the code sweep (CLOCK_MISMATCH_STEPS=0) and ran on the interpolator before its last change. Each seed costs about 9 CPU minutes with the sweep and 4.5 without.
 
-| Figure | Nominal | Worst of 8 seeds | Limit |
-|---|---|---|---|
-| Largest step | 4.06 ps | 4.63 ps (seed 5) | at most 4.5 ps |
-| Reversals | 0 | 0 | 0 |
-| Slicer clock high-time error | 1.18 ps | 3.18 ps (seed 7) | at most 3 ps |
-| Odd sampling edge against half a period after the even | 0.68 ps | 2.52 ps (seed 7) | |
+| Figure | tt nominal | tt, worst of 8 seeds | ss nominal | ss, worst of 8 seeds | Limit |
+|---|---|---|---|---|---|
+| Largest step | 4.11 ps | 4.38 ps (seed 6) | | not run | at most 4.5 ps |
+| Reversals | 0 | 0 | | not run | 0 |
+| Slicer clock high-time error | 1.19 ps | 3.55 ps (seed 5) | 1.66 ps | 4.14 ps (seed 7) | at most 3 ps |
+| Odd sampling edge against half a period after the even | | 3.12 ps | | 3.15 ps | |
 
-Seed 7's error comes from clk_c2c's own devices: with mismatch in clk_c2c alone it is 3.06 ps, and the shared path adds 0.2 ps or less. A duty-cycle correction loop in clk_c2c, which low-pass filters both clocks and trims the bias of its self-biased input stage, is the repair that remains. At ss three seeds were run (largest step 8.17 ps, duty-cycle error 2.67 ps), and ff has not been run.
+The error comes from clk_c2c's own devices. Duty-cycle loops that compare the two slicer clocks and trim the converter were built in ten attempts (docs/notes/clk_c2c-duty-cycle-loop.md and the clk_c2c-loop notes). The best, trim inverters on the converter's inner nodes driven by a resistor-loaded pair, brought the worst tt seed from 3.01 to 1.83 ps in a deck of the lane clock, settled within 0.1 ps in 2.6 ns from the operating point, drew 85 uW and left the largest step at 3.92 ps. Its operating point failed once its loads took the ss resistor scale, so it is not built into clk_c2c, and the duty-cycle error stays open. At ff the duty run stops with a time step too small at the bias node after the first code change, so ff has no figure.
 
 ## 9. Slicer offset and trim
 
@@ -239,23 +267,23 @@ The model (model/, C++17) is a bit-by-bit simulator of sixteen lanes around the 
 | pad level with zeros and with tx_idle, 510 MHz transfer from VDDRX to pad against reference | the same runs |
 | preamp DC transfer and small-signal step response, with both slicers as load | model_preamp |
 | sampling instant of each slicer at every code, from the bench transmit clock, slicer delay included | whole clock path at code 0 (model_clock_path), then the lane clock stepped through every code with its real loads (model_clock) |
-| worst delay sensitivity to VDDRX over codes 0, 8, 16 to 56, duty-cycle error | the same runs |
+| delay sensitivity to VDDRX and duty-cycle error, from 31.5 mVpp of 510 MHz ripple at codes 16 and 0 with the spine taps following the supply | the same runs |
 | slicer thresholds at codes 0, 31, 32 and 63, offsets of eight mismatch seeds | offset bench in its short mode |
 
 Each bit's sample is the superposition of the three pulses at the sampling instant, passed through the preamp's DC transfer and then its step response, plus the ripple's share at the preamp input, against the slicer's threshold at its trim code plus the lane's offset. The sampling instant moves with the ripple as a sinusoid of the worst supply sensitivity, and the odd slicer carries the duty-cycle error. The margin is an estimate from a statistical eye over a PRBS15 victim with the pulses' full span, with Gaussian random clock jitter of 0.25 ps rms (1.8 ps rms for the slow root clock) and the ripple jitter as a sinusoid. It is twice the distance from the trained instant to the nearer edge of the bathtub at 1e-12 (Q = 7.03), the worse slicer of the worst lane. The model bench (bench model) prints the figures below, from .ci/run.
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.814 UI | 0.556 UI | 0.853 UI | 0.642 UI |
-| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.595 UI | 0.337 UI | 0.635 UI | 0.424 UI |
+| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.793 UI | 0.505 UI | 0.846 UI | 0.769 UI |
+| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.575 UI | 0.287 UI | 0.628 UI | 0.551 UI |
 | Lanes trained with no time-out | 16 | 16 | 16 | 16 | 16 |
-| Trained instant against the model eye's centre, worst lane | | 2.7 ps | 6.6 ps | 2.6 ps | 5.8 ps |
-| Ripple jitter assumed, peak-to-peak | | 1.62 ps | 2.96 ps | 1.04 ps | 2.29 ps |
-| Duty-cycle error assumed | | 1.51 ps | 1.69 ps | 1.37 ps | 1.17 ps |
-| Victim's eye height at the preamp output | | 236.5 mV | 235.2 mV | 252.3 mV | 236.8 mV |
-| The same without the ripple at the preamp input | | 238.6 mV | 240.8 mV | 254.1 mV | 239.2 mV |
+| Trained instant against the model eye's centre, worst lane | | 4.5 ps | 8.3 ps | 3.0 ps | 4.9 ps |
+| Ripple jitter assumed, peak-to-peak | | 1.87 ps | 3.56 ps | 0.95 ps | 2.49 ps |
+| Duty-cycle error assumed | | 3.55 ps | 4.14 ps | 0.88 ps | 3.55 ps |
+| Victim's eye height at the preamp output | | 235.2 mV | 236.1 mV | 249.6 mV | 236.2 mV |
+| The same without the ripple at the preamp input | | 237.5 mV | 241.0 mV | 251.7 mV | 238.4 mV |
 
-Each model bench trained 921,088 bits on the logic and judged 524,688 decisions in the statistical margin. The duty-cycle error comes from the nominal clock path; the clock path's mismatch seeds are not run yet.
+Each model bench trained 921,088 bits on the logic (1,731,840 where the eye search needs its second sweep) and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3); ff has no mismatch figure yet, so it takes its own. The model bench and the lane bench share one set of block runs at each corner (build/model_store, keyed by a hash of every input), so whichever reaches a corner first makes them.
 
 The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh, the model on the inputs of the tt lane run of .ci/run). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
 
@@ -274,54 +302,55 @@ The training logic is described in docs/logic.md. The logic bench (tests/logic/l
 | code 0 inside the crossing, PRBS7 and PRBS31 | trained |
 | clean run across codes 63 and 0, PRBS7 and PRBS31 | trained on the centre of the wrapped run |
 | even clean run with unequal edges | trained on the half-code centre |
+| crossings between codes, so that the first sweep is clean at every code (Icarus) | second sweep at shifted trims, trained on its centre |
 
-The logic bench printed failures = 0, cases = 18 (eleven cases on the model and seven of the eye search alone), timeouts_flagged = 3 and reset_unknown_outputs = 0. A planted fault (tests/faults/logic_first_clean_code.patch) makes the eye search take the first clean code of the longest run in place of its centre; it gave 12 failures on a patched copy.
+The logic bench printed failures = 0, cases = 21 (eleven cases on the model and ten of the eye search alone), timeouts_flagged = 3 and reset_unknown_outputs = 0. A planted fault (tests/faults/logic_first_clean_code.patch) makes the eye search take the first clean code of the longest run in place of its centre; it gave 14 failures on a patched copy, and the faults check of .ci/run reruns it.
+
+The eye search folds its sweep onto one UI, so a code counts as clean only when the code 32 away was clean too. When the folded sweep is clean at every code, because the crossings fall between codes (at ff each crossing fails over only 3 to 5 ps while a step reaches 6.9 ps), it sweeps again with the even trim raised and the odd trim lowered by 8 codes and centres on that sweep. On six sets of model inputs, each run as it is, with the victim pulse scaled by 0.999 and 1.001 and with the neighbours' seeds moved, the worst margin of a set varied by at most 0.012 UI over its five runs, where the former search fell from 0.84 to -0.035 UI on one ff set (docs/notes/logic-missed-crossing.md).
 
 ## 12. Wire loads doubled
 
-Nothing is drawn, so every local wire load and the spine's R and C are doubled (wire_scale = 2) as the stand-in for layout. .ci/run runs the locked doubled-wire rows (lane, model and interp at tt, clock_ripple at ss), which gate nothing, and `make wire2` runs lane, model, interp, clock_ripple and rx_preamp_ac with signoff sim and the clk_chain design bench at tt, ss and ff. The tables below give each figure with normal and with doubled wires, block by block and then the lane. The normal-wire figures come from the 2-core run of .ci/run except where a row names another run, and the doubled-wire figures from make wire2 on the same commit (schematic).
-
-The preamp's figures come from rx_preamp_ac, with normal wires from signoff sim runs by hand on this release. The eye at the preamp output comes from the lane bench.
+Nothing is drawn, so every local wire load and the spine's R and C are doubled (wire_scale = 2) as the stand-in for layout. .ci/run runs the locked doubled-wire rows (lane, model and interp at tt, clock_ripple at ss), which gate nothing, and `make wire2` runs lane, model, interp, clock_ripple and rx_preamp_ac with signoff sim and the clk_chain design bench at tt, ss and ff. The table below gives each figure with normal and with doubled wires, block by block and then the lane. The normal-wire figures and the doubled-wire figures at tt come from the final .ci/run of this release, the doubled-wire figures at ss and ff from make wire2's runs at those corners on the same commit, and the clk_chain figures from the design bench by hand on the same commit (all schematic).
 
 | Block | Figure | Corner | Normal wires | Wires doubled | Change |
 |---|---|---|---|---|---|
 | rx_preamp | gain | tt, ss, ff | 1.721, 1.599, 1.892 | 1.721, 1.599, 1.892 | none |
 | rx_preamp | bandwidth, worse slicer phase | tt, ss, ff | 47.0, 46.3, 47.1 GHz | 42.8, 41.2, 43.8 GHz | -4.2, -5.1, -3.3 GHz |
-| rx_preamp | eye height at its output (lane) | tt, ff | 211.9 mV, not run | 214.7, 229.0 mV | +2.8 mV at tt |
-| rx_preamp | eye width at its output (lane) | tt, ff | 0.926 UI, not run | 0.849, 0.946 UI | -0.077 UI at tt |
-| clk_rx, clk_buffer, clk_spine | swing at the far spine tap (interp) | tt, ss, ff | 655, 535, 732 mVppd | 420, 305, 538 mVppd | -235, -230, -194 mVppd |
-| clk_rx, clk_buffer, clk_spine | delay, pads to far tap (clk_chain) | tt, ss, ff | 34.0, 39.6, 28.6 ps | 55.9, 62.9, 48.4 ps | +21.9, +23.4, +19.8 ps |
+| rx_preamp | eye height at its output (lane) | tt, ss, ff | 239.7, 237.5, 255.6 mV | 243.8 mV, run stopped, 259.5 mV | +4.1, +3.9 mV at tt, ff |
+| rx_preamp | eye width at its output (lane) | tt, ss, ff | 0.939, 0.766, 0.947 UI | 0.931 UI, run stopped, 0.945 UI | -0.008, -0.002 UI at tt, ff |
+| clk_rx, clk_buffer, clk_spine | swing at the far spine tap (interp) | tt, ss, ff | 719, 571, 803 mVppd | 467, 327, 599 mVppd | -252, -244, -204 mVppd |
+| clk_rx, clk_buffer, clk_spine | delay, pads to far tap (clk_chain) | tt, ss, ff | 34.0, 39.5, 28.6 ps | 55.9, 62.9, 48.4 ps | +21.9, +23.4, +19.8 ps |
 | clk_rx, clk_buffer, clk_spine | delay sensitivity to VDD (clk_chain) | tt, ss, ff | -0.003, -0.007, -0.002 ps/mV | -0.002, -0.005, -0.001 ps/mV | within 0.002 ps/mV |
-| clk_interp | largest step (interp) | tt, ss, ff | 4.31, 6.71, 8.04 ps | 5.80, 32.38, 4.22 ps | +1.49, +25.67, -3.82 ps |
-| clk_interp | reversals (interp) | tt, ss, ff | 0, 0, 0 | 0, 42, 0 | 42 at ss |
-| clk_c2c | duty-cycle error of the nominal path, model's block runs | tt, ss | 1.48, 1.72 ps | 1.21 ps, run stopped | -0.27 ps at tt |
-| clock path | ripple jitter, worst of eight codes (clock_ripple) | ss | 3.81 ps | run stopped | |
-| lane | bit errors, bits compared | tt, ss, ff | 0 of 264, 0 of 256, not run | 0 of 256, run stopped, 0 of 264 | |
-| lane | eye width at the slicers' thresholds | tt | 0.909 UI | 0.805 UI | -0.104 UI |
-| lane | centring error | tt, ss | 0.047, 0.022 UI | 0.087 UI, run stopped | +0.040 UI at tt |
-| model | margin at 1e-12, estimate | tt, ss | 0.795, 0.590 UI | 0.616 UI, run stopped | -0.179 UI at tt |
+| clk_interp | largest step (interp) | tt, ss, ff | 4.11, 5.59, 7.22 ps | 4.91, 56.71, 5.42 ps | +0.80, +51.12, -1.80 ps |
+| clk_interp | reversals (interp) | tt, ss, ff | 0, 0, 0 | 0, 40, 0 | 40 at ss |
+| clk_c2c | duty-cycle error of the nominal path, model's block runs | tt, ss, ff | 1.18, 1.88, 0.88 ps | 1.45 ps, run stopped, 1.04 ps | +0.27, +0.16 ps at tt, ff |
+| clock path | ripple jitter, worst of eight codes (clock_ripple) | ss | 3.58 ps | run stopped | |
+| lane | bit errors, bits compared | tt, ss, ff | 0 of 264, 0 of 256, 0 of 264 | 0 of 256, run stopped, 0 of 264 | |
+| lane | eye width at the slicers' thresholds | tt, ff | 0.932, 0.940 UI | 0.926, 0.935 UI | -0.006, -0.005 UI |
+| lane | centring error | tt, ss, ff | 0.059, 0.081, 0.028 UI | 0.055 UI, run stopped, 0.014 UI | -0.004, -0.014 UI at tt, ff |
+| model | margin at 1e-12, estimate | tt, ss, ff | 0.793, 0.505, 0.846 UI | 0.769 UI, run stopped, 0.851 UI | -0.024, +0.005 UI at tt, ff |
 
-At ff with doubled wires the lane compared 264 bits with no error (eye 229.0 mV by 0.946 UI, centring 0.016 UI), the model's margin was 0.848 UI and the clock_ripple bench read 1.20 ps. At tt with doubled wires clock_ripple read 2.47 ps. The normal-wire figures at ff of the lane and the model are missing from this run, because the model's clock run stopped there (section 14).
+Against the previous release the doubled wires cost far less at tt: the eye width at the preamp output fell by 0.008 UI (0.077 UI before) and the model's margin by 0.024 UI (0.179 UI before). The interpolator with half-density tails and the transmit clocks through INVx2 account for this, but their shares were not separated. At ff with doubled wires the clock_ripple bench stopped at 7.05 ns with a time step too small at the package node, where the former interpolator had read 1.20 ps; this is listed in signoff/pending.
 
-At ss with doubled wires the far spine tap holds 304.7 mVppd, but the interpolator's output falls to about 184 mVppd and clk_c2c passes only three or four edges in ten. The interp bench then reads 32.4 ps steps and 42 reversals, the clock_ripple bench stops because it finds too few edges, and the model's clock run stops for the same reason, so neither the model nor the lane runs at ss with doubled wires. This is the one corner at which the lane does not work with doubled wires, and it is listed in signoff/pending.
+At ss with doubled wires the far spine tap holds 327 mVppd, but the interpolator's output is 194 to 212 mVppd and clk_c2c misses edges. The interp bench then reads 56.7 ps steps and 40 reversals, and the clock_ripple bench and the model's clock run stop because they find too few edges, so neither the model nor the lane runs at ss with doubled wires. This is the one corner at which the lane does not work with doubled wires, and it is listed in signoff/pending.
 
 ## 13. Run time
 
-.ci/run was run on this release on a clean clone held to two cores (`taskset -c 0,1`, `signoff run -j 2`), with an empty HOME. The command benches print their own CPU minutes (benches/cpu_time.sh, the bash times of their simulations); the wall minutes come from the times of each run folder's files. The table gives what that run had finished when it was stopped after about 97 minutes, once its model and lane runs at ff had failed.
+The final .ci/run of this release ran on a clean clone with an empty HOME on 8 cores, while two make wire2 corners ran beside it. It took 43.7 minutes of wall time and 192 CPU minutes (user and system time of /usr/bin/time around .ci/run), against the budget of 200, and ended in SIGNOFF OPEN with exit status 0. The command benches print their own CPU minutes (benches/cpu_time.sh); the wall minutes come from the times of each run folder's files. The table gives each bench of that run.
 
 | Bench | Corner | CPU minutes | Wall minutes |
 |---|---|---|---|
-| channel | tt | under 0.5 | 0.2 |
-| offset | tt, ss, ff | 10.8, 10.6, 11.1 | 10, 10, 7 |
-| interp | tt, ss, ff | 7.5, 6.6, 7.2 | 10, 6, 9 |
-| clock_ripple | ss | 7.5 | 5 |
-| model | tt, ss | about 9 each (block runs 7.5 to 8) | 8, 8 |
-| lane | tt, ss | 24.8, 24.6 | 24, 25 |
+| offset | tt, ss, ff | 7.8, 7.6, 7.8 | 5, 5, 5 |
+| interp | tt, ss, ff, tt with doubled wires | 5.8, 5.8, 5.9, 6.9 | 9, 9, 9, 8 |
+| clock_ripple | ss | 6.9 | 6 |
+| model | tt, ss, ff, tt with doubled wires | about 7 each where it made the block runs | 9, 6, 6, 8 |
+| lane | tt, ss, ff | 19.9, 18.3, 20.9 | 25, 25, 25 |
+| lane | tt with doubled wires | 27.7 | 27 |
 
-The model's and the lane's runs at ff stopped in the model's code-stepping clock run after 7 to 8 minutes. At this pace the whole run needs about 210 CPU minutes: four lane runs of about 25, four model runs of about 9, three offset runs of about 11, four interp runs of about 7, two clock_ripple runs of about 7.5, the rx_demux bench at tt (about 3) and the faults (two interp runs at tt and the logic bench, about 16). That is over the 200 CPU minutes of the budget, and on two cores over the 120-minute limit. The lane bench is the largest item, at about 25 CPU minutes a corner against its budget of 15, and the offset bench costs 11 against 4.
+The model and lane benches share one set of block runs at each corner (build/model_store, keyed by a hash of the netlists, corner, scripts and tools). Whichever bench reaches a corner first makes them and the other copies them, which saves about 7 CPU minutes a corner. In this run the model bench made them at tt, ss and ff and the lane bench at tt with doubled wires, so that lane run still paid for them. The lane's whole-lane transient now runs at a 3 ps step ceiling, because at 4 ps the ff lane stopped with a time step too small for some interpolator codes (docs/notes/ci-run-time.md). That costs about 4 CPU minutes a corner, so the lane bench costs 18 to 21 CPU minutes against its budget of 15. The offset bench costs about 7.7 against 4, clock_ripple 6.9 against 3 and interp 5.8 against 3. With the whole run at 192 CPU minutes there is little margin under 200, and on two cores the lane bench would be near a third of its 75-minute time-out.
 
-Single runs by hand on this release: return_loss 0.1 CPU minutes a corner, rx_preamp_ac 0.3, rx_demux 2.7 to 3.5, the tx_serializer design bench 1.5, and make clock-mismatch about 9 CPU minutes a seed.
+Single runs by hand on this release: return_loss 0.1 CPU minutes a corner, rx_preamp_ac 0.3, rx_demux 3 to 4, the tx_serializer design bench 1.7, the clk_chain design bench about 4, make clock-mismatch about 9 CPU minutes a seed with the code sweep and 4.5 without, and make crossed-corners 28 to 32 CPU minutes a corner.
 
 ## 14. Open items
 
-Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's flow and the layout fault, the trim step window, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the transmit clocks' drive, the CPU budget of CI, and the cases listed there. In the two-core run of .ci/run the model's code-stepping clock run stopped at ff with a time step too small at the interpolator's input, so the model and lane benches gave no figure at ff on this release.
+Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the clock-path mismatch at ff, the lane clock at ss with doubled wires, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the CPU budget of CI, and the cases listed there.

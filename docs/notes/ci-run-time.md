@@ -96,7 +96,7 @@ A 3 ps ceiling ran both failing cases through at ff: code 40 on the two-INVx2 cl
 | ripple_mvpp | 31.5732 | 31.57259 |
 | energy_pj | 0.751241 | 0.7509932 |
 
-The 3 ps ceiling cost no more CPU time here, but it moved the eye height at ff by 1.9 mV, so it has not been taken without the same comparison at tt and ss.
+The 3 ps ceiling cost no more CPU time here, but it moved the eye height at ff by 1.9 mV. Because a stop at ff depends on which code the logic trains, and the interpolator and the logic both changed in this release, the lane deck now runs at 3 ps. In the final .ci/run the lane ran through at tt, ss and ff (0 errors) and cost 19.9, 18.3 and 20.9 CPU minutes, about 4 more a corner than at 4 ps; a comparison of the two ceilings at tt and ss was not made.
 
 ## 4. Estimate
 
@@ -112,3 +112,7 @@ The table below carries the last two-core run's figures forward. Where that run 
 | Whole run | about 232 | about 199 |
 
 The store saves about 33 CPU minutes. The whole run then meets the 200 CPU minutes of the budget only just, and the lane's own transient (13.9 to 15.6 CPU minutes a run on the shared 8-core machine, about 16 to 17 on two cores) is still about its 15-minute share. The lane bench's wall time falls to that of its transient (about 16 minutes at tt on the shared machine), a third of its 75-minute time-out or less, except with doubled wires, where it still runs the block runs first (23 minutes in the last two-core run).
+
+## 5. Final run
+
+The final .ci/run of this release, on 8 cores with two make wire2 corners running beside it, took 192 CPU minutes and 43.7 minutes of wall time. The model bench made the block runs at tt, ss and ff and the lane bench took them from the store, while at tt with doubled wires the lane bench made them (27.7 CPU minutes) and the model bench took them. The offset bench cost 7.6 to 7.8 CPU minutes, interp 5.8 to 6.9 and clock_ripple 6.9.

@@ -37,7 +37,7 @@ A whole set costs 28 to 32 CPU minutes a corner, about 150 CPU minutes for the f
 
 ## 3. Results
 
-Every bench ran at every crossed corner except the offset bench at ss_cold, whose operating point did not converge. The rows and budgets that were missed or not measured are listed below. Every other row and budget was met. Every clock-path figure was taken with clk_interp and clk_interp_load at their half-density tails.
+Every bench ran at every crossed corner. The offset bench first stopped at ss_cold, because its operating point did not converge (section 4.3), and ran there once its divider came from one DC sweep. The rows and budgets that were missed or not measured are listed below. Every other row and budget was met. Every clock-path figure was taken with clk_interp and clk_interp_load at their half-density tails.
 
 | Corner | Bench | Row or budget | Value | Limit |
 |---|---|---|---|---|
@@ -46,11 +46,10 @@ Every bench ran at every crossed corner except the offset bench at ss_cold, whos
 | ss_cold | rx_preamp_ac | tail current (bias budget) | 70.1 uA | 104.8 uA within 10% |
 | ss_cold_high | rx_preamp_ac | tail current (bias budget) | 81.0 uA | 104.8 uA within 10% |
 | ff_hot_low | rx_preamp_ac | tail current (bias budget) | 168.4 uA | 104.8 uA within 10% |
-| ss_cold | offset | every row | not measured | |
 | ss_cold | interp | interp_step | 5.10 ps | at most 4.5 ps |
 | ss_cold | interp | interp_monotonic | 4 reversals | 0 |
 | ss_fast_rc | interp | interp_step | 7.80 ps | at most 4.5 ps |
-| ss_cold_high, ff_hot_low, ss_fast_rc, ff_slow_rc | offset | trim step (plan budget) | 1.08 to 4.19 mV | 1.6 to 3 mV |
+| every crossed corner | offset | trim step (plan budget) | 1.08 to 4.19 mV | 1.6 to 3 mV |
 
 The interpolator met its rows at ss_cold_high (4.03 ps), ff_hot_low (4.41 ps) and ff_slow_rc (4.40 ps), with no reversal.
 
@@ -74,7 +73,7 @@ The plan holds every CML tail within 10% of typical over corners. The preamp's t
 
 At ss_cold the offset bench stopped in all three of its parts with "Timestep too small; trouble with node xbias.n1". The bench measures the pad's idle level and its divider with two operating points, the second with the source 10 mV higher. The first converged. The second failed in gmin stepping and in source stepping, so the divider read 0 and every later input was wrong. The bias block itself works at ss_cold (rx_preamp_ac and clk_chain converge there).
 
-In a scratch copy of the tree, one DC sweep of the source over the same two points (dc vsrc vdd/2 vdd/2+10m 10m, where the second point starts from the first) converged in 1.3 CPU seconds and gave a divider of 0.535. The whole offset bench with that change ran at ss_cold with a residual of 2.25 mV, a reach of 92.0 mV and steps of 1.32 to 4.18 mV (8.8 CPU minutes). The same change is proposed for the bench.
+In a scratch copy of the tree, one DC sweep of the source over the same two points (dc vsrc vdd/2 vdd/2+10m 10m, where the second point starts from the first) converged in 1.3 CPU seconds and gave a divider of 0.535. The whole offset bench with that change ran at ss_cold with a residual of 2.25 mV, a reach of 92.0 mV and steps of 1.32 to 4.18 mV (8.8 CPU minutes). The bench now takes its divider from that DC sweep. At tt it gives the same figures as before (residual 2.25 mV, reach 76.47 mV, steps 1.24 to 4.06 mV, signoff sim by hand).
 
 ### 4.4 Trim step
 
