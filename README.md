@@ -44,7 +44,7 @@ The table below gives the figures of the final run of .ci/run on this release (`
 | Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
 | Channel pulse against inverse FFT of S21 | at most 5% | 0.013% | channel model, channel bench at tt |
 
-The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores (SIGNOFF OPEN, exit status 0, 192 CPU minutes, 43.7 minutes of wall time).
+The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores (SIGNOFF OPEN, exit status 0, 192 CPU minutes, 43.7 minutes of wall time). A second run on the documentation commit gave the same figures and verdict in 225 CPU minutes, over the budget of 200 (datasheet, run time).
 
 The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the trim step window, the crossed-corner misses and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
 
