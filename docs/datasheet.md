@@ -336,19 +336,20 @@ At ss with doubled wires the far spine tap holds 327 mVppd, but the interpolator
 
 ## 13. Run time
 
-The final .ci/run of this release ran on a clean clone with an empty HOME on 8 cores, while two make wire2 corners ran beside it. It took 43.7 minutes of wall time and 192 CPU minutes (user and system time of /usr/bin/time around .ci/run), against the budget of 200, and ended in SIGNOFF OPEN with exit status 0. The command benches print their own CPU minutes (benches/cpu_time.sh); the wall minutes come from the times of each run folder's files. The table gives each bench of that run.
+The final .ci/run of this release ran on a clean clone with an empty HOME on 8 cores, while two make wire2 corners ran beside it. It took 43.7 minutes of wall time and 192 CPU minutes (user and system time of /usr/bin/time around .ci/run), against the budget of 200, and ended in SIGNOFF OPEN with exit status 0. The command benches print their own CPU minutes (benches/cpu_time.sh); the wall minutes come from the times of each run folder's files. The table gives each bench of that run and of the second, final run described below.
 
-| Bench | Corner | CPU minutes | Wall minutes |
-|---|---|---|---|
-| offset | tt, ss, ff | 7.8, 7.6, 7.8 | 5, 5, 5 |
-| interp | tt, ss, ff, tt with doubled wires | 5.8, 5.8, 5.9, 6.9 | 9, 9, 9, 8 |
-| clock_ripple | ss | 6.9 | 6 |
-| model | tt, ss, ff, tt with doubled wires | about 7 each where it made the block runs | 9, 6, 6, 8 |
-| lane | tt, ss, ff | 19.9, 18.3, 20.9 | 25, 25, 25 |
-| lane | tt with doubled wires | 27.7 | 27 |
-| rx_demux | tt | about 5 (one ngspice process) | 5.5 |
-| rx_term_drift, rx_preamp_ac, return_loss, supply_ring, tx_driver_rout, channel | every corner | under 1 each | under 1.1 each |
-| faults: interp at tt twice (two circuit faults), logic bench once (logic fault) | tt | about 12 (two interp runs of about 5.8 and the logic bench) | 5.2 in all |
+| Bench | Corner | CPU minutes, final run | CPU minutes, first run | Wall minutes, final run |
+|---|---|---|---|---|
+| offset | tt, ss, ff | 9.7, 9.5, 9.6 | 7.8, 7.6, 7.8 | 6, 6, 6 |
+| interp | tt, ss, ff, tt with doubled wires | 7.3, 7.1, 7.4, 7.8 | 5.8, 5.8, 5.9, 6.9 | 10, 10, 10, 7 |
+| clock_ripple | ss | 7.9 | 6.9 | 7 |
+| model | tt, ss, ff, tt with doubled wires | about 7 to 8 where it made the block runs (tt, ss, ff), a copy at tt with doubled wires | about 7 | 10, 7, 7, 8 |
+| lane | tt, ss, ff | 20.3, 19.5, 22.4 | 19.9, 18.3, 20.9 | 24, 25, 26 |
+| lane | tt with doubled wires | 30.1 | 27.7 | 28 |
+| rx_demux | tt | about 5 (one ngspice process) | about 5 | 5.5 in the first run |
+| rx_term_drift, rx_preamp_ac, return_loss, supply_ring, tx_driver_rout, channel | every corner | under 1 each | under 1 each | under 1.1 each |
+| faults: interp at tt twice (two circuit faults), logic bench once (logic fault) | tt | about 15 (two interp runs and the logic bench) | about 12 | 9.4 in all (5.2 in the first run) |
+| whole run | | 225 | 192 | 50.3 (43.7 in the first run) |
 
 The model and lane benches share one set of block runs at each corner (build/model_store, keyed by a hash of the netlists, corner, scripts and tools). Whichever bench reaches a corner first makes them and the other copies them, which saves about 7 CPU minutes a corner. In this run the model bench made them at tt, ss and ff and the lane bench at tt with doubled wires, so that lane run still paid for them. The lane's whole-lane transient now runs at a 3 ps step ceiling, because at 4 ps the ff lane stopped with a time step too small for some interpolator codes (docs/notes/ci-run-time.md). That costs about 4 CPU minutes a corner, so the lane bench costs 18 to 21 CPU minutes against its budget of 15. The offset bench costs about 7.7 against 4, clock_ripple 6.9 against 3 and interp 5.8 against 3. A second .ci/run on the documentation commit that followed, on a clean clone with nothing beside it, did the same work in 225 CPU minutes and 50.3 minutes of wall time (SIGNOFF OPEN, exit status 0): every bench cost 15 to 25% more CPU time (lane 20.3, 19.5, 22.4 and 30.1, offset 9.5 to 9.7, interp 7.1 to 7.8, clock_ripple 7.9). The 200 CPU minutes of the budget are therefore not held, and on two cores the lane bench would pass a third of its 75-minute time-out. This is listed in signoff/pending.
 
