@@ -26,7 +26,7 @@ STDCELL_VIEWS := $(patsubst %,$(BUILD)/stdcells/%.sp,$(STDCELLS))
 .PHONY: all build stdcells test unit signoff setup lane lane-supplies model-supplies demux-corners wire2 design-benches clean
 .PHONY: logic-lib
 .PHONY: model-speed
-.PHONY: clock-mismatch
+.PHONY: clock-mismatch clock-mismatch-table
 .PHONY: crossed-corners
 
 all: build
@@ -101,8 +101,13 @@ model-speed: $(BIN)/model_speed
 unit: build
 	@bash tests/run_unit.sh $(TESTS)
 
-# whole sign-off run; SIGNOFF_FLAGS="-j 2" holds it to two cores
-SIGNOFF_FLAGS ?=
+# whole sign-off run, four benches at a time: the offset, model, clock_ripple
+# and lane benches each run two or three ngspice processes at once, so eight
+# benches at a time can put about twenty processes on eight cores (counted
+# from the scripts); a deck's CPU time grew by a fifth with twelve processes
+# on eight cores (docs/notes/ci-run-time.md);
+# SIGNOFF_FLAGS="-j 2" holds it to two
+SIGNOFF_FLAGS ?= -j 4
 signoff: build
 	signoff run signoff/lane.toml $(SIGNOFF_FLAGS)
 
@@ -146,14 +151,22 @@ wire2: build
 	done
 
 # clock path over eight mismatch seeds, one corner after another, into a
-# committed table for the model
+# committed table for the model; clock-mismatch-table makes the table again
+# from the kept run folders (each corner's report.log, from the seeds' logs)
 CLOCK_MISMATCH_OUT := $(BUILD)/signoff/clock_mismatch
+CLOCK_MISMATCH_RUNS := $(foreach corner,tt ss ff,$(CLOCK_MISMATCH_OUT)_$(corner)/spec/clock_mismatch/$(corner))
 clock-mismatch: build
 	for corner in tt ss ff; do \
 	    signoff sim benches/design.toml clock_mismatch --corner $$corner --out $(CLOCK_MISMATCH_OUT)_$$corner || exit 1; \
 	done
+	$(MAKE) clock-mismatch-table
+
+clock-mismatch-table: build
+	for run in $(CLOCK_MISMATCH_RUNS); do \
+	    bash benches/clock_mismatch.sh --report $$run >$$run/report.log || exit 1; \
+	done
 	bash benches/clock_mismatch.sh --table benches/clock_mismatch.txt \
-	    $(foreach corner,tt ss ff,$(corner)=$(CLOCK_MISMATCH_OUT)_$(corner)/spec/clock_mismatch/$(corner)/command.log)
+	    $(foreach corner,tt ss ff,$(corner)=$(CLOCK_MISMATCH_OUT)_$(corner)/spec/clock_mismatch/$(corner)/report.log)
 
 # block design benches at every corner (benches/design.toml), a corner a run
 # because signoff sim over several corners of this file looked for the kit

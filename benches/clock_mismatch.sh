@@ -25,6 +25,121 @@ figure() {
 }
 
 # ----------------------------------------------------------------------------
+# Mismatch and read codes, shared by runs and reports
+# ----------------------------------------------------------------------------
+# Mismatch is a delvtrand shift of sigma_mv at one fin, scaled by
+# 1/sqrt(fins); the duty run reads the slicer clocks at duty_codes.
+sigma_mv=10
+duty_codes="0 8 16 24 32 40 48 56"
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+# report prints every seed's figures and the worst over the seeds of the run
+# folder $run (seed_list, steps), from the seeds' logs. It runs after the
+# seeds, and alone with --report on a finished run folder.
+# duty_error_ps is the largest high-time error of either slicer clock and
+# spacing_error_ps the largest error of the odd clock's rising edge against
+# half a period after the even clock's, over the held codes.
+# settled LOG NAME CODE: the settled value from the three reads of a code
+# (settled_read: the limit of a geometric decay whose second change is at
+# most 0.75 of the first, else the last read), with " last_read" after it
+# where the reads were not extrapolated.
+settled() {
+    local reads=() read out value
+    for read in 0 1 2; do
+        reads+=("$(figure "${2}_$((10 * $3 + read))" "$1")")
+    done
+    out=$("$bin/settled_read" --reads "$(IFS=,; echo "${reads[*]}")") || fail "settled_read failed on $2 code $3 in $1"
+    value=$(printf '%s\n' "$out" | awk '$1 == "settled" && $2 == "=" { printf "%.4f", $3 }')
+    [ -n "$value" ] || fail "settled_read printed no value for $2 code $3 in $1"
+    case "$(printf '%s\n' "$out" | awk '$1 == "extrapolated" && $2 == "=" { print $3 }')" in
+        1) echo "$value" ;;
+        0) echo "$value last_read" ;;
+        *) fail "settled_read printed no extrapolated flag for $2 code $3 in $1" ;;
+    esac
+}
+
+report() {
+    local summary=$run/summary.txt seed folder name step reversals duty spacing where code clock line value basis user system cpu items item total
+    : >"$summary"
+    : >"$run/where.txt"
+    : >"$run/codes.txt"
+    for seed in "${seed_list[@]}"; do
+        folder=$run/seed$seed
+        name=seed$seed
+        [ "$seed" -eq 0 ] && name=nominal
+        step=-
+        reversals=-
+        if [ "$steps" = 1 ]; then
+            step=$(figure step_max_ps "$folder/interp.out")
+            reversals=$(figure reversals "$folder/interp.out")
+        fi
+        duty=0
+        spacing=0
+        where=none
+        for code in $duty_codes; do
+            for clock in duty_clk duty_clkb spacing; do
+                line=$(settled "$folder/duty/duty.log" "${clock}_ps" "$code") \
+                    || fail "no settled value of $clock at code $code for seed $seed"
+                read -r value basis <<<"$line"
+                echo "${clock}_ps_code${code}_$name = $value${basis:+ ($basis)}" >>"$run/codes.txt"
+                if awk -v a="$value" -v b="$( [ $clock = spacing ] && echo "$spacing" || echo "$duty")" \
+                    'BEGIN { exit !((a < 0 ? -a : a) > b) }'; then
+                    value=$(awk -v a="$value" 'BEGIN { printf "%.4f", (a < 0 ? -a : a) }')
+                    if [ "$clock" = spacing ]; then
+                        spacing=$value
+                    else
+                        duty=$value
+                        where=${clock#duty_}_code$code
+                    fi
+                fi
+            done
+        done
+        read -r user system <"$folder/cpu.txt"
+        cpu=$(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.2f", (u + s) / 60 }')
+        items=("duty_error_ps $duty" "spacing_error_ps $spacing" "cpu_minutes $cpu")
+        [ "$steps" = 0 ] || items=("step_max_ps $step" "reversals $reversals" "${items[@]}")
+        for item in "${items[@]}"; do
+            echo "${item% *}_$name = ${item#* }"
+        done
+        echo "duty_worst_at_$name = $where" >>"$run/where.txt"
+        [ -s "$folder/integration.txt" ] || fail "no integration.txt for seed $seed"
+        echo "integration_$name = $(cat "$folder/integration.txt")" >>"$run/where.txt"
+        [ "$seed" -eq 0 ] || echo "$seed $step $reversals $duty $spacing $cpu" >>"$summary"
+    done
+    sed 's/^/# /' "$run/where.txt" "$run/codes.txt"
+
+    total=0
+    for seed in "${seed_list[@]}"; do
+        read -r user system <"$run/seed$seed/cpu.txt"
+        total=$(awk -v t="$total" -v u="$user" -v s="$system" 'BEGIN { printf "%.2f", t + (u + s) / 60 }')
+    done
+    echo "cpu_minutes = $total"
+    [ -s "$summary" ] || return 0
+
+    awk -v swept="$steps" '{
+            count++
+            if (swept && $2 > step) step = $2
+            if (swept && $3 > reversals) reversals = $3
+            if ($4 > duty) { duty = $4; duty_seed = $1 }
+            if ($5 > spacing) { spacing = $5; spacing_seed = $1 }
+        }
+        END {
+            printf "seeds = %d\n", count
+            if (swept) {
+                printf "step_max_ps = %.4f\n", step
+                printf "reversals = %d\n", reversals
+            }
+            printf "duty_error_ps = %.4f\n", duty
+            printf "duty_error_seed = %d\n", duty_seed
+            printf "spacing_error_ps = %.4f\n", spacing
+            printf "spacing_error_seed = %d\n", spacing_seed
+            printf "vth_sigma_mv = %d\n", '"$sigma_mv"'
+        }' "$summary"
+}
+
+# ----------------------------------------------------------------------------
 # Results table from the logs of finished runs
 # ----------------------------------------------------------------------------
 # Each corner names one or more logs (CORNER=LOG,LOG), whose per-seed
@@ -34,10 +149,11 @@ if [ "${1:-}" = --table ]; then
     local out=$2 item corner logs line
     shift 2
     {
-        echo "# generated by benches/clock_mismatch.sh --table in make clock-mismatch (signoff sim benches/design.toml clock_mismatch --corner C)"
+        echo "# generated by benches/clock_mismatch.sh --table in make clock-mismatch-table, from the runs of make clock-mismatch (signoff sim benches/design.toml clock_mismatch --corner C)"
         echo "# logs: $*"
         echo "# delvtrand, sigma 10 mV at one fin over sqrt(fins), every transistor of clk_rx, clk_buffer, clk_interp and clk_c2c"
         echo "# duty_error_ps: worst high-time error of either slicer clock over codes 0, 8, ..., 56 and the seeds"
+        echo "# each code's error: the limit of its three reads where they decay with a ratio of at most 0.75, else the last read (settled_read)"
         echo "# step_max_ps and reversals read - where the corner ran without the code sweep (CLOCK_MISMATCH_STEPS=0)"
         echo "# spacing_error_ps: worst error of the odd clock's rising edge against half a period after the even clock's"
         echo "# corner seeds step_max_ps reversals duty_error_ps spacing_error_ps duty_error_nominal_ps"
@@ -78,13 +194,46 @@ if [ "${1:-}" = --table ]; then
     mv "$out.tmp" "$out"
     exit 0
 fi
-[ "$#" -eq 0 ] || fail "usage: clock_mismatch.sh [--table OUT CORNER=LOG...]"
+# ----------------------------------------------------------------------------
+# Report of a finished run folder
+# ----------------------------------------------------------------------------
+# --report RUN_FOLDER prints the figures of a run whose seed folders are
+# kept, as the run printed them, so a change of the report can be applied
+# to the logs without running ngspice again.
+if [ "${1:-}" = --report ]; then
+    [ "$#" -eq 2 ] || fail "usage: clock_mismatch.sh --report RUN_FOLDER"
+    [ -x "$bin/settled_read" ] || fail "missing $bin/settled_read (run make build)"
+    run=$(cd "$2" 2>/dev/null && pwd) || fail "no run folder $2"
+    local folder swept=0
+    seed_list=()
+    for folder in "$run"/seed*; do
+        [ -d "$folder" ] || continue
+        [[ ${folder##*/seed} =~ ^[0-9]+$ ]] || fail "$folder is not a seed folder"
+        [ -f "$folder/duty/duty.log" ] && [ -f "$folder/cpu.txt" ] && [ -f "$folder/integration.txt" ] \
+            || fail "seed folder $folder is not finished"
+        [ ! -f "$folder/interp.out" ] || swept=$((swept + 1))
+        seed_list+=("${folder##*/seed}")
+    done
+    [ "${#seed_list[@]}" -gt 0 ] || fail "no seed folders in $run"
+    IFS=$'\n' read -r -d '' -a seed_list < <(printf '%s\n' "${seed_list[@]}" | sort -n; printf '\0')
+    case $swept in
+        0) steps=0 ;;
+        "${#seed_list[@]}") steps=1 ;;
+        *) fail "seeds with and without the code sweep in $run" ;;
+    esac
+    echo "mismatch: report of $run"
+    report
+    exit 0
+fi
+
+[ "$#" -eq 0 ] || fail "usage: clock_mismatch.sh [--table OUT CORNER=LOG... | --report RUN_FOLDER]"
 
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
 : "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
 [ -x "$bin/mismatch_alters" ] || fail "missing $bin/mismatch_alters (run make build)"
+[ -x "$bin/settled_read" ] || fail "missing $bin/settled_read (run make build)"
 command -v ngspice >/dev/null 2>&1 || fail "ngspice is not installed"
 cd "$run"
 run=$(pwd)
@@ -93,19 +242,28 @@ run=$(pwd)
 # ----------------------------------------------------------------------------
 # Run settings
 # ----------------------------------------------------------------------------
-# Mismatch is a delvtrand shift of 10 mV sigma at one fin, scaled by
-# 1/sqrt(fins), on every transistor of both phases' pads, clk_rx and
-# clk_buffer chains and of the lane clock (clk_interp and clk_c2c). The
-# interpolator's kit-cell code decoder is static and left out. Seed 0 is the
-# nominal run.
-sigma_mv=10
+# The mismatch (sigma_mv above) goes on every transistor of both phases'
+# pads, clk_rx and clk_buffer chains and of the lane clock (clk_interp and
+# clk_c2c). The interpolator's kit-cell code decoder is static and left out.
+# Seed 0 is the nominal run.
 seeds=${CLOCK_MISMATCH_SEEDS:-0 1 2 3 4 5 6 7 8}
 parts=${CLOCK_MISMATCH_PARTS:-2}   # ngspice processes at a time
 steps=${CLOCK_MISMATCH_STEPS:-1}   # 0 leaves out the code sweep and its step figures
-duty_codes="0 8 16 24 32 40 48 56"
 settle_code=56               # held from the operating point and not read
 settle_ps=1800
 hold_ps=1800                 # three reads 600 ps apart, see clock_mismatch_duty.sp
+
+# Integration: every seed runs first with the trapezoidal method, as the
+# interp bench does. Where one of its decks stops with a time step too
+# small, the whole seed runs again with gear, then with gear and a gmin of
+# 1e-10 S, then with gear and 0.1 fF from every node to ground. Each of the
+# first three stopped some seed at ff at the bias cell (n1 or nbias), and
+# gear with that gmin stopped a seed's duty run at tt on its operating point,
+# so no one setting runs every seed at every corner
+# (docs/notes/clock-mismatch-ff.md). The setting that ran is kept in the
+# seed's integration.txt and printed with its figures.
+integration_names=(trapezoidal gear gear_gmin gear_cshunt)
+integration_options=("" ".option method=gear" ".option method=gear gmin=1e-10" ".option method=gear cshunt=1e-16")
 
 # A run may take a part of the seeds (CLOCK_MISMATCH_SEEDS="2 3 4") and the
 # table merges the parts.
@@ -148,9 +306,9 @@ prepare() {
     cp cells.spice "$folder/cells.spice"
     cp cells.spice "$folder/duty/cells.spice"
     printf '.include %s\n.include %s\n' "$run/header.spice" "$root/benches/clock_mismatch_alter.sp" \
-        >"$folder/header.spice"
+        >"$folder/header_base.spice"
     printf '.include %s\n.include %s\n' "$run/header.spice" "$root/benches/clock_mismatch_duty.sp" \
-        >"$folder/duty/header.spice"
+        >"$folder/duty/header_base.spice"
 
     "$bin/mismatch_alters" --netlist "$netlist" --cell rx_clock_phase --instance xcpi --instance xcpq \
         --seed "$seed" --sigma-mv "$sigma" --out "$folder/shared.ngs" >"$folder/shared_alters.log" \
@@ -176,6 +334,8 @@ prepare() {
         echo "echo \"mismatch_stage = 1\""
         echo "shell mv lane_only.ngs mismatch.ngs"
     } >"$folder/mismatch.ngs"
+    cp "$folder/mismatch.ngs" "$folder/mismatch_start.ngs"
+    cp "$folder/lane_only.ngs" "$folder/lane_only_start.ngs"
 }
 
 # stage LOG N: the deck ran alter script N (1 with the shared path, 2 without)
@@ -200,12 +360,17 @@ readback() {
 # first code is held from the operating point and not read, because the
 # settling from there is far larger than after a code change and does not
 # decay geometrically, so every code read follows an ordinary change.
+# The code's bits change over 100 ps: with 20 ps edges the ff transient
+# stopped with a time step too small at the bias node (xbias.nint) when
+# three bits fell together (code 56 to 0); the first read comes 240 ps after
+# a change and the reads 600 ps apart follow its decay, so the edge sets
+# only the first read (docs/notes/clock-mismatch-ff.md).
 duty_plan() {
     local folder=$1
     awk -v codes="$settle_code $duty_codes" -v settle="$settle_ps" -v hold="$hold_ps" -v vdd="$SIGNOFF_VDD" \
         -v plan="$folder/duty_plan.ngs" 'BEGIN {
         count = split(codes, code, " ")
-        edge = 20
+        edge = 100
         for (bit = 0; bit < 6; bit++) {
             level = int(code[1] / 2 ^ bit) % 2
             line = sprintf("Vs_c%d s_c%d 0 pwl(0 %s", bit, bit, level * vdd)
@@ -286,10 +451,39 @@ one_seed() {
     stage "$folder/duty/duty.log" 2
 }
 
-# timed_seed SEED: one seed, with the CPU seconds of its processes in cpu.txt
+# attempt SEED K: the seed's headers with integration K, its alter scripts
+# as prepare wrote them, and none of a former attempt's logs
+attempt() {
+    local folder=$run/seed$1 options=${integration_options[$2]}
+    cp "$folder/header_base.spice" "$folder/header.spice"
+    cp "$folder/duty/header_base.spice" "$folder/duty/header.spice"
+    if [ -n "$options" ]; then
+        printf '%s\n' "$options" >>"$folder/header.spice"
+        printf '%s\n' "$options" >>"$folder/duty/header.spice"
+    fi
+    cp "$folder/mismatch_start.ngs" "$folder/mismatch.ngs"
+    cp "$folder/lane_only_start.ngs" "$folder/lane_only.ngs"
+    rm -f "$folder/path.log" "$folder/codes.log" "$folder/interp.out" "$folder/interp.err" "$folder/duty/duty.log"
+}
+
+# timed_seed SEED: one seed, with the CPU seconds of all its attempts'
+# processes in cpu.txt and the integration that ran in integration.txt
 timed_seed() {
     local seed=$1 folder=$run/seed$1
-    ( one_seed "$seed"; times >"$folder/times.txt" ) || fail "seed $seed failed"
+    (
+        for k in "${!integration_names[@]}"; do
+            attempt "$seed" "$k"
+            if ( one_seed "$seed" ); then
+                echo "${integration_names[k]}" >"$folder/integration.txt"
+                times >"$folder/times.txt"
+                exit 0
+            fi
+            grep -qi 'timestep too small' "$folder/path.log" "$folder/codes.log" "$folder/duty/duty.log" 2>/dev/null \
+                || exit 1
+            echo "clock_mismatch: seed $seed stopped on a time step with ${integration_names[k]}" >&2
+        done
+        exit 1
+    ) || fail "seed $seed failed"
     awk 'NR == 2 {
         for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); cpu[i] = part[1] * 60 + part[2] }
         print cpu[1], cpu[2]
@@ -301,6 +495,7 @@ timed_seed() {
 # Runs
 # ----------------------------------------------------------------------------
 echo "mismatch: delvtrand, sigma $sigma_mv mV at one fin over sqrt(fins), clk_rx, clk_buffer, clk_interp and clk_c2c"
+echo "mismatch: integration ${integration_names[*]}, the next one only where a seed stops on a time step"
 for seed in "${seed_list[@]}"; do
     prepare "$seed"
 done
@@ -320,101 +515,7 @@ for pid in "${pids[@]}"; do
 done
 [ "$status" -eq 0 ] || fail "a seed failed"
 
-# ----------------------------------------------------------------------------
-# Report
-# ----------------------------------------------------------------------------
-# duty_error_ps is the largest high-time error of either slicer clock and
-# spacing_error_ps the largest error of the odd clock's rising edge against
-# half a period after the even clock's, over the held codes.
-# settled LOG NAME CODE: the settled value from the three reads of a code.
-# Where the reads decay geometrically (same sign of both changes, the second
-# smaller) the limit is taken by Aitken's extrapolation, else the last read.
-settled() {
-    local reads=() read
-    for read in 0 1 2; do
-        reads+=("$(figure "${2}_$((10 * $3 + read))" "$1")")
-    done
-    awk -v a="${reads[0]}" -v b="${reads[1]}" -v c="${reads[2]}" 'BEGIN {
-        first = b - a
-        second = c - b
-        if (first * second > 0 && (second < 0 ? -second : second) < (first < 0 ? -first : first))
-            c -= second * second / (second - first)
-        printf "%.4f", c
-    }'
-}
-
-summary=$run/summary.txt
-: >"$summary"
-: >"$run/where.txt"
-: >"$run/codes.txt"
-for seed in "${seed_list[@]}"; do
-    folder=$run/seed$seed
-    name=seed$seed
-    [ "$seed" -eq 0 ] && name=nominal
-    step=-
-    reversals=-
-    if [ "$steps" = 1 ]; then
-        step=$(figure step_max_ps "$folder/interp.out")
-        reversals=$(figure reversals "$folder/interp.out")
-    fi
-    duty=0
-    spacing=0
-    where=none
-    for code in $duty_codes; do
-        for clock in duty_clk duty_clkb spacing; do
-            value=$(settled "$folder/duty/duty.log" "${clock}_ps" "$code")
-            echo "${clock}_ps_code${code}_$name = $value" >>"$run/codes.txt"
-            if awk -v a="$value" -v b="$( [ $clock = spacing ] && echo "$spacing" || echo "$duty")" \
-                'BEGIN { exit !((a < 0 ? -a : a) > b) }'; then
-                value=$(awk -v a="$value" 'BEGIN { printf "%.4f", (a < 0 ? -a : a) }')
-                if [ "$clock" = spacing ]; then
-                    spacing=$value
-                else
-                    duty=$value
-                    where=${clock#duty_}_code$code
-                fi
-            fi
-        done
-    done
-    read -r user system <"$folder/cpu.txt"
-    cpu=$(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.2f", (u + s) / 60 }')
-    items=("duty_error_ps $duty" "spacing_error_ps $spacing" "cpu_minutes $cpu")
-    [ "$steps" = 0 ] || items=("step_max_ps $step" "reversals $reversals" "${items[@]}")
-    for item in "${items[@]}"; do
-        echo "${item% *}_$name = ${item#* }"
-    done
-    echo "duty_worst_at_$name = $where" >>"$run/where.txt"
-    [ "$seed" -eq 0 ] || echo "$seed $step $reversals $duty $spacing $cpu" >>"$summary"
-done
-sed 's/^/# /' "$run/where.txt" "$run/codes.txt"
-
-total=0
-for seed in "${seed_list[@]}"; do
-    read -r user system <"$run/seed$seed/cpu.txt"
-    total=$(awk -v t="$total" -v u="$user" -v s="$system" 'BEGIN { printf "%.2f", t + (u + s) / 60 }')
-done
-echo "cpu_minutes = $total"
-[ -s "$summary" ] || exit 0
-
-awk -v swept="$steps" '{
-        count++
-        if (swept && $2 > step) step = $2
-        if (swept && $3 > reversals) reversals = $3
-        if ($4 > duty) { duty = $4; duty_seed = $1 }
-        if ($5 > spacing) { spacing = $5; spacing_seed = $1 }
-    }
-    END {
-        printf "seeds = %d\n", count
-        if (swept) {
-            printf "step_max_ps = %.4f\n", step
-            printf "reversals = %d\n", reversals
-        }
-        printf "duty_error_ps = %.4f\n", duty
-        printf "duty_error_seed = %d\n", duty_seed
-        printf "spacing_error_ps = %.4f\n", spacing
-        printf "spacing_error_seed = %d\n", spacing_seed
-        printf "vth_sigma_mv = %d\n", '"$sigma_mv"'
-    }' "$summary"
+report
 }
 
 main "$@"

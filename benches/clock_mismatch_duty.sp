@@ -5,7 +5,8 @@
 * clock, slicers and divider it runs. The run folder holds mismatch.ngs and
 * duty_plan.ngs (codes, hold time, first window), and code_sources.sp holds
 * each code for its window. This block ends ngspice with quit, so the sweep's
-* own control block never runs.
+* own control block never runs. The corner's integration options, where it
+* has any, follow in the seed's header (clock_mismatch.sh, integration).
 .control
 set num_threads=1
 source mismatch.ngs

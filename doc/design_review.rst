@@ -35,7 +35,7 @@ The findings of the first reading are listed in the table below.
      - high
      - The ripple figure is the 510 MHz Fourier component at the die over whole periods of the judged window, held at 30 to 33 mVpp. The decap is damped near sqrt(L/C). Judging starts after the ring has decayed below a tenth.
      - lane and clock_ripple print ripple_mvpp and ripple_raw_mvpp; the Fourier measurement has a unit test on a two-tone signal; the supply_ring deck prints the ring at the start of the judged window; clock_ripple starts the package at its 510 MHz steady state and prints the ring left at its first judged window (own row ripple_ring).
-     - covered: clock_ripple at ss gives 31.3 mVpp at the die (31.5 raw) with a ring of 0.6% of the ripple at its first window.
+     - covered: in the final .ci/run clock_ripple at ss gives 31.05 mVpp at the die (31.31 raw) with a ring of 0.58% of the ripple at its first window.
    * - DR-3
      - The model had the interpolator's relative phases but no absolute latency of the data and clock paths, which move by tens of ps between ss and ff, so the trained code can sample 0.15 UI off centre.
      - high
@@ -123,13 +123,13 @@ The findings of the second reading are listed in the table below. Each of them h
      - high
      - Run the clock path and interpolator with fixed mismatch seeds, report the worst step and reversals, give the model the worst duty-cycle error, and add duty-cycle correction if sizing cannot hold 3 ps.
      - make clock-mismatch: clk_rx, clk_buffer, clk_interp and clk_c2c with eight delvtrand seeds, every code swept and the slicer clocks' high times read at eight codes; the worst duty-cycle error goes to the model through benches/clock_mismatch.txt.
-     - open: on the present interpolator the worst high-time error at tt is 3.55 ps (seed 5 of 8), and at ss 4.14 ps (seed 7 of 8, on the interpolator before its last change), from clk_c2c's own devices; ten duty-cycle loops were tried in clk_c2c and none is built, because the best one's operating point failed with the ss resistor scale; ff has no figure, because the duty run stops there (datasheet, clock-path mismatch).
+     - run at every corner, open against its budget: with eight seeds on this release's circuits the worst high-time error is 3.56 ps at tt, 4.78 ps at ss and 3.40 ps at ff (seed 5 each time, nominal 1.22, 1.72 and 0.92 ps), the largest step 4.38, 6.41 and 7.74 ps with no reversal, and the model takes these duty-cycle errors; the error comes from clk_c2c's own devices, ten duty-cycle loops were tried in clk_c2c and none is built, because the best one's operating point failed with the ss resistor scale. At ff two seeds needed another integration setting than the trapezoidal method (docs/notes/clock-mismatch-ff.md; datasheet, clock-path mismatch).
    * - SR-5
      - Ripple jitter depends on the interpolator code. At mid-quadrant the interpolator's output slew falls to 0.71 of its value at the quadrant boundary, and the jitter can reach 6.6 ps against the 6 ps limit.
      - medium
      - Measure ripple jitter at quadrant-boundary and mid-quadrant codes, print the worst, and give the model a sensitivity for each code.
      - clock_ripple bench at codes 0, 8, ..., 56, each judged over one whole ripple period, printing the worst.
-     - covered: at ss the quadrant-boundary codes read 3.55 to 3.81 ps and the mid-quadrant codes 2.70 to 2.81 ps against 6 ps. The model's 15 mV step sensitivity reads 19% under the bench (open in signoff/pending).
+     - covered: in the final .ci/run at ss the quadrant-boundary codes (0, 16, 32, 48) read 3.49 to 3.58 ps and the mid-quadrant codes (8, 24, 40, 56) 2.79 to 2.90 ps against 6 ps. The model now takes its clock sensitivity from 31.5 mVpp of 510 MHz ripple at codes 16 and 0 with the spine taps following the supply, and in the final .ci/run it assumed 3.56 ps at ss against the 3.58 ps that the clock_ripple bench gave there.
    * - SR-6
      - No edge is agreed between rx_demux and rx_gearbox, so a gearbox sampling on the rising edge behind its clock tree can catch a word that changed 25 ps after the same edge.
      - medium

@@ -68,6 +68,7 @@ bash .ci/run
 | `make model-supplies` | the model bench alone with the supplies apart, both ways |
 | `make wire2` | lane, model, interp, clock_ripple and rx_preamp_ac, and the clk_chain design bench, at tt, ss and ff with wire loads doubled; failures are recorded |
 | `make clock-mismatch` | the clock path and interpolator with eight mismatch seeds at tt, ss and ff, written to benches/clock_mismatch.txt for the model |
+| `make clock-mismatch-table` | benches/clock_mismatch.txt made again from the kept run folders of make clock-mismatch (each corner's report from the seeds' logs) |
 | `make model-speed` | times sixteen lanes training on the model and prints bits a second a core |
 | `make demux-corners` | the demux timing bench at ss and ff |
 | `make design-benches` | the blocks' design benches of benches/design.toml at every corner |

@@ -227,16 +227,18 @@ The model takes the clock path's delay sensitivity to VDDRX from its own code-st
 
 ### 8.3 Clock-path mismatch
 
-make clock-mismatch runs the interp bench and a duty-cycle run with eight delvtrand seeds (10 mV sigma at one fin over the square root of the fins) on every transistor of clk_rx, the chain, clk_interp and clk_c2c, and writes the worst figures of each corner to benches/clock_mismatch.txt. The model takes the larger of its own duty-cycle error and that file's figure for its corner. The duty-cycle error is the worst difference of either slicer clock's high time from 100 ps over codes 0, 8, 16 to 56. The tt run is on this release's circuits. The ss run left out the code sweep (CLOCK_MISMATCH_STEPS=0) and ran on the interpolator before its last change. Each seed costs about 9 CPU minutes with the sweep and 4.5 without.
+make clock-mismatch runs the interp bench and a duty-cycle run with eight delvtrand seeds (10 mV sigma at one fin over the square root of the fins) on every transistor of clk_rx, the chain, clk_interp and clk_c2c, and writes the worst figures of each corner to benches/clock_mismatch.txt. The model takes the larger of its own duty-cycle error and that file's figure for its corner. The duty-cycle error is the worst difference of either slicer clock's high time from 100 ps over codes 0, 8, 16 to 56, each settled from three reads after the code change (the limit of a geometric decay where the reads give one, else the last read). All three corners ran on this release's circuits with the code sweep, schematic, by hand (make clock-mismatch, three seeds at a time a corner); the table below comes from benches/clock_mismatch.txt, made with make clock-mismatch-table from the runs' logs.
 
-| Figure | tt nominal | tt, worst of 8 seeds | ss nominal | ss, worst of 8 seeds | Limit |
-|---|---|---|---|---|---|
-| Largest step | 4.11 ps | 4.38 ps (seed 6) | | not run | at most 4.5 ps |
-| Reversals | 0 | 0 | | not run | 0 |
-| Slicer clock high-time error | 1.19 ps | 3.55 ps (seed 5) | 1.66 ps | 4.14 ps (seed 7) | at most 3 ps |
-| Odd sampling edge against half a period after the even | | 3.12 ps | | 3.15 ps | |
+Each seed runs with the trapezoidal method first. At ff that stopped seeds 3 and 8 with a time step too small at the bias cell, and no other single setting ran every seed either, so the bench runs a seed that stops again with gear, gear with a gmin of 1e-10 S, and gear with 0.1 fF on every node, in that order. At tt and ss every seed ran with the trapezoidal method; at ff seeds 3 and 8 ran with gear and with gear and 0.1 fF on every node (docs/notes/clock-mismatch-ff.md). A seed costs 12 to 17 CPU minutes with three seeds of each of three corners running at once.
 
-The error comes from clk_c2c's own devices. Duty-cycle loops that compare the two slicer clocks and trim the converter were built in ten attempts (docs/notes/clk_c2c-duty-cycle-loop.md and the clk_c2c-loop notes). The best, trim inverters on the converter's inner nodes driven by a resistor-loaded pair, brought the worst tt seed from 3.01 to 1.83 ps in a deck of the lane clock, settled within 0.1 ps in 2.6 ns from the operating point, drew 85 uW and left the largest step at 3.92 ps. Its operating point failed once its loads took the ss resistor scale, so it is not built into clk_c2c, and the duty-cycle error stays open. At ff the duty run stops with a time step too small at the bias node after the first code change, so ff has no figure.
+| Figure | tt nominal | tt, worst of 8 seeds | ss nominal | ss, worst of 8 seeds | ff nominal | ff, worst of 8 seeds | Limit |
+|---|---|---|---|---|---|---|---|
+| Largest step | 4.11 ps | 4.38 ps (seed 6) | 5.59 ps | 6.41 ps (seed 6) | 7.22 ps | 7.74 ps (seed 7) | at most 4.5 ps |
+| Reversals | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Slicer clock high-time error | 1.22 ps | 3.56 ps (seed 5) | 1.72 ps | 4.78 ps (seed 5) | 0.92 ps | 3.40 ps (seed 5) | at most 3 ps |
+| Odd sampling edge against half a period after the even | 0.72 ps | 3.13 ps | 1.01 ps | 4.59 ps | 0.66 ps | 3.11 ps | |
+
+The error comes from clk_c2c's own devices. Duty-cycle loops that compare the two slicer clocks and trim the converter were built in ten attempts (docs/notes/clk_c2c-duty-cycle-loop.md and the clk_c2c-loop notes). The best, trim inverters on the converter's inner nodes driven by a resistor-loaded pair, brought the worst tt seed from 3.01 to 1.83 ps in a deck of the lane clock, settled within 0.1 ps in 2.6 ns from the operating point, drew 85 uW and left the largest step at 3.92 ps. Its operating point failed once its loads took the ss resistor scale, so it is not built into clk_c2c, and the duty-cycle error stays open at all three corners.
 
 ## 9. Slicer offset and trim
 
@@ -283,7 +285,7 @@ Each bit's sample is the superposition of the three pulses at the sampling insta
 | Victim's eye height at the preamp output | | 235.2 mV | 236.1 mV | 249.6 mV | 236.2 mV |
 | The same without the ripple at the preamp input | | 237.5 mV | 241.0 mV | 251.7 mV | 238.4 mV |
 
-Each model bench trained 921,088 bits on the logic (1,731,840 where the eye search needs its second sweep) and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3); ff has no mismatch figure yet, so it takes its own. The model bench and the lane bench share one set of block runs at each corner (build/model_store, keyed by a hash of every input), so whichever reaches a corner first makes them.
+Each model bench trained 921,088 bits on the logic (1,731,840 where the eye search needs its second sweep) and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3), which is the mismatch figure at every corner in this release. The model bench and the lane bench share one set of block runs at each corner (build/model_store, keyed by a hash of every input), so whichever reaches a corner first makes them.
 
 The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh, the model on the inputs of the tt lane run of .ci/run). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
 
@@ -353,8 +355,8 @@ The final .ci/run of this release ran on a clean clone with an empty HOME on 8 c
 
 The model and lane benches share one set of block runs at each corner (build/model_store, keyed by a hash of the netlists, corner, scripts and tools). Whichever bench reaches a corner first makes them and the other copies them, which saves about 7 CPU minutes a corner. In this run the model bench made them at tt, ss and ff and the lane bench at tt with doubled wires, so that lane run still paid for them. The lane's whole-lane transient now runs at a 3 ps step ceiling, because at 4 ps the ff lane stopped with a time step too small for some interpolator codes (docs/notes/ci-run-time.md). That costs about 4 CPU minutes a corner, so the lane bench costs 18 to 21 CPU minutes against its budget of 15. The offset bench costs about 7.7 against 4, clock_ripple 6.9 against 3 and interp 5.8 against 3. A second .ci/run on the documentation commit that followed, on a clean clone with nothing beside it, did the same work in 225 CPU minutes and 50.3 minutes of wall time (SIGNOFF OPEN, exit status 0): every bench cost 15 to 25% more CPU time (lane 20.3, 19.5, 22.4 and 30.1, offset 9.5 to 9.7, interp 7.1 to 7.8, clock_ripple 7.9). The 200 CPU minutes of the budget are therefore not held, and on two cores the lane bench would pass a third of its 75-minute time-out. This is listed in signoff/pending.
 
-Single runs by hand on this release: return_loss 0.1 CPU minutes a corner, rx_preamp_ac 0.3, rx_demux 3 to 4, the tx_serializer design bench 1.7, the clk_chain design bench about 4, make clock-mismatch about 9 CPU minutes a seed with the code sweep and 4.5 without, and make crossed-corners 28 to 32 CPU minutes a corner.
+Single runs by hand on this release: return_loss 0.1 CPU minutes a corner, rx_preamp_ac 0.3, rx_demux 3 to 4, the tx_serializer design bench 1.7, the clk_chain design bench about 4, make clock-mismatch 12 to 17 CPU minutes a seed with the code sweep (nine ngspice processes on eight cores), and make crossed-corners 28 to 32 CPU minutes a corner.
 
 ## 14. Open items
 
-Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the clock-path mismatch at ff, the lane clock at ss with doubled wires, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the CPU budget of CI, and the cases listed there.
+Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the lane clock at ss with doubled wires, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the CPU budget of CI, and the cases listed there.

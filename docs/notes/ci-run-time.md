@@ -116,3 +116,17 @@ The store saves about 33 CPU minutes. The whole run then meets the 200 CPU minut
 ## 5. Final run
 
 The final .ci/run of this release, on 8 cores with two make wire2 corners running beside it, took 192 CPU minutes and 43.7 minutes of wall time. The model bench made the block runs at tt, ss and ff and the lane bench took them from the store, while at tt with doubled wires the lane bench made them (27.7 CPU minutes) and the model bench took them. The offset bench cost 7.6 to 7.8 CPU minutes, interp 5.8 to 6.9 and clock_ripple 6.9.
+
+## 6. Processes at a time
+
+signoff run hands each bench one of its cores (-j, all eight by default), but the offset bench runs three ngspice processes at once, the model's block runs two or three, clock_ripple two and the lane bench two for its operating points. With eight benches at a time the machine can hold about twenty ngspice processes (counted from the scripts), more than its eight cores.
+
+The interp bench's path deck at tt (benches/interp_path.sp, 1.8 ns of the shared clock path, from the folder of the last CI run's interp bench) was run by hand several times at once, with three other ngspice processes of make clock-mismatch running beside them. The table gives its mean user CPU time.
+
+| ngspice processes on the machine | Copies of the deck | Mean user CPU time | Mean wall time |
+|---|---|---|---|
+| 4 | 1 | 49.5 s | 49.7 s |
+| 8 | 5 | 53.7 s | 53.9 s |
+| 12 | 9 | 59.9 s | 89.0 s |
+
+A deck's CPU time grows by about 8% from four to eight processes and by about 21% at twelve, so CPU time spent while the machine is oversubscribed buys nothing. make test therefore runs signoff with four benches at a time (SIGNOFF_FLAGS = -j 4 in the Makefile), which keeps the processes near the core count. The final .ci/run of this release ran that way (datasheet, run time).
