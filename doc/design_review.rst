@@ -59,7 +59,7 @@ The findings of the first reading are listed in the table below.
      - high on 2 cores
      - One decision a search step on transistors; doubled wires at tt only; circuit faults aim at short benches.
      - .ci/run on two cores (taskset to two cores, signoff run -j 2); the command benches print their own CPU minutes.
-     - open: the model and lane benches now share their block runs at each corner, which brings the lane bench to about 14 to 16 CPU minutes a corner; the offset bench still costs about 9 to 11 against 4 and clock_ripple about 7.5 against 3, and the whole run is estimated at about 199 CPU minutes against 200 (datasheet, run time).
+     - open: the model and lane benches share their block runs at each corner, and make test runs signoff four benches at a time; the final .ci/run of this release on 8 cores took 240.3 CPU minutes and 61.7 minutes of wall time against 200 (the runs of the release before: 192 and 225), with the lane bench at 20.0 to 23.4 CPU minutes a corner and 32.0 with doubled wires, offset 11.6 to 11.9, clock_ripple 9.8 and interp 7.8 to 8.5; the machine itself ran the same deck 18% slower during that run than an hour before. No two-core run was made on this release (datasheet, run time).
    * - DR-7
      - A reference made from VDDRX alone sits 17.5 mV off the data's mean when the chiplets' supplies sit at opposite ends of the band, and no corner shows it.
      - medium

@@ -30,11 +30,12 @@ The table below gives the figures of the final run of .ci/run on this release (`
 | 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 tt, 31.1 ss, 31.2 ff (lane); 31.1 ss (clock_ripple) | schematic, lane and clock_ripple benches |
 | Ripple jitter at the slicer clock, worst of eight codes | at most 6 ps | 3.58 ps at ss | schematic, clock_ripple bench |
 | Energy | at most 2.1 pJ/bit | 0.610 pJ/bit at tt | schematic, lane bench |
-| Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.79 UI tt, 0.50 UI ss, 0.85 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter as a sinusoid, model bench |
-| Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.57 UI tt, 0.29 UI ss, 0.63 UI ff | model estimate, 1.8 ps rms, model bench |
+| Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.79 UI tt, 0.48 UI ss, 0.81 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter as a sinusoid, model bench |
+| Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.57 UI tt, 0.26 UI ss, 0.60 UI ff | model estimate, 1.8 ps rms, model bench |
 | Lanes trained | 16 | 16 at tt, 16 at ss, 16 at ff | model with the Verilated logic, model bench |
 | Interpolator step, 64 codes and the wrap | at most 4.5 ps | 4.11 ps tt, 5.59 ps ss, 7.22 ps ff (open) | schematic, interp bench |
 | Interpolator reversals | 0 | 0 at tt, ss and ff | schematic, interp bench |
+| Slicer clock high-time error with clock-path mismatch, worst of 8 seeds | at most 3 ps | 3.56 ps tt, 4.78 ps ss, 3.40 ps ff (open) | schematic, make clock-mismatch (outside CI), benches/clock_mismatch.txt |
 | Data-pad return loss, 10 MHz to 5 GHz | at most -12 dB | -18.0 dB tt, -15.2 dB ss, -17.3 dB ff | schematic, return_loss deck |
 | Slicer offset after trim, worst of 16 seeds | at most 12 mV | 2.25 mV at tt, ss and ff | schematic, offset bench |
 | Trim reach each way | at least 45 mV | 76.5 mV tt, 57.0 mV ss, 71.6 mV ff | schematic, offset bench |
@@ -44,7 +45,7 @@ The table below gives the figures of the final run of .ci/run on this release (`
 | Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
 | Channel pulse against inverse FFT of S21 | at most 5% | 0.013% | channel model, channel bench at tt |
 
-The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores (SIGNOFF OPEN, exit status 0, 192 CPU minutes, 43.7 minutes of wall time). A second run on the documentation commit gave the same figures and verdict in 225 CPU minutes, over the budget of 200 (datasheet, run time).
+The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores with signoff running four benches at a time (SIGNOFF OPEN, exit status 0, 240.3 CPU minutes against the budget of 200, 61.7 minutes of wall time; datasheet, run time). The duty-cycle row comes from make clock-mismatch, run by hand outside CI.
 
 The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the trim step window, the crossed-corner misses and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
 

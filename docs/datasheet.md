@@ -276,12 +276,12 @@ Each bit's sample is the superposition of the three pulses at the sampling insta
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.793 UI | 0.505 UI | 0.846 UI | 0.769 UI |
-| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.575 UI | 0.287 UI | 0.628 UI | 0.551 UI |
+| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.793 UI | 0.476 UI | 0.814 UI | 0.769 UI |
+| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.575 UI | 0.258 UI | 0.596 UI | 0.551 UI |
 | Lanes trained with no time-out | 16 | 16 | 16 | 16 | 16 |
-| Trained instant against the model eye's centre, worst lane | | 4.5 ps | 8.3 ps | 3.0 ps | 4.9 ps |
+| Trained instant against the model eye's centre, worst lane | | 4.5 ps | 9.7 ps | 4.5 ps | 4.9 ps |
 | Ripple jitter assumed, peak-to-peak | | 1.87 ps | 3.56 ps | 0.95 ps | 2.49 ps |
-| Duty-cycle error assumed | | 3.55 ps | 4.14 ps | 0.88 ps | 3.55 ps |
+| Duty-cycle error assumed | | 3.56 ps | 4.78 ps | 3.40 ps | 3.56 ps |
 | Victim's eye height at the preamp output | | 235.2 mV | 236.1 mV | 249.6 mV | 236.2 mV |
 | The same without the ripple at the preamp input | | 237.5 mV | 241.0 mV | 251.7 mV | 238.4 mV |
 
@@ -338,25 +338,25 @@ At ss with doubled wires the far spine tap holds 327 mVppd, but the interpolator
 
 ## 13. Run time
 
-The final .ci/run of this release ran on a clean clone with an empty HOME on 8 cores, while two make wire2 corners ran beside it. It took 43.7 minutes of wall time and 192 CPU minutes (user and system time of /usr/bin/time around .ci/run), against the budget of 200, and ended in SIGNOFF OPEN with exit status 0. The command benches print their own CPU minutes (benches/cpu_time.sh); the wall minutes come from the times of each run folder's files. The table gives each bench of that run and of the second, final run described below.
+The final .ci/run of this release ran on a clean clone of the commit that added the clock-path mismatch at every corner, with an empty HOME on 8 cores and nothing beside it, with signoff running four benches at a time (-j 4, Makefile). It took 61.7 minutes of wall time and 240.3 CPU minutes (user and system time of /usr/bin/time around .ci/run) against the budget of 200, and ended in SIGNOFF OPEN with exit status 0 (spec 42 of 47, every failure on the pending list; faults 3 of 3). The command benches print their own CPU minutes (benches/cpu_time.sh); the wall minutes come from the times of each run folder's files. The table gives each bench of that run beside the two final runs of the release before, which ran with eight benches at a time.
 
-| Bench | Corner | CPU minutes, final run | CPU minutes, first run | Wall minutes, final run |
-|---|---|---|---|---|
-| offset | tt, ss, ff | 9.7, 9.5, 9.6 | 7.8, 7.6, 7.8 | 6, 6, 6 |
-| interp | tt, ss, ff, tt with doubled wires | 7.3, 7.1, 7.4, 7.8 | 5.8, 5.8, 5.9, 6.9 | 10, 10, 10, 7 |
-| clock_ripple | ss | 7.9 | 6.9 | 7 |
-| model | tt, ss, ff, tt with doubled wires | about 7 to 8 where it made the block runs (tt, ss, ff), a copy at tt with doubled wires | about 7 | 10, 7, 7, 8 |
-| lane | tt, ss, ff | 20.3, 19.5, 22.4 | 19.9, 18.3, 20.9 | 24, 25, 26 |
-| lane | tt with doubled wires | 30.1 | 27.7 | 28 |
-| rx_demux | tt | about 5 (one ngspice process) | about 5 | 5.5 in the first run |
-| rx_term_drift, rx_preamp_ac, return_loss, supply_ring, tx_driver_rout, channel | every corner | under 1 each | under 1 each | under 1.1 each |
-| faults: interp at tt twice (two circuit faults), logic bench once (logic fault) | tt | about 15 (two interp runs and the logic bench) | about 12 | 9.4 in all (5.2 in the first run) |
-| whole run | | 225 | 192 | 50.3 (43.7 in the first run) |
+| Bench | Corner | CPU minutes, this release (-j 4) | CPU minutes, former release, second run | CPU minutes, former release, first run | Wall minutes, this release |
+|---|---|---|---|---|---|
+| offset | tt, ss, ff | 11.9, 11.6, 11.9 | 9.7, 9.5, 9.6 | 7.8, 7.6, 7.8 | 5, 5, 5 |
+| interp | tt, ss, ff, tt with doubled wires | 8.5, 8.0, 8.4, 7.8 | 7.3, 7.1, 7.4, 7.8 | 5.8, 5.8, 5.9, 6.9 | 9, 7, 8, 7 |
+| clock_ripple | ss | 9.8 (589 CPU s) | 7.9 | 6.9 | 5 |
+| model | tt, ss, ff, tt with doubled wires | about 8.5 where it made the block runs (tt, ss, ff; 456 CPU s of block runs at ss), a copy at tt with doubled wires | about 7 to 8 | about 7 | 7, 7, 7, 0 |
+| lane | tt, ss, ff | 22.3, 20.0, 23.4 | 20.3, 19.5, 22.4 | 19.9, 18.3, 20.9 | 25, 20, 25 |
+| lane | tt with doubled wires | 32.0 | 30.1 | 27.7 | 30 |
+| faults: interp at tt twice (two circuit faults), logic bench once (logic fault) | tt | 8.8 and 8.7 for the two interp runs | about 15 for all three | about 12 | 8.9 in all |
+| whole run | | 240.3 | 225 | 192 | 61.7 (50.3 and 43.7 before) |
 
-The model and lane benches share one set of block runs at each corner (build/model_store, keyed by a hash of the netlists, corner, scripts and tools). Whichever bench reaches a corner first makes them and the other copies them, which saves about 7 CPU minutes a corner. In this run the model bench made them at tt, ss and ff and the lane bench at tt with doubled wires, so that lane run still paid for them. The lane's whole-lane transient now runs at a 3 ps step ceiling, because at 4 ps the ff lane stopped with a time step too small for some interpolator codes (docs/notes/ci-run-time.md). That costs about 4 CPU minutes a corner, so the lane bench costs 18 to 21 CPU minutes against its budget of 15. The offset bench costs about 7.7 against 4, clock_ripple 6.9 against 3 and interp 5.8 against 3. A second .ci/run on the documentation commit that followed, on a clean clone with nothing beside it, did the same work in 225 CPU minutes and 50.3 minutes of wall time (SIGNOFF OPEN, exit status 0): every bench cost 15 to 25% more CPU time (lane 20.3, 19.5, 22.4 and 30.1, offset 9.5 to 9.7, interp 7.1 to 7.8, clock_ripple 7.9). The 200 CPU minutes of the budget are therefore not held, and on two cores the lane bench would pass a third of its 75-minute time-out. This is listed in signoff/pending.
+Every bench cost more CPU time than in the two runs before, on the same decks. The machine itself was slower at the time: the interp bench's path deck, run by hand with the same four or five ngspice processes on the machine, took 49.5 CPU seconds an hour before this run and 58.4 seconds during it (docs/notes/ci-run-time.md). Four benches at a time keep the ngspice processes near the core count (a deck's CPU time grew by about a fifth with twelve processes on eight cores), but on this run the machine's own speed moved the total more than that, and the wall time grew from 43.7 and 50.3 minutes to 61.7. The 200 CPU minutes of the budget are therefore not held, and the lane bench (20 to 30 minutes of wall time) would pass a third of its 75-minute time-out on a machine half as fast. This is listed in signoff/pending.
+
+The model and lane benches share one set of block runs at each corner (build/model_store, keyed by a hash of the netlists, corner, scripts and tools). Whichever bench reaches a corner first makes them and the other copies them, which saves about 7 CPU minutes a corner. The lane's whole-lane transient runs at a 3 ps step ceiling, because at 4 ps the ff lane stopped with a time step too small for some interpolator codes (docs/notes/ci-run-time.md).
 
 Single runs by hand on this release: return_loss 0.1 CPU minutes a corner, rx_preamp_ac 0.3, rx_demux 3 to 4, the tx_serializer design bench 1.7, the clk_chain design bench about 4, make clock-mismatch 12 to 17 CPU minutes a seed with the code sweep (nine ngspice processes on eight cores), and make crossed-corners 28 to 32 CPU minutes a corner.
 
 ## 14. Open items
 
-Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the lane clock at ss with doubled wires, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the CPU budget of CI, and the cases listed there.
+Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the lane clock at ss with doubled wires, the bias cell's numerical stiffness at ff in the clock-path mismatch runs, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the CPU budget of CI, and the cases listed there.

@@ -130,3 +130,5 @@ The interp bench's path deck at tt (benches/interp_path.sp, 1.8 ns of the shared
 | 12 | 9 | 59.9 s | 89.0 s |
 
 A deck's CPU time grows by about 8% from four to eight processes and by about 21% at twelve, so CPU time spent while the machine is oversubscribed buys nothing. make test therefore runs signoff with four benches at a time (SIGNOFF_FLAGS = -j 4 in the Makefile), which keeps the processes near the core count. The final .ci/run of this release ran that way (datasheet, run time).
+
+The final .ci/run of this release, with four benches at a time and nothing beside it, took 240.3 CPU minutes and 61.7 minutes of wall time, against 192 and 225 CPU minutes (43.7 and 50.3 minutes) for the two runs of the release before with eight at a time. Every bench cost more than before. During that run the path deck above, run alone by hand with four or five ngspice processes on the machine, took 58.4 CPU seconds, against 49.5 an hour before at the same load, so the machine's own speed changed by about 18% within the hour and moved the total more than the processes at a time did. Whether four benches at a time save CPU time was therefore not shown; the wall time was 11 minutes longer than the run before, partly from the slower machine.
