@@ -69,4 +69,4 @@ The committed benches/clock_mismatch.txt was made by make clock-mismatch-table's
 | Odd edge against half a period, worst | 3.13 ps | 4.59 ps | 3.11 ps |
 | Codes that kept their last read (of 216) | 8 | 61 | 2 |
 
-The high-time error misses its 3 ps budget at every corner (listed in signoff/pending as case-clock-duty), and the model takes these figures. The CPU minutes of a seed were 12 to 17 with nine ngspice processes on eight cores.
+The high-time error misses its 3 ps budget at every corner (listed in signoff/pending as case-clock-duty), and the model takes these figures. The CPU minutes of a seed were 12 to 17, with up to nine ngspice processes on eight cores.
