@@ -348,7 +348,12 @@ The final .ci/run of this release ran on a clean clone of the commit that added 
 | model | tt, ss, ff, tt with doubled wires | about 8.5 where it made the block runs (tt, ss, ff; 456 CPU s of block runs at ss), a copy at tt with doubled wires | about 7 to 8 | about 7 | 7, 7, 7, 0 |
 | lane | tt, ss, ff | 22.3, 20.0, 23.4 | 20.3, 19.5, 22.4 | 19.9, 18.3, 20.9 | 25, 20, 25 |
 | lane | tt with doubled wires | 32.0 | 30.1 | 27.7 | 30 |
-| faults: interp at tt twice (two circuit faults), logic bench once (logic fault) | tt | 8.8 and 8.7 for the two interp runs | about 15 for all three | about 12 | 8.9 in all |
+| rx_demux | tt | about 5.5, taken from its wall time (one ngspice process, 5.6 minutes) | about 5 | about 5 | 5.6 |
+| rx_term_drift, rx_preamp_ac, return_loss, supply_ring, tx_driver_rout, channel | every corner | under 1 each (one process each, 0 to 40 seconds of wall time) | under 1 each | under 1 each | under 0.7 each |
+| fault interp_unit_bit (interp bench at tt on a patched copy) | tt | 8.7 | | | 8.7 |
+| fault chain_spine_buffer_scale (interp bench at tt on a patched copy) | tt | 8.8 | | | 8.9 |
+| fault logic_first_clean_code (logic bench rebuilt and run on a patched copy) | | under 1 (one process, 38 seconds of wall time, 30 of them the build) | | | 0.6 |
+| the three faults together | | about 18 | about 15 | about 12 | 8.9 (side by side; 9.4 in the run before) |
 | whole run | | 240.3 | 225 | 192 | 61.7 (50.3 and 43.7 before) |
 
 Every bench cost more CPU time than in the two runs before, on the same decks. The machine itself was slower at the time: the interp bench's path deck, run by hand with the same four or five ngspice processes on the machine, took 49.5 CPU seconds an hour before this run and 58.4 seconds during it (docs/notes/ci-run-time.md). Four benches at a time keep the ngspice processes near the core count (a deck's CPU time grew by about a fifth with twelve processes on eight cores), but on this run the machine's own speed moved the total more than that, and the wall time grew from 43.7 and 50.3 minutes to 61.7. The 200 CPU minutes of the budget are therefore not held, and the lane bench (20 to 30 minutes of wall time) would pass a third of its 75-minute time-out on a machine half as fast. This is listed in signoff/pending.
