@@ -5,8 +5,8 @@
 * deck's own. An alter of a device that the deck does not hold is ignored by
 * ngspice, so the shared path's alters are harmless in the code sweep, and
 * the readback in mismatch.ngs shows that the lane clock's alters took.
-* The corner's integration options, where it has any, follow in the seed's
-* header (clock_mismatch.sh, integration).
+* Where a seed is run again after a time step too small, the integration
+* options of that attempt follow in its header (clock_mismatch.sh, attempt).
 .control
 source mismatch.ngs
 .endc

@@ -5,8 +5,9 @@
 * clock, slicers and divider it runs. The run folder holds mismatch.ngs and
 * duty_plan.ngs (codes, hold time, first window), and code_sources.sp holds
 * each code for its window. This block ends ngspice with quit, so the sweep's
-* own control block never runs. The corner's integration options, where it
-* has any, follow in the seed's header (clock_mismatch.sh, integration).
+* own control block never runs. Where the seed is run again after a
+* time step too small, that attempt's integration options follow in its
+* header (clock_mismatch.sh, attempt).
 .control
 set num_threads=1
 source mismatch.ngs
