@@ -28,6 +28,7 @@ STDCELL_VIEWS := $(patsubst %,$(BUILD)/stdcells/%.sp,$(STDCELLS))
 .PHONY: model-speed
 .PHONY: clock-mismatch clock-mismatch-table
 .PHONY: crossed-corners
+.PHONY: model-inputs-case
 
 all: build
 
@@ -96,6 +97,15 @@ $(MODEL_TESTS): $(BIN)/test_model%: tests/unit/test_model%.cpp $(MODEL_OBJECTS) 
 MODEL_SPEED_INPUTS ?= $(firstword $(wildcard tests/cases/model_inputs_tt) tests/cases/model_synthetic)
 model-speed: $(BIN)/model_speed
 	$(BIN)/model_speed --inputs $(MODEL_SPEED_INPUTS)
+
+# the logic bench's committed tt inputs, made again from a model bench run at
+# tt; every file keeps the generator's header and gains a line naming this
+# target
+MODEL_CASE     := tests/cases/model_inputs_tt
+MODEL_CASE_RUN := $(BUILD)/signoff/model_inputs_case
+model-inputs-case: build
+	signoff sim signoff/lane.toml model --corner tt --at wire_scale=1 --out $(MODEL_CASE_RUN)
+	bash tools/model_inputs_case.sh $(MODEL_CASE_RUN) $(MODEL_CASE)
 
 # unit tests of the measurements
 unit: build

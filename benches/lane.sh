@@ -68,59 +68,18 @@ command -v ngspice >/dev/null 2>&1 || fail "ngspice is not installed"
 # skew of its own.
 model_figures=(margin_ui margin_slow_root_ui trained_lanes centring_ps
                victim_pi_code victim_trim_even victim_trim_odd victim_sampling_ps
-               eye_height_mv eye_width_ui eye_height_no_supply_mv)
+               eye_height_mv eye_width_ui eye_height_no_supply_mv input_eye_height_mv
+               neighbour_phase_ps)
 
-# The model and lane benches need the same block runs and model at a
-# corner, so the first of the two to get there stores its results under a
-# hash of everything they read, and the other copies them. The lock holds
-# the second back while the first is still running. The netlist's comment
-# lines are left out of the hash, because its first line names the bench.
-model_store_key() {
-    local tool tools=(pulse_table preamp_table spine_sources code_schedule clock_table clock_edges duty_error
-                 mismatch_alters offset_figures lane_model)
-    {
-        echo "corner ${SIGNOFF_CORNER:-} vddtx ${LANE_VDDTX:-} vddrx ${LANE_VDDRX:-}"
-        sed '/^\*/d' "$header" "$netlist"
-        awk 'tolower($1) == ".include" { gsub(/"/, "", $2); print $2 }' "$header" "$netlist" \
-            | while read -r file; do cat "$file"; done
-        cat "$root"/benches/lane.sh "$root"/benches/model_inputs.sh "$root"/benches/model_*.sp \
-            "$root"/benches/lane_levels.sp "$root"/benches/offset.sh "$root"/benches/offset.sp \
-            "$root"/benches/cpu_time.sh "$root"/channel/*.sp
-        [ ! -f "$root/benches/clock_mismatch.txt" ] || cat "$root/benches/clock_mismatch.txt"
-        for tool in "${tools[@]}"; do cat "$bin/$tool"; done
-    } | sha256sum | cut -c1-24
-}
-
+# Each bench makes its own block runs and model at its corner, so nothing
+# that one bench writes is read by another or by a later run.
 run_model() {
     [ -f "$root/benches/model_inputs.sh" ] || fail "missing benches/model_inputs.sh (the model's block runs)"
     [ -x "$bin/lane_model" ] || fail "missing $bin/lane_model (run make build)"
-    local stores=$root/build/model_store key store
-    key=$(model_store_key) || fail "no key for the model store"
-    store=$stores/$key
-    mkdir -p "$stores"
-    exec 9>"$store.lock"
-    flock 9 || fail "could not lock $store.lock"
-
-    if [ -f "$store/complete" ]; then
-        cp -r "$store/model_inputs" "$run/model_inputs"
-        cp "$store/model_inputs.log" "$store/model.txt" "$store/model.log" "$run/"
-        echo "lane: block runs and model taken from $store" >&2
-    else
-        bash "$root/benches/model_inputs.sh" "$run/model_inputs" >"$run/model_inputs.log" 2>&1 \
-            || { tail -n 20 "$run/model_inputs.log" >&2; fail "model inputs failed (see model_inputs.log)"; }
-        "$bin/lane_model" --inputs "$run/model_inputs" >"$run/model.txt" 2>"$run/model.log" \
-            || { tail -n 20 "$run/model.log" >&2; fail "lane_model failed (see model.log)"; }
-        rm -rf "$store.part"
-        mkdir -p "$store.part"
-        cp -r "$run/model_inputs" "$store.part/model_inputs"
-        cp "$run/model_inputs.log" "$run/model.txt" "$run/model.log" "$store.part/"
-        touch "$store.part/complete"
-        rm -rf "$store"
-        mv "$store.part" "$store"
-        echo "lane: block runs and model stored in $store" >&2
-    fi
-    flock -u 9
-    exec 9>&-
+    bash "$root/benches/model_inputs.sh" "$run/model_inputs" >"$run/model_inputs.log" 2>&1 \
+        || { tail -n 20 "$run/model_inputs.log" >&2; fail "model inputs failed (see model_inputs.log)"; }
+    "$bin/lane_model" --inputs "$run/model_inputs" >"$run/model.txt" 2>"$run/model.log" \
+        || { tail -n 20 "$run/model.log" >&2; fail "lane_model failed (see model.log)"; }
 
     local name
     for name in "${model_figures[@]}"; do
@@ -144,15 +103,17 @@ done
 # ----------------------------------------------------------------------------
 # Codes
 # ----------------------------------------------------------------------------
-# LANE_CODE, with LANE_TRIM_EVEN and LANE_TRIM_ODD (mid code unless given),
-# replaces the codes that the logic finds on the model. The model is then
-# not run and its figures are not printed, so the bench cannot pass.
+# LANE_CODE, with LANE_TRIM_EVEN and LANE_TRIM_ODD (mid code unless given)
+# and LANE_NEIGHBOUR_PS (0 unless given), replaces the codes and the
+# neighbours' phase that the model finds. The model is then not run and its
+# figures are not printed, so the bench cannot pass.
 have_model=0
 if [ -n "${LANE_CODE:-}" ]; then
     echo "lane: codes from LANE_CODE, model not run" >&2
     code=$LANE_CODE
     trim_even=${LANE_TRIM_EVEN:-32}
     trim_odd=${LANE_TRIM_ODD:-32}
+    neighbour_phase=${LANE_NEIGHBOUR_PS:-0}
 else
     cd "$root"
     run_model
@@ -160,7 +121,10 @@ else
     code=$(figure victim_pi_code "$run/model.txt")
     trim_even=$(figure victim_trim_even "$run/model.txt")
     trim_odd=$(figure victim_trim_odd "$run/model.txt")
+    neighbour_phase=$(figure neighbour_phase_ps "$run/model.txt")
 fi
+awk -v p="$neighbour_phase" 'BEGIN { exit !(p >= 0 && p < 100) }' \
+    || fail "neighbour phase '$neighbour_phase' ps is not within one UI"
 for value in "$code" "$trim_even" "$trim_odd"; do
     [[ "$value" =~ ^[0-9]+$ ]] && [ "$value" -le 63 ] || fail "code '$value' is not in 0..63"
 done
@@ -206,8 +170,10 @@ cat >lane_corner.sp <<EOF
 .param vddrx = $vddrx_param
 EOF
 
+# The neighbours run at the phase against the victim that leaves the least
+# headroom in the model's sweep over a UI.
 "$bin/lane_sources" --words "$words" --t0 "$t0" --ui "$ui" --vhigh "$vddtx" \
-    --out lane_sources.sp --sent sent_victim.txt >sources.log || fail "lane_sources failed"
+    --neighbour-delay "${neighbour_phase}e-12" --out lane_sources.sp --sent sent_victim.txt >sources.log || fail "lane_sources failed"
 
 cat >lane_codes.sp <<EOF
 * codes of this run
@@ -262,11 +228,18 @@ spice "$root/benches/lane.sp" lane.log
 "$bin/bit_compare" --sent sent_victim.txt --received received.txt --settle 0 >compare.txt \
     || fail "bit comparison failed"
 
+# eye SIGNAL MINUS [OPTIONS]: eye of SIGNAL - MINUS against the sent bits
 eye() {
-    "$bin/eye_measure" --wave lane_wave.txt --signal 'v(prep)' --minus 'v(pren)' --bits sent_victim.txt \
+    local signal=$1 minus=$2
+    shift 2
+    "$bin/eye_measure" --wave lane_wave.txt --signal "$signal" --minus "$minus" --bits sent_victim.txt \
         --ui "$ui" --t0 "$t0" --from "$settle" --to "$judge_to" --max-offset 12 --phase-steps 200 "$@"
 }
-eye >eye_lane.txt || fail "eye of the lane run failed"
+eye 'v(prep)' 'v(pren)' >eye_lane.txt || fail "eye of the lane run failed"
+
+# The preamp limits near 260 mVppd, so the eye at its input, pad against
+# reference, is judged too.
+eye 'v(rxpad)' 'v(xrxd.ref)' >eye_input.txt || fail "eye at the preamp input failed"
 
 # The width at the slicers' own thresholds needs their trim transfer and the
 # preamp's DC transfer, both from the model's inputs.
@@ -292,7 +265,7 @@ if grep -q '^eye_width_threshold_ui ' eye_lane.txt && [ -f "$run/model_inputs/sl
                 printf "%.6g", lookup(lookup(code, codes, mv, n), vin, vout, m) / 1000
             }' "$run/model_inputs/slicer.txt" "$run/model_inputs/preamp_dc.txt") \
             || fail "slicer threshold from the model's inputs failed"
-        eye --threshold "$threshold" >"eye_threshold_$column.txt" || fail "eye at the slicer threshold failed"
+        eye 'v(prep)' 'v(pren)' --threshold "$threshold" >"eye_threshold_$column.txt" || fail "eye at the slicer threshold failed"
         width=$(figure eye_width_threshold_ui "eye_threshold_$column.txt")
         threshold_width=$(awk -v a="$width" -v b="$threshold_width" 'BEGIN { print (b == "" || a < b) ? a : b }')
     done
@@ -374,6 +347,9 @@ report=report.txt
         echo "$name = $(figure "$name" eye_lane.txt)"
     done
     [ -z "$threshold_width" ] || echo "eye_width_threshold_ui = $threshold_width"
+    echo "input_eye_mv = $(figure eye_height_mv eye_input.txt)"
+    echo "input_eye_width_ui = $(figure eye_width_ui eye_input.txt)"
+    echo "neighbour_phase_ps = $neighbour_phase"
     echo "centring_error_ui = $centring"
     echo "even_clock_phase_ps = $even_phase"
     echo "odd_clock_phase_ps = $odd_phase"
@@ -389,21 +365,28 @@ report=report.txt
 
 if [ "$have_model" = 1 ]; then
     height=$(figure eye_height_mv eye_lane.txt)
+    input_height=$(figure eye_height_mv eye_input.txt)
     model_height=$(figure eye_height_mv model.txt)
     quiet_height=$(figure eye_height_no_supply_mv model.txt)
+    model_input_height=$(figure input_eye_height_mv model.txt)
+    # agreement MODEL TRANSISTOR: the model's error in % of the transistors'
     agreement() {
-        awk -v m="$1" -v t="$height" 'BEGIN {
+        awk -v m="$1" -v t="$2" 'BEGIN {
             if (t <= 0) exit 1
             e = 100 * (m - t) / t
             printf "%.2f", e < 0 ? -e : e }'
     }
-    model_error=$(agreement "$model_height") || fail "no open transistor eye to compare the model with"
-    quiet_error=$(agreement "$quiet_height") || fail "no open transistor eye to compare the model with"
+    model_error=$(agreement "$model_height" "$height") || fail "no open transistor eye to compare the model with"
+    quiet_error=$(agreement "$quiet_height" "$height") || fail "no open transistor eye to compare the model with"
+    input_error=$(agreement "$model_input_height" "$input_height") \
+        || fail "no open transistor eye at the preamp input to compare the model with"
     sampling=$(figure victim_sampling_ps model.txt)
     {
         echo "model_eye_height_mv = $model_height"
         echo "model_error_pct = $model_error"
         echo "model_error_no_supply_pct = $quiet_error"
+        echo "model_input_eye_mv = $model_input_height"
+        echo "model_input_error_pct = $input_error"
         echo "model_sampling_ps = $sampling"
     } >>"$report"
 fi
