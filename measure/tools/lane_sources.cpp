@@ -3,42 +3,17 @@
 // ----------------------------------------------------------------------------
 #include "bits.hpp"
 #include "options.hpp"
+#include "pwl_source.hpp"
 
-#include <cstdio>
 #include <fstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
-namespace {
-
-// One PWL source holding each value from its start time, with linear edges.
-void write_pwl(std::ostream& out, const std::string& name, const std::string& node,
-               const std::vector<int>& values, double first_change, double period,
-               double edge, double high) {
-    char buffer[96];
-    out << "V" << name << " " << node << " 0 pwl(";
-    std::snprintf(buffer, sizeof buffer, "0 %.6g", values.front() ? high : 0.0);
-    out << buffer;
-    int count = 1;
-    for (std::size_t i = 1; i < values.size(); ++i) {
-        if (values[i] == values[i - 1]) continue;
-        const double start = first_change + static_cast<double>(i - 1) * period;
-        std::snprintf(buffer, sizeof buffer, " %.6g %.6g %.6g %.6g", start, values[i - 1] ? high : 0.0,
-                      start + edge, values[i] ? high : 0.0);
-        if (count % 3 == 0) out << "\n+";
-        out << buffer;
-        ++count;
-    }
-    out << ")\n";
-}
-
-}  // namespace
-
 int main(int argc, char** argv) {
     return measure::run_tool("lane_sources", [&] {
         const measure::Options options(argc, argv, {"words", "t0", "ui", "vhigh", "out", "sent",
-                                                    "data-delay", "edge", "seed"});
+                                                    "data-delay", "edge", "seed", "neighbour-delay"});
         const long words = options.integer("words");
         const double t0 = options.number("t0");
         const double ui = options.number("ui");
@@ -46,14 +21,15 @@ int main(int argc, char** argv) {
         const double data_delay = options.number("data-delay", 30e-12);
         const double edge = options.number("edge", 20e-12);
         const long seed = options.integer("seed", 0x7f);
+        const double neighbour_delay = options.number("neighbour-delay", 0.0);
         if (words < 2) throw std::runtime_error("--words must be at least 2");
         if (!(ui > 0.0) || !(edge > 0.0) || edge >= ui) throw std::runtime_error("need 0 < --edge < --ui");
         if (!(high > 0.0)) throw std::runtime_error("--vhigh must be positive");
 
         const std::size_t bits = static_cast<std::size_t>(words) * 8;
         const auto victim = measure::prbs(7, static_cast<std::uint32_t>(seed), bits);
-        const auto left = measure::prbs(9, 0x1ff, bits);
-        const auto right = measure::prbs(11, 0x5a5, bits);
+        const auto left = measure::neighbour_pwl(9, 0x1ff, bits, t0, ui, neighbour_delay, edge, high);
+        const auto right = measure::neighbour_pwl(11, 0x5a5, bits, t0, ui, neighbour_delay, edge, high);
 
         std::ofstream out(options.text("out"));
         if (!out) throw std::runtime_error("cannot write " + options.text("out"));
@@ -63,13 +39,13 @@ int main(int argc, char** argv) {
         for (int lane = 0; lane < 8; ++lane) {
             std::vector<int> values;
             for (long k = 0; k < words; ++k) values.push_back(victim[static_cast<std::size_t>(k * 8 + lane)]);
-            write_pwl(out, "s_d" + std::to_string(lane), "s_d" + std::to_string(lane), values,
-                      t0 + data_delay + word, word, edge, high);
+            measure::write_pwl(out, "s_d" + std::to_string(lane), "s_d" + std::to_string(lane),
+                               measure::nrz_pwl(values, t0 + data_delay + word, word, edge, high));
         }
 
         // neighbours, serial at the full rate behind the bench's 50 ohm
-        write_pwl(out, "s_left", "s_left", left, t0 + ui, ui, edge, high);
-        write_pwl(out, "s_right", "s_right", right, t0 + ui, ui, edge, high);
+        measure::write_pwl(out, "s_left", "s_left", left);
+        measure::write_pwl(out, "s_right", "s_right", right);
         if (!out) throw std::runtime_error("write to " + options.text("out") + " failed");
 
         std::ofstream sent(options.text("sent"));
