@@ -79,19 +79,22 @@ FrontEnd::FrontEnd(const CornerInputs& inputs, const LaneConditions& lane, const
     if (!(step_ > 0) || std::fabs(steps_per_ui_ * step_ - ui_ps) > 1e-9)
         throw std::runtime_error("front end: the grid step must divide the UI of 100 ps");
     if (!(lane.eye_scale >= 0)) throw std::runtime_error("front end: eye_scale must not be negative");
+    const double delay = lane.neighbour_delay_ps;
+    if (!(delay >= 0 && delay < ui_ps)) throw std::runtime_error("front end: the neighbour delay must lie in [0, 100) ps");
 
-    // pulses on the grid, shifted by the lane's skew
+    // pulses on the grid, shifted by the lane's skew and the neighbours' delay
     const auto& pulses = inputs.pulses;
     const Curve victim{pulses.time_ps, pulses.victim_mv};
     const Curve left{pulses.time_ps, pulses.left_mv};
     const Curve right{pulses.time_ps, pulses.right_mv};
     first_index_ = static_cast<long>(std::ceil((pulses.time_ps.front() + lane.skew_ps) / step_ - 1e-9));
-    const long last_index = static_cast<long>(std::floor((pulses.time_ps.back() + lane.skew_ps) / step_ + 1e-9));
+    const long last_index =
+        static_cast<long>(std::floor((pulses.time_ps.back() + lane.skew_ps + delay) / step_ + 1e-9));
     for (long j = first_index_; j <= last_index; ++j) {
         const double t = j * step_ - lane.skew_ps;
         victim_.push_back(lane.eye_scale * victim.at(t));
-        left_.push_back(left.at(t));
-        right_.push_back(right.at(t));
+        left_.push_back(left.at(t - delay));
+        right_.push_back(right.at(t - delay));
     }
     const auto peak = std::max_element(pulses.victim_mv.begin(), pulses.victim_mv.end());
     cursor_ps_ = pulses.time_ps[static_cast<std::size_t>(peak - pulses.victim_mv.begin())] + lane.skew_ps;
@@ -213,10 +216,10 @@ double Waveform::at(double t_ps) const {
     return output_mv[i] + fraction * (output_mv[i + 1] - output_mv[i]);
 }
 
-Waveform preamp_output(const FrontEnd& front, const std::vector<std::uint8_t>& victim,
-                       const std::vector<std::uint8_t>& left, const std::vector<std::uint8_t>& right) {
+PreampRun preamp_run(const FrontEnd& front, const std::vector<std::uint8_t>& victim,
+                     const std::vector<std::uint8_t>& left, const std::vector<std::uint8_t>& right) {
     if (victim.size() != left.size() || victim.size() != right.size() || victim.empty())
-        throw std::runtime_error("preamp output: the three bit sequences must be equal and not empty");
+        throw std::runtime_error("preamp run: the three bit sequences must be equal and not empty");
     BitHistory victim_bits, left_bits, right_bits;
     for (std::size_t n = 0; n < victim.size(); ++n) {
         victim_bits.push(victim[n]);
@@ -228,22 +231,33 @@ Waveform preamp_output(const FrontEnd& front, const std::vector<std::uint8_t>& v
     long last = 0;
     while (front.last_bit_at(last + 1) < victim_bits.end()) ++last;
 
+    // input from -span, so that the taps start full
     const auto& taps = front.taps();
     const long span = static_cast<long>(taps.size());
-    std::vector<double> preamp(static_cast<std::size_t>(last + span + 1));
-    for (long k = -span; k <= last; ++k)
-        preamp[static_cast<std::size_t>(k + span)] =
-            front.transfer_mv(front.input_mv(k, victim_bits, left_bits, right_bits));
+    std::vector<double> input(static_cast<std::size_t>(last + span + 1));
+    std::vector<double> preamp(input.size());
+    for (long k = -span; k <= last; ++k) {
+        const auto at = static_cast<std::size_t>(k + span);
+        input[at] = front.input_mv(k, victim_bits, left_bits, right_bits);
+        preamp[at] = front.transfer_mv(input[at]);
+    }
 
-    Waveform wave;
-    wave.step_ps = front.step_ps();
-    wave.output_mv.resize(static_cast<std::size_t>(last + 1));
+    PreampRun run;
+    run.input.step_ps = front.step_ps();
+    run.input.output_mv.assign(input.begin() + span, input.end());
+    run.output.step_ps = front.step_ps();
+    run.output.output_mv.resize(static_cast<std::size_t>(last + 1));
     for (long k = 0; k <= last; ++k) {
         double sum = 0;
         for (long j = 0; j < span; ++j) sum += taps[static_cast<std::size_t>(j)] * preamp[static_cast<std::size_t>(k - j + span)];
-        wave.output_mv[static_cast<std::size_t>(k)] = sum;
+        run.output.output_mv[static_cast<std::size_t>(k)] = sum;
     }
-    return wave;
+    return run;
+}
+
+Waveform preamp_output(const FrontEnd& front, const std::vector<std::uint8_t>& victim,
+                       const std::vector<std::uint8_t>& left, const std::vector<std::uint8_t>& right) {
+    return preamp_run(front, victim, left, right).output;
 }
 
 // ----------------------------------------------------------------------------

@@ -26,12 +26,13 @@ constexpr double pi            = 3.14159265358979323846;
 constexpr std::uint32_t bench_neighbour_seed = 0x1ffu | (0x5a5u << 9);
 
 struct LaneConditions {
-    double skew_ps = 0;          // data later than the clock by this, on top of the corner's latencies
-    double offset_even_mv = 0;   // slicer offsets, referred to the preamp input
+    double skew_ps = 0;             // data later than the clock by this, on top of the corner's latencies
+    double offset_even_mv = 0;      // slicer offsets, referred to the preamp input
     double offset_odd_mv = 0;
-    bool stuck_at_zero = false;  // rx_data held at 0 (dead lane)
-    double eye_scale = 1;        // scales the victim pulse (0 leaves no passing window)
-    std::uint32_t seed = 1;      // neighbours' PRBS9/PRBS11 start states
+    bool stuck_at_zero = false;     // rx_data held at 0 (dead lane)
+    double eye_scale = 1;           // scales the victim pulse (0 leaves no passing window)
+    std::uint32_t seed = 1;         // neighbours' PRBS9/PRBS11 start states
+    double neighbour_delay_ps = 0;  // both neighbours launched later by this, in [0, ui)
 };
 
 // Start states from LaneConditions::seed: PRBS9 from bits [8:0], PRBS11 from
@@ -68,8 +69,9 @@ struct FrontEndOptions {
 // Receive front end of one lane
 // ----------------------------------------------------------------------------
 // Times are in ps from t_ref, voltages in mV. Grid point k is at k * step.
-//   input(t)  = zeros + supply(t) + sum over victim, left and right of
-//               sum_n bit[n] * pulse(t - skew - n * ui)
+//   input(t)  = zeros + supply(t) + sum_n bit[n] * victim(t - skew - n * ui)
+//               + sum over left and right of
+//               sum_n bit[n] * pulse(t - skew - delay - n * ui)
 //   output(t) = sum_j tap[j] * dc_transfer(input(t - j * step))
 //   tap[j]    = (ramp(j + 1) - 2 ramp(j) + ramp(j - 1)) / step, where ramp(j)
 //               is the step response integrated from 0 to j * step
@@ -161,8 +163,16 @@ struct Waveform {
     double end_ps() const { return (static_cast<double>(output_mv.size()) - 1) * step_ps; }
 };
 
-// Victim bit n is launched at n * ui from t_ref; the waveform runs to the
-// launch of the last bit plus its flight.
+struct PreampRun {
+    Waveform input;   // pad against reference, ahead of the DC transfer
+    Waveform output;
+};
+
+// Victim bit n is launched at n * ui from t_ref, a neighbour's bit n at
+// n * ui + delay; the waveforms run to the launch of the last bit plus its
+// flight.
+PreampRun preamp_run(const FrontEnd& front, const std::vector<std::uint8_t>& victim,
+                     const std::vector<std::uint8_t>& left, const std::vector<std::uint8_t>& right);
 Waveform preamp_output(const FrontEnd& front, const std::vector<std::uint8_t>& victim,
                        const std::vector<std::uint8_t>& left, const std::vector<std::uint8_t>& right);
 

@@ -30,14 +30,18 @@ double q_inverse(double probability) {
     return 0.5 * (low + high);
 }
 
-double bathtub_ber(double phase_ps, const Span& span, double sigma_ps) {
-    if (sigma_ps <= 0) return (phase_ps > span.left_ps && phase_ps < span.right_ps) ? 0.0 : 1.0;
-    return q_function((phase_ps - span.left_ps) / sigma_ps) + q_function((span.right_ps - phase_ps) / sigma_ps);
+double bathtub_ber(double phase_ps, const Span& span, double sigma_ps, double sine_amplitude_ps) {
+    if (sine_amplitude_ps < 0) throw std::runtime_error("bathtub: jitter amplitude must not be negative");
+    const double left = span.left_ps + sine_amplitude_ps;
+    const double right = span.right_ps - sine_amplitude_ps;
+    if (sigma_ps <= 0) return (phase_ps > left && phase_ps < right) ? 0.0 : 1.0;
+    return q_function((phase_ps - left) / sigma_ps) + q_function((right - phase_ps) / sigma_ps);
 }
 
-Margin margin_of(const Span& span, double sigma_ps, double ber) {
+Margin margin_of(const Span& span, double sigma_ps, double ber, double sine_amplitude_ps) {
     if (sigma_ps < 0) throw std::runtime_error("margin: jitter rms must not be negative");
-    const double widening = sigma_ps * q_inverse(ber);
+    if (sine_amplitude_ps < 0) throw std::runtime_error("margin: jitter amplitude must not be negative");
+    const double widening = sigma_ps * q_inverse(ber) + sine_amplitude_ps;
     Margin margin;
     margin.left_edge_ps = span.left_ps + widening;
     margin.right_edge_ps = span.right_ps - widening;
@@ -85,16 +89,16 @@ LaneSpans deterministic_spans(const CornerInputs& inputs, const LaneConditions& 
     const Waveform wave = preamp_output(front, victim, left, right);
 
     LaneSpans spans;
+    spans.ripple_amplitude_ps = 0.5 * front.ripple_jitter_pp_ps();
     for (const bool odd : {false, true}) {
         const double instant = front.instant_ps(codes.pi_code, odd);
         const double threshold = front.threshold_mv(odd ? codes.trim_odd : codes.trim_even, odd);
 
-        // instants of the run with the bit nearest each
+        // instants of the run with the bit nearest each, ripple jitter left out
         std::vector<double> instants;
         std::vector<long> bits;
         for (long m = 0;; ++m) {
-            const double nominal = instant + m * clock_ps;
-            const double t = nominal + front.clock_shift_ps(nominal);
+            const double t = instant + m * clock_ps;
             if (t + 2 * ui_ps > wave.end_ps()) break;
             const long bit = front.bit_at(t);
             if (bit < setup.settle_bits + alignment_bits) continue;
@@ -137,6 +141,11 @@ LaneSpans deterministic_spans(const CornerInputs& inputs, const LaneConditions& 
 
 const Margin& worse_slicer(const Margin& even, const Margin& odd) {
     return odd.margin_ui < even.margin_ui ? odd : even;
+}
+
+Margin lane_margin(const LaneSpans& spans, double sigma_ps, double ber) {
+    return worse_slicer(margin_of(spans.even, sigma_ps, ber, spans.ripple_amplitude_ps),
+                        margin_of(spans.odd, sigma_ps, ber, spans.ripple_amplitude_ps));
 }
 
 std::size_t worst_lane(const std::vector<double>& margins) {

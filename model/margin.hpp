@@ -25,9 +25,11 @@ struct Span {
     double right_ps = 0;
 };
 
-// BER(phase) = Q((phase - left) / sigma) + Q((right - phase) / sigma): the
-// worst bit at each side, widened by Gaussian clock jitter of rms sigma.
-double bathtub_ber(double phase_ps, const Span& span, double sigma_ps);
+// BER(phase) = Q((phase - left - a) / sigma) + Q((right - a - phase) / sigma):
+// the worst bit at each side, closed by a sinusoidal jitter of amplitude a
+// (half its peak-to-peak) at the phase worst for that bit, and widened by
+// Gaussian clock jitter of rms sigma.
+double bathtub_ber(double phase_ps, const Span& span, double sigma_ps, double sine_amplitude_ps = 0);
 
 struct Margin {
     double left_edge_ps = 0;   // phases where each side of the bathtub reaches the BER
@@ -37,7 +39,7 @@ struct Margin {
 };
 
 // Negative when the trained instant lies outside the edges.
-Margin margin_of(const Span& span, double sigma_ps, double ber);
+Margin margin_of(const Span& span, double sigma_ps, double ber, double sine_amplitude_ps = 0);
 
 // ----------------------------------------------------------------------------
 // Deterministic spans of a trained lane
@@ -59,12 +61,17 @@ struct StatisticalSetup {
 struct LaneSpans {
     Span even;
     Span odd;
-    long decisions = 0;          // bits judged, both slicers
+    long decisions = 0;              // bits judged, both slicers
+    double ripple_amplitude_ps = 0;  // ripple jitter of the slicer clock, half its peak-to-peak
 };
 
 // Simulates the preamp output over the victim PRBS with the lane's own
-// neighbours, supply term and ripple jitter, and follows every decision of
-// each slicer outwards from its trained instant until it turns wrong.
+// neighbours and supply term, and follows every decision of each slicer
+// outwards from its trained instant until it turns wrong. The ripple jitter
+// is left out of the spans and returned as an amplitude, because a run at one
+// ripple phase can meet the worst bit with the clock on either side; the
+// margin takes that amplitude from each edge, so the ripple counts at its
+// worst phase for every bit.
 LaneSpans deterministic_spans(const CornerInputs& inputs, const LaneConditions& lane, const TrainedCodes& codes,
                               const FrontEndOptions& options, const StatisticalSetup& setup);
 
@@ -74,6 +81,9 @@ LaneSpans deterministic_spans(const CornerInputs& inputs, const LaneConditions& 
 
 // The slicer with the smaller margin; even on a tie.
 const Margin& worse_slicer(const Margin& even, const Margin& odd);
+
+// Margin of the worse slicer with the ripple amplitude taken from each edge.
+Margin lane_margin(const LaneSpans& spans, double sigma_ps, double ber);
 
 // Index of the smallest value; the first on a tie.
 std::size_t worst_lane(const std::vector<double>& margins);
