@@ -44,7 +44,7 @@ lane: whole transistor lane, PRBS7 through the package channel
 .option rshunt=1e7
 .tran 1p {lane_stop} 0 3p uic
 
-.save v(prep) v(pren) v(clk) v(clkb) v(rx_clk1p25)
+.save v(rxpad) v(xrxd.ref) v(prep) v(pren) v(clk) v(clkb) v(rx_clk1p25)
 + v(rx0) v(rx1) v(rx2) v(rx3) v(rx4) v(rx5) v(rx6) v(rx7)
 + v(vddrx_die) v(vddtx)
 + i(vm_ser) i(vm_drv) i(vm_txc) i(vm_term) i(vm_pre) i(vm_slc) i(vm_div)
@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 alter @l.xpkg.lpkg[ic] = supply_current
 run
-wrdata lane_wave.txt v(prep) v(pren) v(clk) v(clkb) v(rx_clk1p25)
+wrdata lane_wave.txt v(rxpad) v(xrxd.ref) v(prep) v(pren) v(clk) v(clkb) v(rx_clk1p25)
 + v(rx0) v(rx1) v(rx2) v(rx3) v(rx4) v(rx5) v(rx6) v(rx7)
 + v(vddrx_die) v(vddtx)
 + i(vm_ser) i(vm_drv) i(vm_txc) i(vm_term) i(vm_pre) i(vm_slc) i(vm_div)

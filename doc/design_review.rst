@@ -216,3 +216,67 @@ One reviewer read the plan's changed sections (interpolator, trim, reference, th
      - Size the reach for about 50 mV at ss, then check the step at ff.
      - offset bench at ss and ff.
      - covered for the reach (57.0 mV at ss); the step at ff reaches 4.1 mV near code 0, so the step window stays open.
+
+6. Findings of the reading after corners and doubled wires
+==========================================================
+
+The release that trains on the model and runs every corner was read as a design, with small decks of the mixer, converter and slicer run at four corners, the tt model rerun on the committed inputs and a synthesis of the logic. The findings below are those that this release acts on. The others wait for later work, and each stands in the pending list: the clock path's mixer, converter, settling and bias (TR-1 to TR-4, with the plan's changes CP-1, CP-2 and CP-5), the model's duty-cycle input from a run of its own (TR-7) and the logic's flow (TR-12, CP-4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - TR-5
+     - The model and lane benches shared their block runs and the model's output through a store keyed by a hash, so the lane's agreement and centring figures came from another bench's run.
+     - high
+     - The store is removed. Each bench makes its own block runs and model at its corner.
+     - lane and model benches at every corner; the CPU table of the final run of .ci/run.
+     - STATUS_TR5
+   * - TR-6
+     - The datasheet's table of supplies apart repeated the corner table's figures, and sections 5, 5.1 and 12 named figures that no run of the release made.
+     - high
+     - Every figure is filled from the run that made it, and the run is named beside it.
+     - the datasheet read against the run logs after the final run.
+     - STATUS_TR6
+   * - TR-8
+     - The preamp limits near 260 mVppd, so the agreement at its output compares two clipped figures and can't see a wrong pulse response.
+     - medium
+     - The lane and the model print the eye height at the preamp input, pad against reference, and an own row holds the model within 20% there.
+     - model_input_agreement at every corner.
+     - STATUS_TR8
+   * - TR-9
+     - The neighbours' edges sat at one phase against the victim, where crosstalk costs 11 mV of pad eye, against 61 mV at the worst phase.
+     - medium
+     - The model sweeps the neighbours' phase over a UI in eight steps, prints the worst for height and for width, and the lane runs its neighbours at the one with less headroom.
+     - model and lane benches at every corner (neighbour_phase_ps).
+     - STATUS_TR9
+   * - TR-10
+     - The slicer's idle trim nets had no DC path, and the lane decks' rshunt pulled them to ground while the offset bench ran without it.
+     - medium
+     - A weak pull-up on every idle trim net, and no rshunt in any deck.
+     - offset bench and lane at every corner; the trim transfer at codes 0, 32 and 63 in both decks.
+     - STATUS_TR10
+   * - TR-11
+     - The lane cost about 4.5 CPU seconds a bit, because the bench clocks' corners forced short time steps, so CI would pass 120 minutes on two cores.
+     - high on 2 cores
+     - Bench clocks from sine sources into the kit buffers, static codes through resistors, the channel refitted, a larger step ceiling.
+     - CPU table of the final run of .ci/run.
+     - STATUS_TR11
+   * - TR-13
+     - The model's margin took the supply ripple at one phase, so its edges could be optimistic by up to the ripple jitter's peak-to-peak.
+     - medium
+     - The margin takes the ripple jitter at its worst phase, with a unit test of a sinusoid and a duty-cycle error against a closed form.
+     - model unit tests; model bench at every corner.
+     - STATUS_TR13
+   * - CP-3
+     - The lane bench repeats the model's block runs, so its budget must hold its own model steps, and the sum with the flow passed 120 minutes on two cores.
+     - high on 2 cores
+     - A lane run with its model steps is budgeted at 14 CPU minutes, with the lane transient at about 1.5 CPU seconds a bit, measured at tt first.
+     - CPU table of the final run of .ci/run.
+     - STATUS_CP3

@@ -127,7 +127,7 @@ The model's columns come from make model-supplies on the circuits before the cha
 
 ## 6. Power
 
-The energy figure counts the transmitter's serializer and data driver, the receiver's termination, preamp, slicers, divider and demux, the lane's interpolator and converter, and a sixteenth of the forwarded clock's four drivers, both clock receivers, the six chain stages and the bias block. The other lanes' interpolator inputs on the spine and the neighbours' terminations are not counted. Each block has its own supply meter in the lane deck. The table gives the average power over the compared bits of the tt lane run of .ci/run.
+The energy figure counts the transmitter's serializer and data driver, the receiver's termination, preamp, slicers, divider and demux, the lane's interpolator and converter, and a sixteenth of the forwarded clock's four drivers, both clock receivers, the six chain stages and the bias block. The other lanes' interpolator inputs on the spine, the neighbours' terminations and the bench's own clock, data and code buffers (supply vbench) are not counted. Each block has its own supply meter in the lane deck. The table gives the average power over the compared bits of the tt lane run of .ci/run.
 
 | Block | Power (mW) |
 |---|---|
