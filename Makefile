@@ -51,7 +51,7 @@ $(BIN)/%: measure/tools/%.cpp $(BUILD)/libmeasure.a $(LIB_HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure $< $(LIB_LINK) -o $@
 
-$(BIN)/test_%: tests/unit/test_%.cpp $(BUILD)/libmeasure.a $(LIB_HEADERS) tests/unit/sampled_wave.hpp
+$(BIN)/test_%: tests/unit/test_%.cpp $(BUILD)/libmeasure.a $(LIB_HEADERS) $(wildcard tests/unit/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure $< $(LIB_LINK) $(CATCH2_LINK) -o $@
 

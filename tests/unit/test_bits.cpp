@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "bits.hpp"
 
+#include "scratch_folder.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
@@ -17,12 +19,6 @@
 using Catch::Matchers::WithinAbs;
 
 namespace {
-
-std::string write_file(const std::string& name, const std::string& text) {
-    const std::string path = "build/tmp_" + name;
-    std::ofstream(path) << text;
-    return path;
-}
 
 std::string as_text(const std::vector<int>& bits) {
     std::string text;
@@ -180,15 +176,17 @@ TEST_CASE("compare_rejects_short_streams", "[bits]") {
 }
 
 TEST_CASE("read_bits_ignores_whitespace", "[bits]") {
-    const auto bits = measure::read_bits(write_file("bits_ok.txt", "0101 1\n10\n\t1"));
+    const test_files::ScratchFolder scratch("test_bits");
+    const auto bits = measure::read_bits(scratch.write("bits_ok.txt", "0101 1\n10\n\t1"));
     CHECK(as_text(bits) == "01011101");
 }
 
 TEST_CASE("read_bits_rejects_garbage", "[bits]") {
-    CHECK_THROWS_AS(measure::read_bits(write_file("bits_bad.txt", "0101x1\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_bits(write_file("bits_two.txt", "01 2\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_bits(write_file("bits_empty.txt", " \n\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_bits("build/no_such_bits.txt"), std::exception);
+    const test_files::ScratchFolder scratch("test_bits");
+    CHECK_THROWS_AS(measure::read_bits(scratch.write("bits_bad.txt", "0101x1\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_bits(scratch.write("bits_two.txt", "01 2\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_bits(scratch.write("bits_empty.txt", " \n\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_bits(scratch.path("no_such_bits.txt")), std::exception);
 }
 
 // ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "block_runs.hpp"
 #include "sampled_wave.hpp"
+#include "scratch_folder.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
@@ -27,10 +28,6 @@ const double period = 200 * ps;
 
 double clock_like(double t) {
     return 0.5 + 0.1 * std::cos(2 * pi * t / period + 0.3) + 0.02 * std::cos(2 * pi * 3 * t / period - 1.0);
-}
-
-std::string temporary(const std::string& name) {
-    return "/tmp/test_block_runs_" + name;
 }
 
 }  // namespace
@@ -148,8 +145,9 @@ TEST_CASE("schedule_rejects_bad_setups", "[block_runs]") {
 }
 
 TEST_CASE("windows_round_trip_and_garbled_files_fail", "[block_runs]") {
+    const test_files::ScratchFolder scratch("test_block_runs");
     const auto windows = measure::code_schedule(setup_for_tests());
-    const auto path = temporary("windows.txt");
+    const auto path = scratch.path("windows.txt");
     measure::write_windows(path, windows);
     const auto back = measure::read_windows(path);
     REQUIRE(back.size() == windows.size());
@@ -157,15 +155,11 @@ TEST_CASE("windows_round_trip_and_garbled_files_fail", "[block_runs]") {
     CHECK(back[66].code == 16);
     CHECK_THAT(back[66].start, WithinAbs(windows[66].start, 1e-6 * ps));
 
-    std::ofstream(temporary("garbled.txt")) << "step 3 1e-9 oops\n";
-    CHECK_THROWS_AS(measure::read_windows(temporary("garbled.txt")), std::exception);
-    std::ofstream(temporary("extra.txt")) << "step 3 1e-9 2e-9 0\n";
-    CHECK_THROWS_AS(measure::read_windows(temporary("extra.txt")), std::exception);
-    std::ofstream(temporary("backwards.txt")) << "step 3 2e-9 1e-9\n";
-    CHECK_THROWS_AS(measure::read_windows(temporary("backwards.txt")), std::exception);
-    std::ofstream(temporary("empty.txt")) << "# nothing\n";
-    CHECK_THROWS_AS(measure::read_windows(temporary("empty.txt")), std::exception);
-    CHECK_THROWS_AS(measure::read_windows(temporary("missing.txt")), std::exception);
+    CHECK_THROWS_AS(measure::read_windows(scratch.write("garbled.txt", "step 3 1e-9 oops\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_windows(scratch.write("extra.txt", "step 3 1e-9 2e-9 0\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_windows(scratch.write("backwards.txt", "step 3 2e-9 1e-9\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_windows(scratch.write("empty.txt", "# nothing\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_windows(scratch.path("missing.txt")), std::exception);
 }
 
 TEST_CASE("last_edge_picks_the_latest_inside_the_window", "[block_runs]") {

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "clocking.hpp"
 
+#include "scratch_folder.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
@@ -17,12 +19,6 @@
 using Catch::Matchers::WithinAbs;
 
 namespace {
-
-std::string write_file(const std::string& name, const std::string& text) {
-    const std::string path = "build/tmp_" + name;
-    std::ofstream(path) << text;
-    return path;
-}
 
 std::string linear_sweep(double step_ps) {
     std::string text = "some ngspice chatter\n";
@@ -92,25 +88,27 @@ TEST_CASE("one_period_of_a_ramp_is_resampled_and_closed", "[clocking]") {
 // measured codes and choice
 
 TEST_CASE("reads_edges_and_rejects_bad_lines", "[clocking]") {
-    const auto edges = measure::read_edges(write_file("sweep_ok.txt", linear_sweep(3.125)), 64);
+    const test_files::ScratchFolder scratch("test_clocking");
+    const auto edges = measure::read_edges(scratch.write("sweep_ok.txt", linear_sweep(3.125)), 64);
     REQUIRE(edges.size() == 64);
     CHECK_THAT(edges.at(63) - edges.at(0), WithinAbs(63 * 3.125e-12, 1e-15));
 
-    REQUIRE(measure::read_edges(write_file("sweep_two.txt", "edge 0 1e-9\nedge 17 1.05e-9\n"), 64).size() == 2);
-    CHECK_THROWS_AS(measure::read_edges(write_file("sweep_noref.txt", "edge 5 1e-9\n"), 64), std::exception);
-    CHECK_THROWS_AS(measure::read_edges(write_file("sweep_bad.txt", "edge 0 1e-9\nedge 3 x\n"), 64), std::exception);
-    CHECK_THROWS_AS(measure::read_edges(write_file("sweep_range.txt", "edge 0 1e-9\nedge 64 1e-9\n"), 64),
+    REQUIRE(measure::read_edges(scratch.write("sweep_two.txt", "edge 0 1e-9\nedge 17 1.05e-9\n"), 64).size() == 2);
+    CHECK_THROWS_AS(measure::read_edges(scratch.write("sweep_noref.txt", "edge 5 1e-9\n"), 64), std::exception);
+    CHECK_THROWS_AS(measure::read_edges(scratch.write("sweep_bad.txt", "edge 0 1e-9\nedge 3 x\n"), 64), std::exception);
+    CHECK_THROWS_AS(measure::read_edges(scratch.write("sweep_range.txt", "edge 0 1e-9\nedge 64 1e-9\n"), 64),
                     std::exception);
-    CHECK_THROWS_AS(measure::read_edges(write_file("sweep_twice.txt", linear_sweep(3.125) + "edge 2 1e-9\n"), 64),
+    CHECK_THROWS_AS(measure::read_edges(scratch.write("sweep_twice.txt", linear_sweep(3.125) + "edge 2 1e-9\n"), 64),
                     std::exception);
-    CHECK_THROWS_AS(measure::read_edges("build/no_such_sweep.txt", 64), std::exception);
+    CHECK_THROWS_AS(measure::read_edges(scratch.path("no_such_sweep.txt"), 64), std::exception);
 }
 
 TEST_CASE("chooses_the_code_nearest_the_eye_centre", "[clocking]") {
+    const test_files::ScratchFolder scratch("test_clocking");
     // 3.125 ps a code; code 0 samples 40 ps after the origin, the eye centre
     // sits 65 ps after it, so code 8 (25 ps later) is exact, and so is code 40
     // one UI later; the lower code wins the tie.
-    const auto edges = measure::read_edges(write_file("sweep_choice.txt", linear_sweep(3.125)), 64);
+    const auto edges = measure::read_edges(scratch.write("sweep_choice.txt", linear_sweep(3.125)), 64);
     const auto choice = measure::choose_code(edges, 0.0, 40e-12, 65e-12, 100e-12, 200e-12, 3.125e-12, 64);
     CHECK(choice.code == 8);
     CHECK_THAT(choice.error, WithinAbs(0.0, 1e-15));

@@ -4,6 +4,7 @@
 #include "edge_jitter.hpp"
 
 #include "sampled_wave.hpp"
+#include "scratch_folder.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
@@ -34,12 +35,6 @@ std::vector<double> clock_edges(double start, int count, const std::function<dou
 }
 
 using test_signals::sampled;
-
-std::string write_file(const std::string& name, const std::string& text) {
-    const std::string path = "/tmp/test_edge_jitter_" + name;
-    std::ofstream(path) << text;
-    return path;
-}
 
 }  // namespace
 
@@ -200,7 +195,8 @@ TEST_CASE("settled_supply_with_clock_ripple_has_no_ring", "[edge_jitter]") {
 // ----------------------------------------------------------------------------
 
 TEST_CASE("windows_are_read", "[edge_jitter]") {
-    const auto path = write_file("good", "# code from to\nwindow 0 1.4e-9 3.36e-9\nwindow 8 3.86e-9 5.82e-9\n");
+    const test_files::ScratchFolder scratch("test_edge_jitter");
+    const auto path = scratch.write("good", "# code from to\nwindow 0 1.4e-9 3.36e-9\nwindow 8 3.86e-9 5.82e-9\n");
     const auto windows = measure::read_code_windows(path);
     REQUIRE(windows.size() == 2);
     CHECK(windows[1].code == 8);
@@ -209,17 +205,18 @@ TEST_CASE("windows_are_read", "[edge_jitter]") {
 }
 
 TEST_CASE("bad_windows_fail", "[edge_jitter]") {
-    CHECK_THROWS_AS(measure::read_code_windows("/tmp/test_edge_jitter_no_such_file"), std::exception);
-    CHECK_THROWS_AS(measure::read_code_windows(write_file("empty", "# nothing\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_code_windows(write_file("garbled", "window 0 1.4e-9 x\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_code_windows(write_file("short", "window 0 1.4e-9\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_code_windows(write_file("word", "windows 0 1e-9 2e-9\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_code_windows(write_file("twice", "window 8 1e-9 2e-9\nwindow 8 3e-9 4e-9\n")),
+    const test_files::ScratchFolder scratch("test_edge_jitter");
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.path("no_such_file")), std::exception);
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.write("empty", "# nothing\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.write("garbled", "window 0 1.4e-9 x\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.write("short", "window 0 1.4e-9\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.write("word", "windows 0 1e-9 2e-9\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.write("twice", "window 8 1e-9 2e-9\nwindow 8 3e-9 4e-9\n")),
                     std::exception);
-    CHECK_THROWS_AS(measure::read_code_windows(write_file("overlap", "window 0 1e-9 3e-9\nwindow 8 2e-9 4e-9\n")),
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.write("overlap", "window 0 1e-9 3e-9\nwindow 8 2e-9 4e-9\n")),
                     std::exception);
-    CHECK_THROWS_AS(measure::read_code_windows(write_file("range", "window 64 1e-9 2e-9\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_code_windows(write_file("reversed", "window 0 2e-9 1e-9\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.write("range", "window 64 1e-9 2e-9\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_code_windows(scratch.write("reversed", "window 0 2e-9 1e-9\n")), std::exception);
 }
 
 TEST_CASE("worst_code_in_both_orders", "[edge_jitter]") {

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "spectrum.hpp"
 
+#include "scratch_folder.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
@@ -78,12 +80,6 @@ double worst_against(const measure::Samples& samples, const std::function<double
 // ----------------------------------------------------------------------------
 // Table files
 // ----------------------------------------------------------------------------
-
-std::string write_file(const std::string& name, const std::string& text) {
-    const std::string path = "build/tmp_" + name;
-    std::ofstream(path) << text;
-    return path;
-}
 
 std::string s21_text(double step, std::size_t points, double seconds, double gain) {
     std::string text = " frequency s21_re s21_im\n";
@@ -240,45 +236,48 @@ TEST_CASE("largest_error_found_early_or_late", "[spectrum]") {
 // ----------------------------------------------------------------------------
 
 TEST_CASE("spectrum_grid_must_start_at_zero_and_be_uniform", "[spectrum]") {
-    const auto good = measure::read_table(write_file("s21_good.txt", s21_text(1e9, 5, 0.0, 1.0)));
+    const test_files::ScratchFolder scratch("test_spectrum");
+    const auto good = measure::read_table(scratch.write("s21_good.txt", s21_text(1e9, 5, 0.0, 1.0)));
     REQUIRE(measure::read_spectrum(good, "s21_re", "s21_im").values.size() == 5);
 
     const auto offset = measure::read_table(
-        write_file("s21_offset.txt", " frequency s21_re s21_im\n 1e9 1 0\n 2e9 1 0\n 3e9 1 0\n"));
+        scratch.write("s21_offset.txt", " frequency s21_re s21_im\n 1e9 1 0\n 2e9 1 0\n 3e9 1 0\n"));
     CHECK_THROWS_AS(measure::read_spectrum(offset, "s21_re", "s21_im"), std::exception);
 
     const auto uneven = measure::read_table(
-        write_file("s21_uneven.txt", " frequency s21_re s21_im\n 0 1 0\n 1e9 1 0\n 2.5e9 1 0\n"));
+        scratch.write("s21_uneven.txt", " frequency s21_re s21_im\n 0 1 0\n 1e9 1 0\n 2.5e9 1 0\n"));
     CHECK_THROWS_AS(measure::read_spectrum(uneven, "s21_re", "s21_im"), std::exception);
     CHECK_THROWS_AS(measure::read_spectrum(good, "s21_re", "s21_phase"), std::exception);
 }
 
 TEST_CASE("pulse_check_on_files", "[spectrum]") {
+    const test_files::ScratchFolder scratch("test_spectrum");
     const Trapezoid pulse;
     const double seconds = 83e-12;
-    const auto s21 = write_file("pulse_s21.txt", s21_text(25e6, 8001, seconds, 1.0));
+    const auto s21 = scratch.write("pulse_s21.txt", s21_text(25e6, 8001, seconds, 1.0));
 
-    const auto right = write_file("pulse_right.txt", pulse_text(pulse, seconds, 1.0));
+    const auto right = scratch.write("pulse_right.txt", pulse_text(pulse, seconds, 1.0));
     CHECK(measure::pulse_error_pct(s21, right) < 2.0);
 
     // doubled gain, swapped sign, wrong delay
-    CHECK_THAT(measure::pulse_error_pct(s21, write_file("pulse_double.txt", pulse_text(pulse, seconds, 2.0))),
+    CHECK_THAT(measure::pulse_error_pct(s21, scratch.write("pulse_double.txt", pulse_text(pulse, seconds, 2.0))),
                WithinAbs(100.0, 1.0));
-    CHECK_THAT(measure::pulse_error_pct(s21, write_file("pulse_negative.txt", pulse_text(pulse, seconds, -1.0))),
+    CHECK_THAT(measure::pulse_error_pct(s21, scratch.write("pulse_negative.txt", pulse_text(pulse, seconds, -1.0))),
                WithinAbs(200.0, 1.0));
-    CHECK(measure::pulse_error_pct(s21, write_file("pulse_late.txt", pulse_text(pulse, seconds + 20e-12, 1.0))) > 50.0);
+    CHECK(measure::pulse_error_pct(s21, scratch.write("pulse_late.txt", pulse_text(pulse, seconds + 20e-12, 1.0))) > 50.0);
 }
 
 TEST_CASE("pulse_check_fails_on_missing_or_garbled_files", "[spectrum]") {
+    const test_files::ScratchFolder scratch("test_spectrum");
     const Trapezoid pulse;
-    const auto s21 = write_file("pulse_s21_ok.txt", s21_text(25e6, 4001, 50e-12, 1.0));
-    const auto good = write_file("pulse_ok.txt", pulse_text(pulse, 50e-12, 1.0));
-    CHECK_THROWS_AS(measure::pulse_error_pct("build/no_such_s21.txt", good), std::exception);
-    CHECK_THROWS_AS(measure::pulse_error_pct(s21, "build/no_such_pulse.txt"), std::exception);
-    CHECK_THROWS_AS(measure::pulse_error_pct(s21, write_file("pulse_garbled.txt", " time stimulus response\n 0 0 0\n 1e-12 x 0\n")),
+    const auto s21 = scratch.write("pulse_s21_ok.txt", s21_text(25e6, 4001, 50e-12, 1.0));
+    const auto good = scratch.write("pulse_ok.txt", pulse_text(pulse, 50e-12, 1.0));
+    CHECK_THROWS_AS(measure::pulse_error_pct(scratch.path("no_such_s21.txt"), good), std::exception);
+    CHECK_THROWS_AS(measure::pulse_error_pct(s21, scratch.path("no_such_pulse.txt")), std::exception);
+    CHECK_THROWS_AS(measure::pulse_error_pct(s21, scratch.write("pulse_garbled.txt", " time stimulus response\n 0 0 0\n 1e-12 x 0\n")),
                     std::exception);
-    CHECK_THROWS_AS(measure::pulse_error_pct(s21, write_file("pulse_columns.txt", " time v(src) v(out)\n 0 0 0\n 1e-12 0 0\n")),
+    CHECK_THROWS_AS(measure::pulse_error_pct(s21, scratch.write("pulse_columns.txt", " time v(src) v(out)\n 0 0 0\n 1e-12 0 0\n")),
                     std::exception);
-    CHECK_THROWS_AS(measure::pulse_error_pct(write_file("s21_garbled.txt", " frequency s21_re\n 0 1\n 1e9 nan?\n"), good),
+    CHECK_THROWS_AS(measure::pulse_error_pct(scratch.write("s21_garbled.txt", " frequency s21_re\n 0 1\n 1e9 nan?\n"), good),
                     std::exception);
 }

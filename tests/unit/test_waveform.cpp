@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "waveform.hpp"
 
+#include "scratch_folder.hpp"
+
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
@@ -16,16 +18,11 @@ using Catch::Matchers::WithinAbs;
 
 namespace {
 
-std::string write_file(const std::string& name, const std::string& text) {
-    const std::string path = "build/tmp_" + name;
-    std::ofstream(path) << text;
-    return path;
-}
-
 }  // namespace
 
 TEST_CASE("reads_header_and_rows", "[waveform]") {
-    const auto path = write_file("wave_ok.txt", " time v(a) v(b)\n 0 1 2\n 1e-12 3 4\n 2e-12 5 -6\n");
+    const test_files::ScratchFolder scratch("test_waveform");
+    const auto path = scratch.write("wave_ok.txt", " time v(a) v(b)\n 0 1 2\n 1e-12 3 4\n 2e-12 5 -6\n");
     const auto table = measure::read_table(path);
     CHECK(table.rows() == 3);
     CHECK_THAT(table.column("v(b)")[2], WithinAbs(-6.0, 0.0));
@@ -41,16 +38,19 @@ TEST_CASE("interpolates_between_points", "[waveform]") {
 }
 
 TEST_CASE("missing_file_fails", "[waveform]") {
-    CHECK_THROWS_AS(measure::read_table("build/no_such_table.txt"), std::exception);
+    const test_files::ScratchFolder scratch("test_waveform");
+    CHECK_THROWS_AS(measure::read_table(scratch.path("no_such_table.txt")), std::exception);
 }
 
 TEST_CASE("garbled_row_fails", "[waveform]") {
-    CHECK_THROWS_AS(measure::read_table(write_file("wave_bad.txt", "time v(a)\n0 1\n1e-12 x\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_table(write_file("wave_short.txt", "time v(a)\n0 1\n1e-12\n")), std::exception);
-    CHECK_THROWS_AS(measure::read_table(write_file("wave_back.txt", "time v(a)\n0 1\n0 2\n")), std::exception);
+    const test_files::ScratchFolder scratch("test_waveform");
+    CHECK_THROWS_AS(measure::read_table(scratch.write("wave_bad.txt", "time v(a)\n0 1\n1e-12 x\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_table(scratch.write("wave_short.txt", "time v(a)\n0 1\n1e-12\n")), std::exception);
+    CHECK_THROWS_AS(measure::read_table(scratch.write("wave_back.txt", "time v(a)\n0 1\n0 2\n")), std::exception);
 }
 
 TEST_CASE("unknown_column_fails", "[waveform]") {
-    const auto table = measure::read_table(write_file("wave_cols.txt", "time v(a)\n0 1\n1 2\n"));
+    const test_files::ScratchFolder scratch("test_waveform");
+    const auto table = measure::read_table(scratch.write("wave_cols.txt", "time v(a)\n0 1\n1 2\n"));
     CHECK_THROWS_AS(table.column("v(z)"), std::exception);
 }
