@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # logic_bench.sh  training logic on the model, and its RTL tests
 # ----------------------------------------------------------------------------
-set -uo pipefail
+set -euo pipefail
 
 inputs=${LOGIC_INPUTS:-tests/cases/model_inputs_tt}
 work=${SIGNOFF_DIR:-build/logic_bench}
@@ -41,12 +41,20 @@ vvp -n "$work/eye_search_test.vvp" >> "$work/eye_search_test.log" 2>&1 || fail "
 eye_failures=$(figure eye_search_failures "$work/eye_search_test.log") || exit 1
 eye_cases=$(figure eye_search_cases "$work/eye_search_test.log") || exit 1
 
-# reset test, Icarus; unknown outputs are judged by their row
-bash tests/logic/reset_test.sh "$work/reset" > "$work/reset_test.log" 2>&1
+# reset test, Icarus
+bash tests/logic/reset_test.sh "$work/reset" > "$work/reset_test.log" 2>&1 || {
+    cat "$work/reset_test.log" >&2
+    fail "reset_test failed"
+}
 unknowns=$(figure reset_unknown_outputs "$work/reset_test.log") || exit 1
 
-grep -v "^[a-z_]* = " "$work/model_cases.log"
-grep "^case " "$work/eye_search_test.log"
+# lines of a log that match, where none is no fault but an unreadable log is
+matching() {
+    grep "$@" || [ "$?" -eq 1 ]
+}
+
+matching -v "^[a-z_]* = " "$work/model_cases.log"
+matching "^case " "$work/eye_search_test.log"
 echo "failures = $((model_failures + eye_failures))"
 echo "cases = $((model_cases + eye_cases))"
 echo "timeouts_flagged = $timeouts"
