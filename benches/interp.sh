@@ -16,7 +16,9 @@ fail() {
     exit 1
 }
 
-[ -x "$bin/period_pwl" ] || fail "missing $bin/period_pwl (run make build)"
+for tool in period_pwl interp_steps; do
+    [ -x "$bin/$tool" ] || fail "missing $bin/$tool (run make build)"
+done
 command -v ngspice >/dev/null 2>&1 || fail "ngspice is not installed"
 
 # The decks include the corner's header and cells by their names in the run
@@ -114,6 +116,10 @@ awk -v start="$start" -v stop="$stop_ps" -v vdd="$SIGNOFF_VDD" 'BEGIN {
 # ----------------------------------------------------------------------------
 spice interp_codes.sp codes.log
 
+# 65 reads: codes 0 to 63, then code 0 again
+"$bin/interp_steps" --wave codes_wave.txt --windows 65 --reference 200e-12 --period 200e-12 >steps.txt \
+    || fail "code phases failed"
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -121,9 +127,9 @@ for name in swing_far_mvppd swing_far_i_mvppd swing_far_q_mvppd tap_phase_ps; do
     echo "$name = $(figure "$name" path.log)"
 done
 for name in step_max_ps step_min_ps reversals wrap_repeat_ps phase_code0_ps phase_ps_wrap; do
-    echo "$name = $(figure "$name" codes.log)"
+    echo "$name = $(figure "$name" steps.txt)"
 done
 for code in $(seq 0 63); do
-    echo "phase_ps_$code = $(figure "phase_ps_$code" codes.log)"
+    echo "phase_ps_$code = $(figure "phase_ps_$code" steps.txt)"
 done
 print_cpu_minutes

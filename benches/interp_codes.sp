@@ -74,52 +74,12 @@ set num_threads=1
 tran 1p 19n 0 2p
 
 * ----------------------------------------------------------------------------
-* Phase of every code
+* Waveforms of the read windows
 * ----------------------------------------------------------------------------
-* Each window is read on its last rising clk edge. The phase is taken from
-* the bench reference instant of 200 ps and reduced into [0, 200) ps.
-let vhalf = v(vrx)[0]/2
-let windows = 65
-let edge = vector(65)
-let k = 0
-while k < windows
-  let crossing = k + 1
-  meas tran tend when v(s_mark)=$&vhalf cross=$&crossing
-  let tread = tend - 200p
-  meas tran tx when v(clk)=$&vhalf rise=1 td=$&tread
-  let edge[k] = tx
-  let k = k + 1
-end
-let phase = 1e12*(edge - 200p - 200p*floor((edge - 200p)/200p))
-
-let step = vector(64)
-let k = 0
-while k < 64
-  let raw = phase[k+1] - phase[k]
-  let step[k] = raw - 200*floor((raw + 100)/200)
-  let k = k + 1
-end
-let step_max_ps = maximum(step)
-let step_min_ps = minimum(step)
-let reversals = 0
-let k = 0
-while k < 64
-  if step[k] le 0
-    let reversals = reversals + 1
-  end
-  let k = k + 1
-end
-let wrap_repeat_ps = abs(phase[64] - phase[0])
-
-let k = 0
-while k < 64
-  let value = phase[k]
-  echo "phase_ps_$&k = $&value"
-  let k = k + 1
-end
-let phase_ps_wrap = phase[64]
-let phase_code0_ps = phase[0]
-print step_max_ps step_min_ps reversals wrap_repeat_ps phase_code0_ps phase_ps_wrap
+* interp_steps takes each window's read edge from these, at half of v(vrx).
+set wr_singlescale
+set wr_vecnames
+wrdata codes_wave.txt v(clk) v(s_mark) v(vrx)
 echo deck_done
 .endc
 .end
