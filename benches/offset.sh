@@ -103,8 +103,12 @@ EOF
         "$bin/mismatch_alters" --netlist "$netlist" --cell rx_slicer --instance xeven --instance xodd \
             --seed "$seed" --sigma-mv "$sigma" --out "$folder/mismatch_$seed.ngs" >"$folder/mismatch_$seed.log" \
             || fail "mismatch_alters failed for seed $seed"
+        alters+=(--alters "$folder/mismatch_$seed.ngs")
     done
 }
+
+# alter scripts of every seed planned, for the applied sigma
+alters=()
 
 # run FOLDER...: the deck in each folder at once, then every log checked
 run() {
@@ -161,7 +165,9 @@ results=()
 for folder in "${folders[@]}"; do
     results+=(--results "$folder/offset.log")
 done
-"$bin/offset_figures" "${results[@]}" --sigma-mv "$sigma_mv" || fail "offset_figures failed"
+# The sigma is taken from the shifts written to the seeds' alter scripts.
+"$bin/offset_figures" "${results[@]}" "${alters[@]}" --netlist "$netlist" --cell rx_slicer \
+    --instance xeven --instance xodd || fail "offset_figures failed"
 print_cpu_minutes
 }
 

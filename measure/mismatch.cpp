@@ -9,6 +9,7 @@
 #include <cctype>
 #include <cmath>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -180,6 +181,66 @@ double standard_normal(std::uint64_t seed, std::uint64_t index) {
 double threshold_shift(double sigma_one_fin, double fins, std::uint64_t seed, std::uint64_t index) {
     if (!(fins > 0)) throw std::runtime_error("threshold_shift: fins must be positive");
     return sigma_one_fin / std::sqrt(fins) * standard_normal(seed, index);
+}
+
+// ----------------------------------------------------------------------------
+// Shifts as written
+// ----------------------------------------------------------------------------
+
+std::vector<AlteredShift> read_alters(std::istream& in) {
+    std::vector<AlteredShift> shifts;
+    std::string line;
+    while (std::getline(in, line)) {
+        const auto words = words_of(line);
+        if (words.empty() || words[0][0] == '*') continue;
+        const std::string prefix = "@n.";
+        const std::string suffix = "[delvtrand]";
+        const std::string target = words.size() == 4 ? lower(words[1]) : std::string();
+        const bool shaped = words.size() == 4 && lower(words[0]) == "alter" && words[2] == "="
+                            && target.size() > prefix.size() + suffix.size() && target.compare(0, 3, prefix) == 0
+                            && target.compare(target.size() - suffix.size(), suffix.size(), suffix) == 0;
+        if (!shaped) throw std::runtime_error("garbled alter line '" + line + "'");
+        const std::string name = target.substr(prefix.size(), target.size() - prefix.size() - suffix.size());
+        const auto dot = name.find('.');
+        if (dot == std::string::npos || dot == 0 || dot + 1 == name.size())
+            throw std::runtime_error("alter line '" + line + "' names no instance and device");
+        shifts.push_back({name.substr(0, dot), name.substr(dot + 1), parse_number(words[3], "alter value")});
+    }
+    if (shifts.empty()) throw std::runtime_error("no alter line");
+    return shifts;
+}
+
+double applied_sigma(const std::vector<std::vector<AlteredShift>>& seeds, const std::vector<Transistor>& devices,
+                     const std::vector<std::string>& instances) {
+    if (seeds.empty()) throw std::runtime_error("applied_sigma: no seeds");
+    std::map<std::string, double> fins;
+    for (const auto& device : devices) fins[lower(device.path)] = device.fins;
+
+    std::vector<double> values;
+    for (std::size_t seed = 0; seed < seeds.size(); ++seed) {
+        std::set<std::pair<std::string, std::string>> seen;
+        for (const auto& shift : seeds[seed]) {
+            const auto found = fins.find(shift.path);
+            if (found == fins.end()) throw std::runtime_error("alter of an unknown device " + shift.path);
+            if (std::none_of(instances.begin(), instances.end(),
+                             [&](const std::string& instance) { return lower(instance) == shift.instance; }))
+                throw std::runtime_error("alter under an unknown instance " + shift.instance);
+            if (!seen.insert({shift.instance, shift.path}).second)
+                throw std::runtime_error("device " + shift.instance + "." + shift.path + " altered twice");
+            values.push_back(shift.shift * std::sqrt(found->second));
+        }
+        if (seen.size() != fins.size() * instances.size())
+            throw std::runtime_error("seed file " + std::to_string(seed + 1) + " alters " + std::to_string(seen.size())
+                                     + " of " + std::to_string(fins.size() * instances.size()) + " devices");
+    }
+    if (values.size() < 2) throw std::runtime_error("applied_sigma: fewer than two shifts");
+
+    double mean = 0;
+    for (const double value : values) mean += value;
+    mean /= static_cast<double>(values.size());
+    double squares = 0;
+    for (const double value : values) squares += (value - mean) * (value - mean);
+    return std::sqrt(squares / static_cast<double>(values.size() - 1));
 }
 
 }  // namespace measure

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <istream>
 #include <string>
 #include <vector>
 
@@ -28,5 +29,23 @@ double standard_normal(std::uint64_t seed, std::uint64_t index);
 
 // Threshold shift of a device: sigma at one fin, scaled by 1/sqrt(fins).
 double threshold_shift(double sigma_one_fin, double fins, std::uint64_t seed, std::uint64_t index);
+
+// One line "alter @n.INSTANCE.PATH[delvtrand] = VALUE" of an alter script.
+struct AlteredShift {
+    std::string instance;
+    std::string path;
+    double shift = 0;        // V
+};
+
+// The alter lines of one seed's script. Blank lines, comments and the
+// *ng_script title are skipped; any other line, or no alter line, throws.
+std::vector<AlteredShift> read_alters(std::istream& in);
+
+// Threshold sigma at one fin of the shifts actually written: the sample
+// standard deviation of shift * sqrt(fins) over every device of every seed.
+// Each seed must alter every transistor of the cell under every instance
+// exactly once, and nothing else.
+double applied_sigma(const std::vector<std::vector<AlteredShift>>& seeds, const std::vector<Transistor>& devices,
+                     const std::vector<std::string>& instances);
 
 }  // namespace measure

@@ -1,11 +1,13 @@
 // ----------------------------------------------------------------------------
 // offset_figures.cpp  offset bench figures and model input tables
 // ----------------------------------------------------------------------------
+#include "mismatch.hpp"
 #include "offset.hpp"
 #include "options.hpp"
 
 #include <cstdio>
 #include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 namespace {
@@ -35,11 +37,33 @@ void write_file(const std::string& path, const std::string& generator, void (*wr
     if (!out) throw std::runtime_error("cannot write " + path);
 }
 
+// threshold sigma at one fin of the shifts in the seeds' alter scripts
+double applied_sigma_mv(const measure::Options& options) {
+    std::ifstream netlist_file(options.text("netlist"));
+    if (!netlist_file) throw std::runtime_error("cannot read " + options.text("netlist"));
+    std::stringstream netlist;
+    netlist << netlist_file.rdbuf();
+    const auto devices = measure::transistors_of(netlist.str(), options.text("cell"));
+
+    std::vector<std::vector<measure::AlteredShift>> seeds;
+    for (const auto& path : options.texts("alters")) {
+        std::ifstream in(path);
+        if (!in) throw std::runtime_error("cannot read " + path);
+        try {
+            seeds.push_back(measure::read_alters(in));
+        } catch (const std::exception& error) {
+            throw std::runtime_error(path + ": " + error.what());
+        }
+    }
+    return measure::applied_sigma(seeds, devices, options.texts("instance")) * 1e3;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     return measure::run_tool("offset_figures", [&] {
-        const measure::Options options(argc, argv, {"results", "nominal", "sigma-mv", "slicer-txt", "offsets-txt", "generator"});
+        const measure::Options options(argc, argv, {"results", "nominal", "alters", "netlist", "cell", "instance",
+                                                    "slicer-txt", "offsets-txt", "generator"});
         const auto results = read_all(options.texts("results"));
 
         // model inputs
@@ -62,6 +86,9 @@ int main(int argc, char** argv) {
         measure::print_figure("step_min_mv", summary.step_min_mv);
         measure::print_figure("seeds", summary.seeds);
         measure::print_figure("reach_beyond_window", summary.beyond);
-        measure::print_figure("vth_sigma_mv", options.number("sigma-mv"));
+        if (options.texts("alters").size() != static_cast<std::size_t>(summary.seeds))
+            throw std::runtime_error(std::to_string(options.texts("alters").size()) + " alter scripts for "
+                                     + std::to_string(summary.seeds) + " seeds");
+        measure::print_figure("vth_sigma_mv", applied_sigma_mv(options));
     });
 }
