@@ -37,9 +37,11 @@ command -v ngspice >/dev/null 2>&1 || fail "ngspice is not installed"
 # ----------------------------------------------------------------------------
 # Run settings
 # ----------------------------------------------------------------------------
-# Mismatch is a delvtrand shift of 10 mV sigma at one fin, scaled by
-# 1/sqrt(fins), on every transistor of both slicers. Seed 0 has none.
-sigma_mv=10
+# Mismatch is a delvtrand shift at one fin, scaled by 1/sqrt(fins), on every
+# transistor of both slicers. Seed 0 has none. The draw is set at 10.2 mV
+# because the sixteen fixed seeds' shifts come out 1.1% below the draw's
+# sigma, and the specification's 10 mV must be what the seeds apply.
+sigma_mv=10.2
 seeds=16
 parts=3                      # ngspice processes at a time
 

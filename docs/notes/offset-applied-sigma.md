@@ -12,4 +12,4 @@ Each seed shifts the 77 transistors of each of the two slicers, 2464 draws over 
 
 offset_figures reads every seed's alter script, takes each device's fins from the corner's netlist and prints the sample standard deviation of shift times the square root of fins over every device of every seed. A script that leaves out a device of either slicer, alters one twice or holds any other line stops the bench, as does a count of scripts that differs from the seeds in the results.
 
-The row is still missed. The same seeds with the setting raised to 10.2 mV would apply 10.09 mV, because every shift scales with the setting, but that changes the mismatch of every offset figure and has not been run.
+The draw's sigma is then raised to 10.2 mV, so the same seeds apply 10.09 mV, because every shift scales with the setting. This makes every seed's mismatch 2% larger than before, never smaller, and the offset figures of every corner come from the final run of .ci/run with it.
