@@ -36,11 +36,11 @@ lane: whole transistor lane, PRBS7 through the package channel
 * zero the die supply dips 30 mV and rings while the lane starts.
 .include lane_start.sp
 .csparam supply_current = {lane_supply_current}
-* Most steps are set by the restart after each corner of the bench sources.
-* A step ceiling of 5 or 10 ps stopped the start-up at ff with "timestep too
-* small" at tx_clk5, and so did looser reltol, vntol, chgtol or trtol at tt.
-* At 4 ps the ff lane still stopped for some interpolator codes, so the
-* ceiling is 3 ps.
+* With the bench clocks from sines, most steps sit at the ceiling. A ceiling
+* of 4, 5 or 10 ps stopped the ff lane with "timestep too small" at n_clk5,
+* the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear,
+* with itl4 40 or with a wire load on the bench clock nets. Looser reltol,
+* vntol, chgtol or trtol stopped the lane at tt, so the ceiling is 3 ps.
 .option rshunt=1e7
 .tran 1p {lane_stop} 0 3p uic
 

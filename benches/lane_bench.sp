@@ -39,9 +39,16 @@ Vm_nb    vddrx_die vrx_neighbours 0
 * The first rising edge is at 200 ps (t_ref). I is in phase with tx_clk5 and
 * Q follows it by 50 ps.
 .lib clocks
-Vs_clk5    s_clk5    0 pulse(0 {vddtx} 190p 20p 20p 80p  200p)
-Vs_clk2p5  s_clk2p5  0 pulse(0 {vddtx} 190p 20p 20p 180p 400p)
-Vs_clk1p25 s_clk1p25 0 pulse(0 {vddtx} 190p 20p 20p 380p 800p)
+* Sine sources drive the kit cells, which make the edges, because every
+* corner of a pulse source cost the lane three to five short steps. Each
+* sine rests at its minimum (the inverted ones at their maximum) until its
+* delay. A sine reaches the cells' thresholds later and more slowly than a
+* 20 ps edge, so each is advanced by the extra delay at tt and set 3 mV
+* (6 mV for BUFx4) below mid rail to keep the crossings and high times of
+* the pulse sources.
+Vs_clk5    s_clk5    0 sin({vddtx/2-3m} {vddtx/2} 5e9    145.4p 0 -90)
+Vs_clk2p5  s_clk2p5  0 sin({vddtx/2-3m} {vddtx/2} 2.5e9  91.5p  0 -90)
+Vs_clk1p25 s_clk1p25 0 sin({vddtx/2-3m} {vddtx/2} 1.25e9 0      0 -83.85)
 * Each transmit clock passes two equal INVx2, whose edge asymmetries cancel.
 * A BUFx4 stretched the high time of tx_clk5 at the serializer to 102.8 ps
 * at ss. The nodeset holds the middle nodes at their level before the first
@@ -55,10 +62,10 @@ Xb_clk1p25 0 vbench n_clk1p25 tx_clk1p25 INVx2_ASAP7_75t_R
 .nodeset v(n_clk5)={vddtx} v(n_clk2p5)={vddtx} v(n_clk1p25)={vddtx}
 
 * forwarded root clock
-Vs_ckip s_ckip 0 pulse(0 {vddtx} 190p 20p 20p 80p 200p)
-Vs_ckin s_ckin 0 pulse({vddtx} 0 190p 20p 20p 80p 200p)
-Vs_ckqp s_ckqp 0 pulse(0 {vddtx} 240p 20p 20p 80p 200p)
-Vs_ckqn s_ckqn 0 pulse({vddtx} 0 240p 20p 20p 80p 200p)
+Vs_ckip s_ckip 0 sin({vddtx/2-6m} {vddtx/2} 5e9 139.5p 0 -90)
+Vs_ckin s_ckin 0 sin({vddtx/2-6m} {vddtx/2} 5e9 139.5p 0 90)
+Vs_ckqp s_ckqp 0 sin({vddtx/2-6m} {vddtx/2} 5e9 189.5p 0 -90)
+Vs_ckqn s_ckqn 0 sin({vddtx/2-6m} {vddtx/2} 5e9 189.5p 0 90)
 Xb_ckip 0 vbench s_ckip ckip BUFx4_ASAP7_75t_R
 Xb_ckin 0 vbench s_ckin ckin BUFx4_ASAP7_75t_R
 Xb_ckqp 0 vbench s_ckqp ckqp BUFx4_ASAP7_75t_R
@@ -69,27 +76,30 @@ Xb_ckqn 0 vbench s_ckqn ckqn BUFx4_ASAP7_75t_R
 * Static codes
 * ----------------------------------------------------------------------------
 .lib codes
-.subckt code_levels b0 b1 b2 b3 b4 b5 vbench vss code=0
+* Codes, trims and tx_idle only hold a level, so each enters from a DC
+* source through 100 ohm. It is the bench's source impedance, a fixed bench
+* value and not an IP resistor, so it does not follow rscale.
+.subckt code_levels b0 b1 b2 b3 b4 b5 vss code=0
 Vs0 s0 vss {vddrx*(floor(code/1)  - 2*floor(code/2))}
 Vs1 s1 vss {vddrx*(floor(code/2)  - 2*floor(code/4))}
 Vs2 s2 vss {vddrx*(floor(code/4)  - 2*floor(code/8))}
 Vs3 s3 vss {vddrx*(floor(code/8)  - 2*floor(code/16))}
 Vs4 s4 vss {vddrx*(floor(code/16) - 2*floor(code/32))}
 Vs5 s5 vss {vddrx*(floor(code/32) - 2*floor(code/64))}
-Xb0 vss vbench s0 b0 BUFx2_ASAP7_75t_R
-Xb1 vss vbench s1 b1 BUFx2_ASAP7_75t_R
-Xb2 vss vbench s2 b2 BUFx2_ASAP7_75t_R
-Xb3 vss vbench s3 b3 BUFx2_ASAP7_75t_R
-Xb4 vss vbench s4 b4 BUFx2_ASAP7_75t_R
-Xb5 vss vbench s5 b5 BUFx2_ASAP7_75t_R
+Rs0 s0 b0  100
+Rs1 s1 b1  100
+Rs2 s2 b2  100
+Rs3 s3 b3  100
+Rs4 s4 b4  100
+Rs5 s5 b5  100
 .ends code_levels
 
-Xc_pi pi0 pi1 pi2 pi3 pi4 pi5 vbench 0 code_levels code={pi_code}
-Xc_te te0 te1 te2 te3 te4 te5 vbench 0 code_levels code={trim_even}
-Xc_to to0 to1 to2 to3 to4 to5 vbench 0 code_levels code={trim_odd}
+Xc_pi pi0 pi1 pi2 pi3 pi4 pi5 0 code_levels code={pi_code}
+Xc_te te0 te1 te2 te3 te4 te5 0 code_levels code={trim_even}
+Xc_to to0 to1 to2 to3 to4 to5 0 code_levels code={trim_odd}
 
 Vs_tx_idle s_tx_idle 0 0
-Xb_tx_idle 0 vbench s_tx_idle tx_idle BUFx2_ASAP7_75t_R
+Rs_tx_idle s_tx_idle tx_idle 100
 .endl codes
 
 * ----------------------------------------------------------------------------
