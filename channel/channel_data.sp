@@ -47,55 +47,46 @@ T_r  n12_r  ref  out_r  ref  z0=50  td={22p+skew}  rel=10
 * Series branch, 1 mm
 * ----------------------------------------------------------------------------
 * Rs/Ls pairs follow the internal impedance of a 6 um copper slab with
-* 1.36 ohm/mm at DC, so R rises as sqrt(f) above about 1 GHz. Lx keeps only
-* a third of the trace's external inductance in the ladder, so K is about
-* three times the trace's own inductive coupling.
+* 1.36 ohm/mm at DC, so R rises as sqrt(f) above about 1 GHz. They are
+* fitted from 0.1 to 30 GHz (R and L within 0.7%), and no pair is faster
+* than 30 GHz, to avoid time constants far below the lane's time step. Lx
+* holds a third of the trace's external inductance and the internal
+* inductance left above 30 GHz. K puts the trace's whole mutual inductance
+* on Lx, 34 pH to the next line and 8 pH between the outer lines.
 
 .subckt channel_data_series a_l a_v a_r b_l b_v b_r
 
 Rdc_l  a_l   s0_l  1.36
-Lx_l   s0_l  s1_l  100p
-Rs1_l  s1_l  s2_l  0.504
-Ls1_l  s1_l  s2_l  80.2p
-Rs2_l  s2_l  s3_l  3.53
-Ls2_l  s2_l  s3_l  140p
-Rs3_l  s3_l  s4_l  4.16
-Ls3_l  s3_l  s4_l  41.4p
-Rs4_l  s4_l  s5_l  7.75
-Ls4_l  s4_l  s5_l  19.3p
-Rs5_l  s5_l  b_l   45.8
-Ls5_l  s5_l  b_l   28.5p
+Lx_l   s0_l  s1_l  127p
+Rs1_l  s1_l  s2_l  0.718
+Ls1_l  s1_l  s2_l  95.7p
+Rs2_l  s2_l  s3_l  4.09
+Ls2_l  s2_l  s3_l  137p
+Rs3_l  s3_l  b_l   9.13
+Ls3_l  s3_l  b_l   48.4p
 
 Rdc_v  a_v   s0_v  1.36
-Lx_v   s0_v  s1_v  100p
-Rs1_v  s1_v  s2_v  0.504
-Ls1_v  s1_v  s2_v  80.2p
-Rs2_v  s2_v  s3_v  3.53
-Ls2_v  s2_v  s3_v  140p
-Rs3_v  s3_v  s4_v  4.16
-Ls3_v  s3_v  s4_v  41.4p
-Rs4_v  s4_v  s5_v  7.75
-Ls4_v  s4_v  s5_v  19.3p
-Rs5_v  s5_v  b_v   45.8
-Ls5_v  s5_v  b_v   28.5p
+Lx_v   s0_v  s1_v  127p
+Rs1_v  s1_v  s2_v  0.718
+Ls1_v  s1_v  s2_v  95.7p
+Rs2_v  s2_v  s3_v  4.09
+Ls2_v  s2_v  s3_v  137p
+Rs3_v  s3_v  b_v   9.13
+Ls3_v  s3_v  b_v   48.4p
 
 Rdc_r  a_r   s0_r  1.36
-Lx_r   s0_r  s1_r  100p
-Rs1_r  s1_r  s2_r  0.504
-Ls1_r  s1_r  s2_r  80.2p
-Rs2_r  s2_r  s3_r  3.53
-Ls2_r  s2_r  s3_r  140p
-Rs3_r  s3_r  s4_r  4.16
-Ls3_r  s3_r  s4_r  41.4p
-Rs4_r  s4_r  s5_r  7.75
-Ls4_r  s4_r  s5_r  19.3p
-Rs5_r  s5_r  b_r   45.8
-Ls5_r  s5_r  b_r   28.5p
+Lx_r   s0_r  s1_r  127p
+Rs1_r  s1_r  s2_r  0.718
+Ls1_r  s1_r  s2_r  95.7p
+Rs2_r  s2_r  s3_r  4.09
+Ls2_r  s2_r  s3_r  137p
+Rs3_r  s3_r  b_r   9.13
+Ls3_r  s3_r  b_r   48.4p
 
 * mutual inductance
-K_lv  Lx_l  Lx_v  0.34
-K_vr  Lx_v  Lx_r  0.34
-K_lr  Lx_l  Lx_r  0.08
+K_lv  Lx_l  Lx_v  0.268
+K_vr  Lx_v  Lx_r  0.268
+K_lr  Lx_l  Lx_r  0.063
 
 .ends channel_data_series
 
@@ -103,40 +94,35 @@ K_lr  Lx_l  Lx_r  0.08
 * Shunt branch, 1 mm times share
 * ----------------------------------------------------------------------------
 * 120 fF/mm to the reference in all, counting the coupling capacitance. The
-* Cd/Rd branches give a loss tangent of 0.012 from 0.1 to 100 GHz. The outer
-* lines see no capacitance to each other past the victim.
+* Cd/Rd branches give a loss tangent of about 0.012 from 0.1 to 30 GHz, and
+* none is faster than that. The outer lines see no capacitance to each
+* other past the victim.
 
 .subckt channel_data_shunt l v r ref params: share=1
 
-Cg_l   l     ref   {share*117.6f}
-Cd1_l  l     d1_l  {share*2.58f}
-Rd1_l  d1_l  ref   {308k/share}
-Cd2_l  l     d2_l  {share*2.04f}
-Rd2_l  d2_l  ref   {39.0k/share}
-Cd3_l  l     d3_l  {share*2.05f}
-Rd3_l  d3_l  ref   {3.87k/share}
-Cd4_l  l     d4_l  {share*2.59f}
-Rd4_l  d4_l  ref   {307/share}
+Cg_l   l     ref   {share*119.6f}
+Cd1_l  l     d1_l  {share*2.53f}
+Rd1_l  d1_l  ref   {332k/share}
+Cd2_l  l     d2_l  {share*2.11f}
+Rd2_l  d2_l  ref   {39.8k/share}
+Cd3_l  l     d3_l  {share*2.66f}
+Rd3_l  d3_l  ref   {2.51k/share}
 
-Cg_v   v     ref   {share*115.2f}
-Cd1_v  v     d1_v  {share*2.58f}
-Rd1_v  d1_v  ref   {308k/share}
-Cd2_v  v     d2_v  {share*2.04f}
-Rd2_v  d2_v  ref   {39.0k/share}
-Cd3_v  v     d3_v  {share*2.05f}
-Rd3_v  d3_v  ref   {3.87k/share}
-Cd4_v  v     d4_v  {share*2.59f}
-Rd4_v  d4_v  ref   {307/share}
+Cg_v   v     ref   {share*117.2f}
+Cd1_v  v     d1_v  {share*2.53f}
+Rd1_v  d1_v  ref   {332k/share}
+Cd2_v  v     d2_v  {share*2.11f}
+Rd2_v  d2_v  ref   {39.8k/share}
+Cd3_v  v     d3_v  {share*2.66f}
+Rd3_v  d3_v  ref   {2.51k/share}
 
-Cg_r   r     ref   {share*117.6f}
-Cd1_r  r     d1_r  {share*2.58f}
-Rd1_r  d1_r  ref   {308k/share}
-Cd2_r  r     d2_r  {share*2.04f}
-Rd2_r  d2_r  ref   {39.0k/share}
-Cd3_r  r     d3_r  {share*2.05f}
-Rd3_r  d3_r  ref   {3.87k/share}
-Cd4_r  r     d4_r  {share*2.59f}
-Rd4_r  d4_r  ref   {307/share}
+Cg_r   r     ref   {share*119.6f}
+Cd1_r  r     d1_r  {share*2.53f}
+Rd1_r  d1_r  ref   {332k/share}
+Cd2_r  r     d2_r  {share*2.11f}
+Rd2_r  d2_r  ref   {39.8k/share}
+Cd3_r  r     d3_r  {share*2.66f}
+Rd3_r  d3_r  ref   {2.51k/share}
 
 * coupling capacitance
 Cm_lv  l  v  {share*2.4f}

@@ -51,33 +51,25 @@ T_n  n12_n  ref  out_n  ref  z0=50  td=22p  rel=10
 .subckt channel_pair_series a_p a_n b_p b_n
 
 Rdc_p  a_p   s0_p  1.36
-Lx_p   s0_p  s1_p  100p
-Rs1_p  s1_p  s2_p  0.504
-Ls1_p  s1_p  s2_p  80.2p
-Rs2_p  s2_p  s3_p  3.53
-Ls2_p  s2_p  s3_p  140p
-Rs3_p  s3_p  s4_p  4.16
-Ls3_p  s3_p  s4_p  41.4p
-Rs4_p  s4_p  s5_p  7.75
-Ls4_p  s4_p  s5_p  19.3p
-Rs5_p  s5_p  b_p   45.8
-Ls5_p  s5_p  b_p   28.5p
+Lx_p   s0_p  s1_p  127p
+Rs1_p  s1_p  s2_p  0.718
+Ls1_p  s1_p  s2_p  95.7p
+Rs2_p  s2_p  s3_p  4.09
+Ls2_p  s2_p  s3_p  137p
+Rs3_p  s3_p  b_p   9.13
+Ls3_p  s3_p  b_p   48.4p
 
 Rdc_n  a_n   s0_n  1.36
-Lx_n   s0_n  s1_n  100p
-Rs1_n  s1_n  s2_n  0.504
-Ls1_n  s1_n  s2_n  80.2p
-Rs2_n  s2_n  s3_n  3.53
-Ls2_n  s2_n  s3_n  140p
-Rs3_n  s3_n  s4_n  4.16
-Ls3_n  s3_n  s4_n  41.4p
-Rs4_n  s4_n  s5_n  7.75
-Ls4_n  s4_n  s5_n  19.3p
-Rs5_n  s5_n  b_n   45.8
-Ls5_n  s5_n  b_n   28.5p
+Lx_n   s0_n  s1_n  127p
+Rs1_n  s1_n  s2_n  0.718
+Ls1_n  s1_n  s2_n  95.7p
+Rs2_n  s2_n  s3_n  4.09
+Ls2_n  s2_n  s3_n  137p
+Rs3_n  s3_n  b_n   9.13
+Ls3_n  s3_n  b_n   48.4p
 
 * mutual inductance
-K_pn  Lx_p  Lx_n  0.34
+K_pn  Lx_p  Lx_n  0.268
 
 .ends channel_pair_series
 
@@ -87,25 +79,21 @@ K_pn  Lx_p  Lx_n  0.34
 
 .subckt channel_pair_shunt p n ref params: share=1
 
-Cg_p   p     ref   {share*117.6f}
-Cd1_p  p     d1_p  {share*2.58f}
-Rd1_p  d1_p  ref   {308k/share}
-Cd2_p  p     d2_p  {share*2.04f}
-Rd2_p  d2_p  ref   {39.0k/share}
-Cd3_p  p     d3_p  {share*2.05f}
-Rd3_p  d3_p  ref   {3.87k/share}
-Cd4_p  p     d4_p  {share*2.59f}
-Rd4_p  d4_p  ref   {307/share}
+Cg_p   p     ref   {share*119.6f}
+Cd1_p  p     d1_p  {share*2.53f}
+Rd1_p  d1_p  ref   {332k/share}
+Cd2_p  p     d2_p  {share*2.11f}
+Rd2_p  d2_p  ref   {39.8k/share}
+Cd3_p  p     d3_p  {share*2.66f}
+Rd3_p  d3_p  ref   {2.51k/share}
 
-Cg_n   n     ref   {share*117.6f}
-Cd1_n  n     d1_n  {share*2.58f}
-Rd1_n  d1_n  ref   {308k/share}
-Cd2_n  n     d2_n  {share*2.04f}
-Rd2_n  d2_n  ref   {39.0k/share}
-Cd3_n  n     d3_n  {share*2.05f}
-Rd3_n  d3_n  ref   {3.87k/share}
-Cd4_n  n     d4_n  {share*2.59f}
-Rd4_n  d4_n  ref   {307/share}
+Cg_n   n     ref   {share*119.6f}
+Cd1_n  n     d1_n  {share*2.53f}
+Rd1_n  d1_n  ref   {332k/share}
+Cd2_n  n     d2_n  {share*2.11f}
+Rd2_n  d2_n  ref   {39.8k/share}
+Cd3_n  n     d3_n  {share*2.66f}
+Rd3_n  d3_n  ref   {2.51k/share}
 
 * coupling capacitance
 Cm_pn  p  n  {share*2.4f}
