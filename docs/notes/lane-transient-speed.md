@@ -103,3 +103,99 @@ The lane bench was run with the codes given by hand (LANE_CODE), because the mod
 
 The lane bench alone takes about 15 CPU minutes a corner with the 4 ps ceiling, and with the model's block runs in front of it a corner costs about 27 CPU minutes, so the lane bench's limit is still missed.
 
+## 7. Sine bench clocks, resistor-fed codes and a refitted channel
+
+A rerun of the lane at tt on this machine (pi_code 34, trims 31 and 31, 3 ps ceiling) cost 5.2 CPU seconds a compared bit. The three changes below were each run over the whole length of the lane at tt against it, with the same codes, stop time and measurements (`LANE_CODE=34 LANE_TRIM_EVEN=31 LANE_TRIM_ODD=31`, `--at wire_scale=1`). The lane's CPU time was read from the ngspice process every 5 s, the bench's from its cpu_minutes figure, and the time points are the rows of lane_wave.txt.
+
+### 7.1 Bench clocks from sine sources
+
+The pulse sources of tx_clk5, tx_clk2p5, tx_clk1p25 and the forwarded I and Q clocks were replaced by sine sources of the same frequency, which feed the same kit cells (two INVx2 for each transmit clock, BUFx4 for I and Q). A sine crosses the cells' thresholds more slowly than a 20 ps edge, so each sine was advanced by the extra delay measured at tt (4.6 ps for tx_clk5, 8.5 ps for tx_clk2p5, 13.7 ps for tx_clk1p25 and 10.5 ps for I and Q) and set 3 mV (INVx2) or 6 mV (BUFx4) below mid rail to keep the high times.
+
+The kit cells' outputs were measured in a deck of the clocks with their real loads (the transmit lane and both forwarded clock drivers), from the second edge on. The table gives the 20-80% edges, the first rising crossing at half supply and the high time. Q stays 50.0 ps after I at every corner in both versions, and the inverted clocks match their true ones within 0.1 ps.
+
+| Corner | Clock | 20-80% rise and fall, pulse | 20-80% rise and fall, sine | First rise, pulse | First rise, sine | High time, pulse | High time, sine |
+|---|---|---|---|---|---|---|---|
+| tt | tx_clk5    | 1.88, 1.73 ps | 2.42, 2.39 ps | 207.82 ps | 207.80 ps | 100.48 ps | 100.49 ps |
+| tt | tx_clk2p5  | 1.88, 1.72 ps | 3.04, 3.10 ps | 207.82 ps | 207.86 ps | 200.48 ps | 200.46 ps |
+| tt | tx_clk1p25 | 1.87, 1.72 ps | 4.06, 4.11 ps | 207.83 ps | 207.92 ps | 400.48 ps | 400.31 ps |
+| tt | I (ckip)   | 3.99, 4.02 ps | 4.87, 4.96 ps | 216.01 ps | 216.02 ps | 101.40 ps | 101.30 ps |
+| ss | tx_clk5    | 2.32, 2.09 ps | 3.09, 3.02 ps | 209.27 ps | 210.18 ps | 100.46 ps | 99.50 ps |
+| ss | tx_clk2p5  | 2.31, 2.08 ps | 3.93, 3.81 ps | 209.27 ps | 211.29 ps | 200.45 ps | 198.06 ps |
+| ss | tx_clk1p25 | 2.30, 2.07 ps | 5.17, 4.99 ps | 209.28 ps | 213.20 ps | 400.45 ps | 395.11 ps |
+| ss | I (ckip)   | 5.42, 5.62 ps | 6.45, 6.57 ps | 218.86 ps | 220.08 ps | 102.71 ps | 101.67 ps |
+| ff | tx_clk5    | 1.58, 1.60 ps | 1.99, 2.02 ps | 206.61 ps | 205.54 ps | 100.51 ps | 100.95 ps |
+| ff | tx_clk2p5  | 1.58, 1.60 ps | 2.63, 2.61 ps | 206.61 ps | 204.47 ps | 200.50 ps | 201.68 ps |
+| ff | tx_clk1p25 | 1.57, 1.59 ps | 3.39, 3.44 ps | 206.62 ps | 202.71 ps | 400.50 ps | 403.21 ps |
+| ff | I (ckip)   | 3.21, 3.22 ps | 4.07, 4.15 ps | 214.03 ps | 212.51 ps | 100.80 ps | 101.06 ps |
+
+The kit cells' edges are 1.6 to 6.6 ps (20-80%) with either source, far faster than the 20 ps of the old source edges, because the cells drive only small gate loads. With the sines they are up to 2.3 times slower and still below 7 ps. At tt the crossings and high times agree within 0.2 ps. At ss and ff the slow sine of tx_clk1p25 meets the cells' shifted thresholds up to 3.9 ps early or late, and tx_clk5's high time moves by up to 1 ps, because a threshold that moves by a few millivolts moves the crossing of a 1.25 GHz sine by about 0.4 ps a millivolt.
+
+### 7.2 Codes and trims through resistors
+
+The interpolator code, both trims and tx_idle came from a DC source each behind a kit BUFx2. They now enter through 100 ohm of bench source impedance, as in the return-loss deck, which removes 19 buffers (76 transistors). The divider reset stays behind its BUFx2, because it is an edge.
+
+### 7.3 Channel refit
+
+The skin branches of each 1 mm series section were refitted from 0.1 to 30 GHz to the earlier five-branch model, with three branches (corners at 1.2, 4.8 and 30 GHz) in place of five (the dropped ones had corners at 64 and 256 GHz). The external inductance Lx rose from 100 to 127 pH to keep the inductance left above 30 GHz, and K fell to keep 34 pH of mutual inductance. The dielectric branches were refitted alike with three branches (0.19, 1.9 and 24 GHz) in place of four (the dropped one was at 200 GHz), and their capacitance at high frequency went to Cg. Over 0.1 to 30 GHz the series R and L are within 0.7% of the earlier model, the shunt C within 0.12% and the shunt G within 2.4%. The fit took fixed corner frequencies from a log grid and solved the branch values by linear least squares on the relative error of the real and imaginary parts. The clock pairs take the same values.
+
+The channel bench at tt gave the figures below.
+
+| Figure | Five skin and four dielectric branches | Three and three |
+|---|---|---|
+| loss_db | 5.1461 | 5.1448 |
+| fext_left_db, fext_right_db | -24.516 | -24.520 |
+| next_left_db | -27.437 | -27.439 |
+| delay_5g_ps | 79.79 | 79.90 |
+| pulse_error_pct | 0.0132 | 0.0137 |
+
+### 7.4 Lane runs at tt
+
+Each run takes the change above it as well. The received words of every run were identical to the reference's.
+
+| Figure | Reference (pulse clocks) | Sine clocks | and codes through resistors | and channel refit |
+|---|---|---|---|---|
+| Bits compared, errors | 264, 0 | 264, 0 | 264, 0 | 264, 0 |
+| Eye height at the preamp output | 239.73 mV | 239.75 mV | 239.76 mV | 239.82 mV |
+| Eye width | 0.9388 UI | 0.9394 UI | 0.9394 UI | 0.9395 UI |
+| Eye width at the slicer threshold | 0.9359 UI | 0.9368 UI | 0.9368 UI | 0.9371 UI |
+| Even and odd clock phase | 128.29 ps, 27.26 ps | 128.49 ps, 27.46 ps | 128.49 ps, 27.46 ps | 128.61 ps, 27.58 ps |
+| Centring error (clock edges alone) | 0.1842 UI | 0.1849 UI | 0.1848 UI | 0.1841 UI |
+| Ripple at the die | 31.23 mVpp | 31.23 mVpp | 31.23 mVpp | 31.23 mVpp |
+| Energy | 0.6098 pJ/bit | 0.6095 pJ/bit | 0.6095 pJ/bit | 0.6094 pJ/bit |
+| Time points | 14962 | 11651 | 11647 | 11626 |
+| Lane transient CPU | about 1380 s | about 1145 s | about 1150 s | about 1090 s |
+| CPU seconds a compared bit | 5.2 | 4.3 | 4.4 | 4.1 |
+| Lane bench, CPU minutes | 24.2 | 19.8 | 20.4 | 19.2 |
+
+The sine clocks took 22% of the time points away. After them 76% of the steps between 3.5 ns and the end sat at the 3 ps ceiling, against 38% before, so the ceiling and not the source corners now sets the step count. The codes through resistors and the channel refit changed the time points by less than 0.2%, and their CPU time lies within the spread of the shared machine.
+
+### 7.5 Lane runs at ss and ff
+
+The same deck (sine clocks, codes through resistors, refitted channel, 3 ps ceiling) was run over the whole length at ss and ff with the codes that the last release trained there. Both ran through.
+
+| Figure | ss (pi_code 28, trims 32 and 31) | ff (pi_code 40, trims 31 and 31) |
+|---|---|---|
+| Bits compared, errors | 256, 0 | 264, 0 |
+| Eye height at the preamp output | 237.46 mV | 253.00 mV |
+| Eye width | 0.7678 UI | 0.9509 UI |
+| Ripple at the die | 31.07 mVpp | 31.15 mVpp |
+| Time points | 11655 | 11643 |
+| Lane transient CPU | about 1065 s | about 1245 s |
+| CPU seconds a compared bit | 4.2 | 4.7 |
+| Lane bench, CPU minutes | 18.4 | 21.9 |
+
+## 8. Step ceiling with sine bench clocks
+
+With the sine clocks, resistor-fed codes and refitted channel, larger ceilings were tried on the first 6 ns of the ff lane with the codes trained there in the last release (pi_code 40, trims 31 and 31), the corner where the ceiling failed before. Every failure was "timestep too small" at n_clk5, the middle node of the tx_clk5 inverter pair, within 25 ps of an edge of tx_clk5. itl4 40 failed at the same instant as the plain run, so Newton's iteration limit is not the cause.
+
+| Run | Setting at ff | Result in 6 ns |
+|---|---|---|
+| ff-s10 | ceiling 10 ps | timestep too small at 0.42 ns (n_clk5) |
+| ff-s10i | ceiling 10 ps, itl4 40 | timestep too small at 0.42 ns (n_clk5) |
+| ff-s10g | ceiling 10 ps, gear | timestep too small at 0.83 ns (n_clk5) |
+| ff-s10w | ceiling 10 ps, 0.15 fF wire load on n_clk*, tx_clk* | timestep too small at 0.41 ns (n_clk5) |
+| ff-s5 | ceiling 5 ps | timestep too small at 1.40 ns (n_clk5) |
+| ff-s4 | ceiling 4 ps | timestep too small at 5.43 ns (n_clk5) |
+| ff-s3 | ceiling 3 ps | runs, 2344 time points |
+
+The ceiling therefore stays at 3 ps, and the lane transient at tt costs about 4.1 CPU seconds a compared bit against the 1.5 of the budget. Nearly every step now sits at the ceiling, so the lane can only become much faster once the kit inverters' edges at the transmit clocks no longer stop a larger step.
