@@ -14,11 +14,17 @@
 * wire loads), so the parasitics keep the binary weighting.
 * Each cell drives its own switch gate, because the node's edge couples into
 * that gate and both sides must see the same driver.
+* The idle net gets its DC level from its own pull-up, an slvt device held
+* off, whose leakage of about 1 nA is ten times the switch's and holds the
+* net at vdd. The kit draws every gate at 20 nm, and an on device that short
+* has about 8 kohm a fin, so even a stack of forty would recharge the net
+* within about 160 ps, close to a decision, and weaken the series trim.
 
 .subckt rx_slicer_trim node bit vdd vss weight=1 unit=0.3f
 Mgp    gate bit  vdd  vdd pmos_lvt l=20n nfin=1 m={weight}    $ one fin a unit
 Mgn    gate bit  vss  vss nmos_lvt l=20n nfin=1 m={weight}    $ one fin a unit
 Msw    far  gate vdd  vdd pmos_lvt l=20n nfin=1 m={weight}    $ one fin a unit
+Mpu    far  vdd  vdd  vdd pmos_slvt l=20n nfin=1 m={weight}   $ one fin a unit: leakage only, idle net's DC path
 Cs     node far  {weight*unit*cscale}
 Cw_far far  vss  {weight*0.15f*wire_scale*cscale}
 Cw_gt  gate vss  {weight*0.15f*wire_scale*cscale}
