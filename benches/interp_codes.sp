@@ -66,7 +66,6 @@ Cw_se   se   0  {0.15f*wire_scale*cscale}
 Cw_so   so   0  {0.15f*wire_scale*cscale}
 
 * The slicers' SR latches are bistable with the clock low.
-.option rshunt=1e7
 .nodeset v(se)=0 v(seb)=0.6 v(so)=0 v(sob)=0.6
 
 .control

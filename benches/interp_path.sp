@@ -78,8 +78,6 @@ Xrxc  pi_ip pi_in pi_qp pi_qn low low low low low low clk clkb nbias vrx vrx 0 r
 Cclk   clk   0  {6f*cscale}
 Cclkb  clkb  0  {6f*cscale}
 
-.option rshunt=1e7
-
 .control
 set num_threads=1
 set wr_singlescale
