@@ -25,7 +25,6 @@ clock_ripple: forwarded clock path to the slicer clock with 510 MHz receiver sup
 * the package does not ring when the ripple source starts.
 .include clock_ripple_start.sp
 .csparam inductor_current = {inductor_current}
-.option rshunt=1e7
 .tran 1p {ripple_stop} 0 {ripple_step_max} uic
 
 .save v(clk) v(clkb) v(vddrx_die) v(ia8p) v(ia8n) v(qa8p) v(qa8n) v(xrxc.pip) v(xrxc.pin)

@@ -19,7 +19,6 @@ clock_ripple_op: operating point of the clock path for the ripple run
 .lib clock_ripple_bench.sp loads
 
 * The slicers' SR latches are bistable with the clock low.
-.option rshunt=1e7
 .nodeset v(se)=0 v(seb)=0.6 v(so)=0 v(sob)=0.6
 
 .control
