@@ -48,8 +48,9 @@ T_r  n12_r  ref  out_r  ref  z0=50  td={22p+skew}  rel=10
 * ----------------------------------------------------------------------------
 * Rs/Ls pairs follow the internal impedance of a 6 um copper slab with
 * 1.36 ohm/mm at DC, so R rises as sqrt(f) above about 1 GHz. They are
-* fitted from 0.1 to 30 GHz (R and L within 0.7%), and no pair is faster
-* than 30 GHz, to avoid time constants far below the lane's time step. Lx
+* fitted from 0.1 to 30 GHz by tools/channel_refit.py (R and L within
+* 0.7%), and no pair is faster than 30 GHz, to avoid time constants far
+* below the lane's time step. Lx
 * holds a third of the trace's external inductance and the internal
 * inductance left above 30 GHz. K puts the trace's whole mutual inductance
 * on Lx, 34 pH to the next line and 8 pH between the outer lines.
@@ -94,7 +95,8 @@ K_lr  Lx_l  Lx_r  0.063
 * Shunt branch, 1 mm times share
 * ----------------------------------------------------------------------------
 * 120 fF/mm to the reference in all, counting the coupling capacitance. The
-* Cd/Rd branches give a loss tangent of about 0.012 from 0.1 to 30 GHz, and
+* Cd/Rd branches (tools/channel_refit.py) give a loss tangent of about
+* 0.012 from 0.1 to 30 GHz, and
 * none is faster than that. The outer lines see no capacitance to each
 * other past the victim.
 
