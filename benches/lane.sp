@@ -41,6 +41,7 @@ lane: whole transistor lane, PRBS7 through the package channel
 * small" at tx_clk5, and so did looser reltol, vntol, chgtol or trtol at tt.
 * At 4 ps the ff lane still stopped for some interpolator codes, so the
 * ceiling is 3 ps.
+.option rshunt=1e7
 .tran 1p {lane_stop} 0 3p uic
 
 .save v(prep) v(pren) v(clk) v(clkb) v(rx_clk1p25)

@@ -30,8 +30,10 @@ Xbias nbias vrx_bias 0 bias
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
-* The SR latches behind the slicers are bistable while their clock is low,
-* so a nodeset starts them in one state.
+* 10 Mohm from every node to ground lets Newton settle nodes that are held
+* only by off devices. The SR latches behind the slicers are bistable while
+* their clock is low, so a nodeset starts them in one state.
+.option rshunt=1e7
 .nodeset v(xrxd.even)=0 v(xrxd.evenb)={vddrx} v(xrxd.odd)=0 v(xrxd.oddb)={vddrx}
 
 .control

@@ -76,6 +76,7 @@ Rs_pad  s_pad  rxpad  50
 * A 2 ps ceiling stopped at ff with a time step too small at ip, after the
 * chain's third stage grew; 2.5 ps ran through and moved no code by more than
 * 0.23 ps at tt and ss on the chain before it.
+.option rshunt=1e7
 .tran 1p {t_stop} 0 2.5p
 
 .control

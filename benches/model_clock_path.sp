@@ -80,6 +80,7 @@ Xrxc  ia8p ia8n qa8p qa8n pi0 pi1 pi2 pi3 pi4 pi5 clk clkb nbias vddrx_die vddrx
 Cl_clk  clk  0 {6f*cscale}
 Cl_clkb clkb 0 {6f*cscale}
 
+.option rshunt=1e7
 .tran 1p {t_stop} 0 2p
 
 .control
