@@ -14,9 +14,19 @@ Each unit of rx_slicer_trim now carries its own pull-up from the idle net to vdd
 
 The pull-up is a leaker rather than a long-channel device that is on. The kit's netlists draw every transistor at 20 nm, and the model cards carry one length with no length bins. A one-fin PMOS that is on has about 8 kohm at a small drain voltage, so even forty in series would recharge the idle net (about 0.5 fF with the series unit) within about 160 ps, close to the slicer's decision time, and would load the integrating node as if the bit were high. A diode-connected PMOS was also measured and rejected: at 0.25 V below vdd, which the idle net reaches while the node falls, it carries 0.7 uA, enough to move the net by tens of millivolts within a decision.
 
-The interp decks (interp_path.sp, interp_codes.sp) and the clock_ripple decks no longer set rshunt. The interp bench runs through without it at tt and ff, and the clock_ripple bench at ss.
+The interp decks (interp_path.sp, interp_codes.sp) and the clock_ripple decks no longer set rshunt. The interp bench runs through without it at tt, ss and ff, and the clock_ripple bench at ss. The table below compares their figures with the last release (interp with wire_scale = 1).
 
-The lane and model decks and the clk_chain testbench still set it, so the idle nets in those decks are still pulled low (section 6).
+| Figure | Release | Without rshunt |
+|---|---|---|
+| Interpolator step, tt | 4.11 ps | 4.23 ps |
+| Interpolator step, ss | 5.59 ps | 6.08 ps |
+| Interpolator step, ff | 7.22 ps | 6.71 ps |
+| Interpolator reversals, tt, ss and ff | 0 | 0 |
+| Ripple jitter at ss, worst of eight codes | 3.58 ps | 3.43 ps |
+
+The shunts drew up to 70 nA a node, and without them the steps move by up to 0.5 ps. Which node causes the change was not tested. The step at ss and ff was open before and stays open.
+
+The lane and model decks and the clk_chain testbench still set it, so the idle nets in those decks are still pulled toward ground, the pull-up being several times weaker than the shunt (section 6).
 
 ## 6. Decks that still need rshunt
 
