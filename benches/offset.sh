@@ -138,9 +138,11 @@ if [ "$mode" = model ]; then
     # Without mismatch both slicers sit on the same threshold, and clocked
     # together they split on a probe that falls on it, so the window at code
     # 32 is centred off zero.
+    # The seeds' code-32 window is 16 mV each way, because seed 2's odd
+    # slicer sits at -8.75 mV with the trim's pull-ups in the netlist.
     plan nominal 0 1 0.3 40 0 0 6 5 5 4
-    plan seeds_a 1 4 0 10 0 0 5 0 0 0
-    plan seeds_b 5 4 0 10 0 0 5 0 0 0
+    plan seeds_a 1 4 0 16 0 0 7 0 0 0
+    plan seeds_b 5 4 0 16 0 0 7 0 0 0
     run nominal seeds_a seeds_b
     "$bin/offset_figures" --results seeds_a/offset.log --results seeds_b/offset.log --nominal nominal/offset.log \
         --generator "benches/offset.sh --model-inputs at ${SIGNOFF_CORNER:-tt}" \
