@@ -197,7 +197,7 @@ The interp bench (benches/interp.sh) runs the shared clock path from the bench c
 
 On the former stage, two periods at every code in place of one (a run by hand, 30 ns of transient) gave a largest step of 3.75 ps at tt and 6.78 ps at ss, so part of the bench's figure is the converter's settling after a multi-bit code change.
 
-Two planted circuit faults aim at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and tests/faults/chain_spine_buffer_scale.patch builds the chain's third stage at two units in place of seven. Both are caught by interp_step_typical at tt on this release's interpolator: the unit fault gives 7.23 ps and the chain fault 6.15 ps with the far-tap swing at 377 mVppd (interp bench on patched copies, by hand); the faults check of .ci/run reruns both. The chain fault also moves the clock latency that the model takes.
+One planted circuit fault aims at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and interp_step_typical catches it at tt (7.23 ps on the former release's interpolator, interp bench on a patched copy by hand); the faults check of .ci/run reruns it. The second circuit fault, tests/faults/term_pullup_value.patch, sets the data pad's pull-up termination at 200 ohm, which puts the idle pad beyond the trim's reach, and the model bench's trained_lanes row catches it (section 10).
 
 The step limit of 4.5 ps holds at tt but not at ss or ff. The former stage, with full-density tails and sizes fitted at tt alone, gave 4.31, 6.71 and 8.04 ps. At ss its pairs hardly switched and its tails ran in triode, so the first and last units of a quadrant moved the phase most, while at ff the pairs switched hard and the steps peaked mid-quadrant. With half-density tails and sizes fitted at all three corners the steps fell to 4.11, 5.59 and 7.22 ps. At ss the largest steps fall on codes 2, 12 and 14 of each quadrant, which read 3 to 4 ps late one period after a change of two or three code bits whatever the sizes, and at ff on units 5 to 8. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md and clk_interp-corner-law.md.
 
@@ -244,7 +244,7 @@ The error comes from clk_c2c's own devices. Duty-cycle loops that compare the tw
 
 The trim loads the slicer's integrating node xp with the code and xn with its complement, through series-capacitor units of 0.3 fF written once as the cell rx_slicer_trim, so the two nodes always carry 64 units between them and code 32 balances them. A higher code raises the threshold. The StrongARM's input pair and tail are 16 fins.
 
-The offset bench (benches/offset.sh) applies a delvtrand shift of 10 mV sigma at one fin, scaled by 1/sqrt(fins), to all 77 transistors of each slicer for 16 fixed seeds. Both slicers sit behind the real preamp and termination. Each seed runs one transient in which the slicers are clocked at 5 GHz and one decision is read every cycle. The calibration's binary search takes one decision a step, and a bisection of the input then gives the residual offset, at the code found. Bisections at codes 0, 31, 32 and 63 give the reach and the steps. Every figure is referred to the preamp input. The figures below come from the offset bench of .ci/run.
+The offset bench (benches/offset.sh) applies a delvtrand shift at one fin, scaled by 1/sqrt(fins), to all 91 transistors of each slicer for 16 fixed seeds. The draw is set at 10.2 mV, because the sixteen seeds' shifts come out 1.1% below the draw, and the bench prints the sigma that the seeds' alter scripts apply (vth_sigma_mv, at least 10 mV). Both slicers sit behind the real preamp and termination. Each seed runs one transient in which the slicers are clocked at 5 GHz and one decision is read every cycle. The calibration's binary search takes one decision a step, and a bisection of the input then gives the residual offset, at the code found. Bisections at codes 0, 31, 32 and 63 give the reach and the steps. Every figure is referred to the preamp input. The figures below come from the offset bench of .ci/run.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -285,7 +285,7 @@ Each bit's sample is the superposition of the three pulses at the sampling insta
 | Victim's eye height at the preamp output | | 235.2 mV | 236.1 mV | 249.6 mV | 236.2 mV |
 | The same without the ripple at the preamp input | | 237.5 mV | 241.0 mV | 251.7 mV | 238.4 mV |
 
-Each model bench trained 921,088 bits on the logic (1,731,840 where the eye search needs its second sweep) and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3), which is the mismatch figure at every corner in this release. The model bench and the lane bench share one set of block runs at each corner (build/model_store, keyed by a hash of every input), so whichever reaches a corner first makes them.
+Each model bench trained 921,088 bits on the logic (1,731,840 where the eye search needs its second sweep) and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3), which is the mismatch figure at every corner in this release. The model bench and the lane bench each make their own block runs, and neither reads what the other wrote.
 
 The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh, the model on the inputs of the tt lane run of .ci/run). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
 
@@ -358,7 +358,7 @@ The final .ci/run of this release ran on a clean clone of the commit that added 
 
 Every bench cost more CPU time than in the two runs before, on the same decks. The machine itself was slower at the time: the interp bench's path deck, run by hand with the same four or five ngspice processes on the machine, took 49.5 CPU seconds an hour before this run and 58.4 seconds during it (docs/notes/ci-run-time.md). Four benches at a time keep the ngspice processes near the core count (a deck's CPU time grew by about a fifth with twelve processes on eight cores), but on this run the machine's own speed moved the total more than that, and the wall time grew from 43.7 and 50.3 minutes to 61.7. The 200 CPU minutes of the budget are therefore not held, and the lane bench (20 to 30 minutes of wall time) would pass a third of its 75-minute time-out on a machine half as fast. This is listed in signoff/pending.
 
-The model and lane benches share one set of block runs at each corner (build/model_store, keyed by a hash of the netlists, corner, scripts and tools). Whichever bench reaches a corner first makes them and the other copies them, which saves about 7 CPU minutes a corner. The lane's whole-lane transient runs at a 3 ps step ceiling, because at 4 ps the ff lane stopped with a time step too small for some interpolator codes (docs/notes/ci-run-time.md).
+The model and lane benches share nothing: each makes its own block runs and model at its corner, so the lane bench's figure holds its model steps. The lane's whole-lane transient runs at a 3 ps step ceiling, because at 4, 5 and 10 ps the ff lane stopped with a time step too small at the middle node of the tx_clk5 inverter pair (docs/notes/lane-transient-speed.md).
 
 Single runs by hand on this release: return_loss 0.1 CPU minutes a corner, rx_preamp_ac 0.3, rx_demux 3 to 4, the tx_serializer design bench 1.7, the clk_chain design bench about 4, make clock-mismatch 12 to 17 CPU minutes a seed with the code sweep (nine ngspice processes on eight cores), and make crossed-corners 28 to 32 CPU minutes a corner.
 
