@@ -78,7 +78,7 @@ The data channel of the lane under test is 35 ps longer than the clock pairs. Th
 
 ## 5. Whole lane on transistors
 
-The lane bench (benches/lane.sh with the plain deck benches/lane.sp) first runs the model bench's steps at its corner: the short block runs that give the model its inputs (section 10), then the model, which trains sixteen lanes and a victim lane under the transistor lane's own conditions with the Verilated training logic. It then runs the whole transistor lane with the interpolator and trim codes that the logic found for the victim: PRBS7 on the victim, PRBS9 and PRBS11 on the neighbours behind 50 ohm with 20 ps edges, the bench clocks and data through kit buffers, the data channel 35 ps longer than the clock pairs, and 510 MHz ripple on VDDRX through the package model. The received words are compared bit for bit after 3.5 ns (35 bits) of settling.
+The lane bench (benches/lane.sh with the plain deck benches/lane.sp) first runs the model bench's steps at its corner: the short block runs that give the model its inputs (section 10), then the model, which trains sixteen lanes and a victim lane under the transistor lane's own conditions with the Verilated training logic. It then runs the whole transistor lane with the interpolator and trim codes that the logic found for the victim: PRBS7 on the victim, PRBS9 and PRBS11 on the neighbours behind 50 ohm with 20 ps edges, launched at the phase against the victim that the model found to leave the least headroom (neighbour_phase_ps), the bench clocks from sine sources through kit cells, the data through kit buffers, the static codes through 100 ohm, the data channel 35 ps longer than the clock pairs, and 510 MHz ripple on VDDRX through the package model. The received words are compared bit for bit after 3.5 ns (35 bits) of settling.
 
 The figures below come from the whole run of .ci/run on this release (`signoff run signoff/lane.toml`, bench lane, on the schematic). Each corner compared 256 to 264 bits, so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient.
 
@@ -100,13 +100,13 @@ The figures below come from the whole run of .ci/run on this release (`signoff r
 
 The centring error is the distance from each slicer's sampling instant (its clock edge plus the slicer's own sampling delay, measured in the model's block runs) to the centre of the transistor eye at the preamp output, the worse of the two slicers. The model error compares the model's eye height at the preamp output with the transistor lane's, with and without the supply ripple that reaches the preamp input.
 
-The lane reads its eye height at the model's sampling instant. Against the previous release's final run, that instant moved from 149.7 to 140.5 ps at tt, and the eye height read there rose from 211.9 to 239.7 mV (ss 210.7 to 237.5 mV) while the model's stayed at 235 to 237 mV, so the model error fell from 11.6% to 1.9% at tt. The instant moved with the model's new clock run (section 10) and the transmit clocks' new drive (section 7), and the two effects were not separated.
+The eye is read at the best phase of the transistor waveform (eye_measure searches 200 phases over the UI and a bit offset of up to 12 UI), not at the model's sampling instant, so the centring error is judged on its own row. The eye at the preamp input is read in the same way on the pad against the termination's reference (v(rxpad) minus v(xrxd.ref)). The model sweeps the neighbours' launch over a UI in eight steps of 12.5 ps and takes the phase that leaves less headroom against the eye height or the eye width limit (section 10). Before this release the neighbours ran at one fixed phase, 0 ps.
 
 The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye_tt.png (tools/plots.sh, from the tt lane run of .ci/run, which `make lane` repeats).
 
 ### 5.1 Start-up and transient
 
-The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The transient runs with a step ceiling of 4 ps. Against the former 2 ps ceiling, at tt on the same netlist and codes, it gave the same received words and an eye 216.62 mV tall against 216.65 mV, in 826 CPU seconds against 1028. A 10 ps ceiling stopped with a time step too small at ff. The attempts are recorded in docs/notes/lane-transient-speed.md.
+The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The bench clocks come from sine sources of the same frequency and phase into the same kit cells (two INVx2 a transmit clock, a BUFx4 a forwarded clock line), so the kit cells make the edges and the sources add no corners of their own. At the kit cells' outputs the edges measure 2.0 to 6.6 ps (20 to 80%) at tt, ss and ff, against 1.6 to 5.6 ps behind the 20 ps pulses before, so the IP sees the kit cells' own edges and not the 20 ps edges that the specification gives the bench clocks (listed in signoff/pending). At tt the sine clocks, the codes through resistors and the refitted channel gave the same received words as the former deck and an eye of 239.82 against 239.73 mV, with 22% fewer time points and 4.1 against 5.2 CPU seconds a compared bit (runs by hand on fixed codes, docs/notes/lane-transient-speed.md). The transient runs with a step ceiling of 3 ps. A ceiling of 4, 5 or 10 ps stopped the ff lane with a time step too small at the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear, a larger Newton iteration limit, a wire load on the bench clock nets or a looser charge tolerance.
 
 ### 5.2 Supplies apart
 
