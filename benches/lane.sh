@@ -93,7 +93,7 @@ if [ "$mode" = model ]; then
     awk 'NF && !($2 == "=" && NF == 3) { print "lane: unparsed model line: " $0 > "/dev/stderr"; bad = 1 }
          END { exit bad }' "$run/model.txt" || fail "model printed a line that is not a figure"
     cat "$run/model.txt"
-    exit 0
+    return 0
 fi
 
 for tool in lane_sources eye_measure sample_bits bit_compare ripple energy clock_edges; do

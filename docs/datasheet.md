@@ -84,19 +84,22 @@ The figures below come from the whole run of .ci/run on this release (`signoff r
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Bit errors | 0 | 0 | 0 | 0 | 0 |
-| Bits compared | at least 254 | 264 | 256 | 264 | 256 |
-| Eye height at the preamp output | at least 45 mVppd | 239.7 mV | 237.5 mV | 255.6 mV | 243.8 mV |
-| Eye width at the preamp output | at least 0.55 UI | 0.939 UI | 0.766 UI | 0.947 UI | 0.931 UI |
-| Eye width at the slicers' own thresholds | | 0.932 UI | 0.752 UI | 0.940 UI | 0.926 UI |
-| Centring error of the trained code | at most 0.1 UI | 0.059 UI | 0.081 UI | 0.028 UI | 0.055 UI |
-| Model error on eye height | at most 20% | 1.9% | 0.6% | 2.4% | 3.1% |
-| Model error without the ripple at the preamp input | | 0.9% | 1.5% | 1.5% | 2.2% |
-| Interpolator code, trim codes even and odd (from the logic on the model) | | 34, 31, 31 | 28, 32, 31 | 40, 31, 31 | 25, 31, 31 |
-| Slicer sampling delay, even and odd | | 12.3, 12.5 ps | 17.3, 19.2 ps | 7.9, 7.6 ps | 12.8, 14.4 ps |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 mVpp | 31.1 mVpp | 31.2 mVpp | 31.2 mVpp |
-| Raw ripple, peak-to-peak | | 38.4 mVpp | 37.1 mVpp | 39.0 mVpp | 38.3 mVpp |
-| Energy | at most 2.1 pJ/bit | 0.610 pJ/bit | 0.494 pJ/bit | 0.777 pJ/bit | 0.619 pJ/bit |
+| Bit errors | 0 | 0 | 0 | FF_errors | 0 |
+| Bits compared | at least 254 | 264 | 256 | FF_bits | 256 |
+| Neighbours' phase against the victim (from the model) | | 75 ps | 0 ps | FF_phase | 75 ps |
+| Eye height at the preamp output | at least 45 mVppd | 256.7 mV | 237.5 mV | FF_height | 255.2 mV |
+| Eye width at the preamp output | at least 0.55 UI | 0.797 UI | 0.768 UI | FF_width | 0.800 UI |
+| Eye width at the slicers' own thresholds | | 0.792 UI | 0.751 UI | FF_thwidth | 0.794 UI |
+| Eye height at the preamp input, pad against reference | | 212.8 mV | 186.5 mV | FF_input | 213.0 mV |
+| Centring error of the trained code | at most 0.1 UI | 0.019 UI | 0.077 UI | FF_centring | 0.074 UI |
+| Model error on eye height at the preamp output | at most 20% | 7.7% | 0.5% | FF_merr | 7.2% |
+| Model error without the ripple at the preamp input | | 6.5% | 1.5% | FF_quiet | 6.0% |
+| Model error on eye height at the preamp input | at most 20% | 0.15% | 1.25% | FF_ierr | 0.16% |
+| Interpolator code, trim codes even and odd (from the logic on the model) | | 36, 31, 31 | 28, 32, 31 | FF_codes | 25, 31, 31 |
+| Slicer sampling delay, even and odd | | 12.0, 12.8 ps | 17.3, 19.2 ps | FF_delay | 12.7, 14.4 ps |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 mVpp | 31.1 mVpp | FF_ripple | 31.1 mVpp |
+| Raw ripple, peak-to-peak | | 38.5 mVpp | 37.1 mVpp | FF_raw | 38.3 mVpp |
+| Energy | at most 2.1 pJ/bit | 0.612 pJ/bit | 0.494 pJ/bit | FF_energy | 0.619 pJ/bit |
 
 The centring error is the distance from each slicer's sampling instant (its clock edge plus the slicer's own sampling delay, measured in the model's block runs) to the centre of the transistor eye at the preamp output, the worse of the two slicers. The model error compares the model's eye height at the preamp output with the transistor lane's, with and without the supply ripple that reaches the preamp input.
 
@@ -272,22 +275,27 @@ The model (model/, C++17) is a bit-by-bit simulator of sixteen lanes around the 
 | delay sensitivity to VDDRX and duty-cycle error, from 31.5 mVpp of 510 MHz ripple at codes 16 and 0 with the spine taps following the supply | the same runs |
 | slicer thresholds at codes 0, 31, 32 and 63, offsets of eight mismatch seeds | offset bench in its short mode |
 
-Each bit's sample is the superposition of the three pulses at the sampling instant, passed through the preamp's DC transfer and then its step response, plus the ripple's share at the preamp input, against the slicer's threshold at its trim code plus the lane's offset. The sampling instant moves with the ripple as a sinusoid of the worst supply sensitivity, and the odd slicer carries the duty-cycle error. The margin is an estimate from a statistical eye over a PRBS15 victim with the pulses' full span, with Gaussian random clock jitter of 0.25 ps rms (1.8 ps rms for the slow root clock) and the ripple jitter as a sinusoid. It is twice the distance from the trained instant to the nearer edge of the bathtub at 1e-12 (Q = 7.03), the worse slicer of the worst lane. The model bench (bench model) prints the figures below, from .ci/run.
+Each bit's sample is the superposition of the three pulses at the sampling instant, passed through the preamp's DC transfer and then its step response, plus the ripple's share at the preamp input, against the slicer's threshold at its trim code plus the lane's offset. The sampling instant moves with the ripple as a sinusoid of the worst supply sensitivity, and the odd slicer carries the duty-cycle error. The margin is an estimate from a statistical eye over a PRBS15 victim with the pulses' full span, with Gaussian random clock jitter of 0.25 ps rms (1.8 ps rms for the slow root clock) and the ripple jitter as a sinusoid of any phase: the statistical eye leaves the ripple jitter out, and its amplitude (half its peak-to-peak) is taken from each edge of the bathtub, so every bit meets the ripple at its worst phase. A unit test checks this against the closed form for a sinusoid and a duty-cycle error. It is twice the distance from the trained instant to the nearer edge of the bathtub at 1e-12 (Q = 7.03), the worse slicer of the worst lane. The model bench (bench model) prints the figures below, from .ci/run.
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.793 UI | 0.476 UI | 0.814 UI | 0.769 UI |
-| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.575 UI | 0.258 UI | 0.596 UI | 0.551 UI |
-| Lanes trained with no time-out | 16 | 16 | 16 | 16 | 16 |
-| Trained instant against the model eye's centre, worst lane | | 4.5 ps | 9.7 ps | 4.5 ps | 4.9 ps |
-| Ripple jitter assumed, peak-to-peak | | 1.87 ps | 3.56 ps | 0.95 ps | 2.49 ps |
-| Duty-cycle error assumed | | 3.56 ps | 4.78 ps | 3.40 ps | 3.56 ps |
-| Victim's eye height at the preamp output | | 235.2 mV | 236.1 mV | 249.6 mV | 236.2 mV |
-| The same without the ripple at the preamp input | | 237.5 mV | 241.0 mV | 251.7 mV | 238.4 mV |
+| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.645 UI | 0.504 UI | 0.648 UI | W2_margin |
+| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.427 UI | 0.286 UI | 0.430 UI | W2_slow |
+| Lanes trained with no time-out | 16 | 16 | 16 | 16 | W2_lanes |
+| Trained instant against the model eye's centre, worst lane | | 4.6 ps | 8.6 ps | 6.1 ps | W2_centring |
+| Ripple jitter assumed, peak-to-peak (its half taken from each edge) | | 1.70 ps | 3.56 ps | 0.95 ps | W2_ripple |
+| Duty-cycle error assumed | | 3.56 ps | 4.78 ps | 3.40 ps | W2_duty |
+| Neighbours' phase of least headroom, and the limit it sets | | 75 ps, width | 0 ps, width | 62.5 ps, width | W2_phase |
+| Neighbours' phase of least eye height | | 25 ps | 37.5 ps | 12.5 ps | W2_hphase |
+| Victim's eye height at the preamp output, chosen phase | | 237.0 mV | 236.3 mV | 253.9 mV | W2_height |
+| The same without the ripple at the preamp input | | 239.9 mV | 241.1 mV | 256.0 mV | W2_quiet |
+| Victim's eye height at the preamp input, chosen phase | | 212.5 mV | 188.8 mV | 227.5 mV | W2_input |
+| Victim's eye width at the preamp output, chosen phase | | 0.797 UI | 0.768 UI | 0.821 UI | W2_width |
+| Least output eye height over the sweep, and the input eye at that phase | | 210.3, 159.4 mV | 199.9, 146.9 mV | 234.1, 175.9 mV | W2_least |
 
 Each model bench trained 921,088 bits on the logic (1,731,840 where the eye search needs its second sweep) and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3), which is the mismatch figure at every corner in this release. The model bench and the lane bench each make their own block runs, and neither reads what the other wrote.
 
-The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh, the model on the inputs of the tt lane run of .ci/run). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
+The victim's neighbours are swept over a UI in eight steps of 12.5 ps. The victim is trained, and its eyes are reported, at the phase that leaves less headroom against the eye height (45 mV) or the eye width (0.55 UI) limit, and the transistor lane runs its neighbours at that phase. The sixteen lanes' neighbours sit at sixteen phases 6.25 ps apart, one a lane. The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh, the model on the inputs of the tt lane run of .ci/run). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
 
 ## 11. Training logic
 
