@@ -32,9 +32,12 @@ Xbias nbias vrx_bias 0 bias
 * ----------------------------------------------------------------------------
 * 10 Mohm from every node to ground lets Newton settle nodes that are held
 * only by off devices. The SR latches behind the slicers are bistable while
-* their clock is low, so a nodeset starts them in one state.
+* their clock is low, so a nodeset starts them in one state. At ff Newton
+* ended on NaN from zero with the trim pull-ups in the slicers, unless the
+* bias block's beta multiplier also starts near its own state there.
 .option rshunt=1e7
 .nodeset v(xrxd.even)=0 v(xrxd.evenb)={vddrx} v(xrxd.odd)=0 v(xrxd.oddb)={vddrx}
+.nodeset v(xbias.n1)=0.164 v(xbias.pg)=0.485
 
 .control
 set num_threads=1
