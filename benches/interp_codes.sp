@@ -65,8 +65,11 @@ Cw_d4b  d4b  0  {0.15f*wire_scale*cscale}
 Cw_se   se   0  {0.15f*wire_scale*cscale}
 Cw_so   so   0  {0.15f*wire_scale*cscale}
 
-* The slicers' SR latches are bistable with the clock low.
+* The slicers' SR latches are bistable with the clock low. At ff the
+* transient's operating point stopped at the bias block's beta multiplier
+* unless it starts near its own state.
 .nodeset v(se)=0 v(seb)=0.6 v(so)=0 v(sob)=0.6
+.nodeset v(xbias.n1)=0.164 v(xbias.pg)=0.485
 
 .control
 set num_threads=1
