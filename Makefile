@@ -111,13 +111,14 @@ model-inputs-case: build
 unit: build
 	@bash tests/run_unit.sh $(TESTS)
 
-# whole sign-off run, four benches at a time: the offset, model, clock_ripple
-# and lane benches each run two or three ngspice processes at once, so eight
-# benches at a time can put about twenty processes on eight cores (counted
-# from the scripts); a deck's CPU time grew by a fifth with twelve processes
-# on eight cores (docs/notes/ci-run-time.md);
+# whole sign-off run, eight benches at a time: with four, a run of .ci/run
+# on this release took 70 minutes for its benches alone, with other runs
+# beside it, because the lane
+# benches started late and each holds a model run and a 25-minute transient;
+# eight can put about twenty processes on eight cores and a deck's CPU time
+# grows by about a fifth (docs/notes/ci-run-time.md);
 # SIGNOFF_FLAGS="-j 2" holds it to two
-SIGNOFF_FLAGS ?= -j 4
+SIGNOFF_FLAGS ?= -j 8
 signoff: build
 	signoff run signoff/lane.toml $(SIGNOFF_FLAGS)
 

@@ -22,28 +22,30 @@ The table below gives the figures of the final run of .ci/run on this release (`
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| PRBS7 bit errors, whole lane | 0 | 0 of 264 at tt, 0 of 256 at ss, 0 of 264 at ff | schematic, lane bench |
-| Eye height at the preamp output | at least 45 mVppd | 240 mV tt, 237 mV ss, 256 mV ff | schematic, lane bench |
-| Eye width at the preamp output | at least 0.55 UI | 0.94 UI tt, 0.77 UI ss, 0.95 UI ff | schematic, lane bench |
-| Centring error of the trained code | at most 0.1 UI | 0.059 UI tt, 0.081 UI ss, 0.028 UI ff | schematic, lane bench, codes from the logic on the model |
-| Model against transistors, eye height | at most 20% | 1.9% tt, 0.6% ss, 2.4% ff | model and schematic, lane bench |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 tt, 31.1 ss, 31.2 ff (lane); 31.1 ss (clock_ripple) | schematic, lane and clock_ripple benches |
-| Ripple jitter at the slicer clock, worst of eight codes | at most 6 ps | 3.58 ps at ss | schematic, clock_ripple bench |
-| Energy | at most 2.1 pJ/bit | 0.610 pJ/bit at tt | schematic, lane bench |
-| Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.79 UI tt, 0.48 UI ss, 0.81 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter as a sinusoid, model bench |
-| Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.57 UI tt, 0.26 UI ss, 0.60 UI ff | model estimate, 1.8 ps rms, model bench |
+| PRBS7 bit errors, whole lane | 0 | 0 of 264 at tt, 0 of 256 at ss, FFR_bits at ff | schematic, lane bench |
+| Eye height at the preamp output | at least 45 mVppd | 257 mV tt, 238 mV ss, FFR_height ff | schematic, lane bench |
+| Eye width at the preamp output | at least 0.55 UI | 0.80 UI tt, 0.77 UI ss, FFR_width ff | schematic, lane bench, neighbours at the model's phase of least headroom |
+| Eye height at the preamp input, pad against reference | | 213 mV tt, 186 mV ss, FFR_input ff | schematic, lane bench |
+| Centring error of the trained code | at most 0.1 UI | 0.019 UI tt, 0.077 UI ss, FFR_centring ff | schematic, lane bench, codes from the logic on the model |
+| Model against transistors, eye height at the preamp output | at most 20% | 7.7% tt, 0.5% ss, FFR_merr ff | model and schematic, lane bench |
+| Model against transistors, eye height at the preamp input | at most 20% | 0.15% tt, 1.25% ss, FFR_ierr ff | model and schematic, lane bench |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 tt, 31.1 ss, FFR_ripple ff (lane); 31.1 ss (clock_ripple) | schematic, lane and clock_ripple benches |
+| Ripple jitter at the slicer clock, worst of eight codes | at most 6 ps | 3.43 ps at ss | schematic, clock_ripple bench |
+| Energy | at most 2.1 pJ/bit | 0.612 pJ/bit at tt | schematic, lane bench |
+| Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.64 UI tt, 0.50 UI ss, 0.65 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter's amplitude taken from each edge, model bench |
+| Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.43 UI tt, 0.29 UI ss, 0.43 UI ff | model estimate, 1.8 ps rms, model bench |
 | Lanes trained | 16 | 16 at tt, 16 at ss, 16 at ff | model with the Verilated logic, model bench |
-| Interpolator step, 64 codes and the wrap | at most 4.5 ps | 4.11 ps tt, 5.59 ps ss, 7.22 ps ff (open) | schematic, interp bench |
-| Interpolator reversals | 0 | 0 at tt, ss and ff | schematic, interp bench |
-| Slicer clock high-time error with clock-path mismatch, worst of 8 seeds | at most 3 ps | 3.56 ps tt, 4.78 ps ss, 3.40 ps ff (open) | schematic, make clock-mismatch (outside CI), benches/clock_mismatch.txt |
+| Interpolator step, 64 codes and the wrap | at most 4.5 ps | 4.31 ps tt, 6.10 ps ss, FFR_step ff (open) | schematic, interp bench |
+| Interpolator reversals | 0 | 0 at tt and ss, FFR_rev at ff | schematic, interp bench |
+| Slicer clock high-time error with clock-path mismatch, worst of 8 seeds | at most 3 ps | 3.56 ps tt, 4.78 ps ss, 3.40 ps ff (open) | schematic, make clock-mismatch (outside CI, former release), benches/clock_mismatch.txt |
 | Data-pad return loss, 10 MHz to 5 GHz | at most -12 dB | -18.0 dB tt, -15.2 dB ss, -17.3 dB ff | schematic, return_loss deck |
-| Slicer offset after trim, worst of 16 seeds | at most 12 mV | 2.25 mV at tt, ss and ff | schematic, offset bench |
-| Trim reach each way | at least 45 mV | 76.5 mV tt, 57.0 mV ss, 71.6 mV ff | schematic, offset bench |
+| Slicer offset after trim, worst of 16 seeds | at most 12 mV | 2.25 mV tt, 2.63 mV ss, 1.94 mV ff | schematic, offset bench |
+| Trim reach each way | at least 45 mV | 68.9 mV tt, 54.4 mV ss, 64.8 mV ff | schematic, offset bench |
 | Logic bench | 0 failures, at least 8 cases, 2 time-outs | 0 failures, 21 cases, 3 time-outs | RTL on the model, logic bench |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus, logic bench |
-| Channel loss at 5 GHz | 5.0 to 5.3 dB | 5.15 dB | channel model, channel bench at tt |
+| Channel loss at 5 GHz | 5.0 to 5.3 dB | 5.14 dB | channel model, channel bench at tt |
 | Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
-| Channel pulse against inverse FFT of S21 | at most 5% | 0.013% | channel model, channel bench at tt |
+| Channel pulse against inverse FFT of S21 | at most 5% | 0.014% | channel model, channel bench at tt |
 
 The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores with signoff running four benches at a time (SIGNOFF OPEN, exit status 0, 240.3 CPU minutes against the budget of 200, 61.7 minutes of wall time; datasheet, run time). The duty-cycle row comes from make clock-mismatch, run by hand outside CI.
 

@@ -109,7 +109,7 @@ The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye
 
 ### 5.1 Start-up and transient
 
-The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The bench clocks come from sine sources of the same frequency and phase into the same kit cells (two INVx2 a transmit clock, a BUFx4 a forwarded clock line), so the kit cells make the edges and the sources add no corners of their own. At the kit cells' outputs the edges measure 2.0 to 6.6 ps (20 to 80%) at tt, ss and ff, against 1.6 to 5.6 ps behind the 20 ps pulses before, so the IP sees the kit cells' own edges and not the 20 ps edges that the specification gives the bench clocks (listed in signoff/pending). At tt the sine clocks, the codes through resistors and the refitted channel gave the same received words as the former deck and an eye of 239.82 against 239.73 mV, with 22% fewer time points and 4.1 against 5.2 CPU seconds a compared bit (runs by hand on fixed codes, docs/notes/lane-transient-speed.md). The transient runs with a step ceiling of 3 ps. A ceiling of 4, 5 or 10 ps stopped the ff lane with a time step too small at the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear, a larger Newton iteration limit, a wire load on the bench clock nets or a looser charge tolerance.
+The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The bench clocks come from sine sources of the same frequency and phase into the same kit cells (two INVx2 a transmit clock, a BUFx4 a forwarded clock line), so the kit cells make the edges and the sources add no corners of their own. At the kit cells' outputs the edges measure 2.0 to 6.6 ps (20 to 80%) at tt, ss and ff, against 1.6 to 5.6 ps behind the 20 ps pulses before, so the IP sees the kit cells' own edges and not the 20 ps edges that the specification gives the bench clocks (listed in signoff/pending). At tt the sine clocks, the codes through resistors and the refitted channel gave the same received words as the former deck and an eye of 239.82 against 239.73 mV, with 22% fewer time points and 4.1 against 5.2 CPU seconds a compared bit (runs by hand on fixed codes, docs/notes/lane-transient-speed.md). The data-path deck starts the bias block's beta multiplier near its state with a nodeset, because at ff its operating point ended on NaN from zero once the trim cells carried their pull-ups (docs/notes/lane-data-op-ff-bias.md). The final .ci/run of this release stopped there at ff, so the ff figures of this section come from the lane bench run by hand (signoff sim) on the commit with the fix. The transient runs with a step ceiling of 3 ps. A ceiling of 4, 5 or 10 ps stopped the ff lane with a time step too small at the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear, a larger Newton iteration limit, a wire load on the bench clock nets or a looser charge tolerance.
 
 ### 5.2 Supplies apart
 
@@ -187,15 +187,15 @@ The rx_demux bench finds each slicer's threshold after a one and after a zero in
 
 Each lane's clk_interp turns the far spine tap's I and Q into its sampling phase in 64 codes per 200 ps. Each phase drives two differential pairs with crossed drains (+I, -I, +Q, -Q), so no switch sits between the spine and a gate. Sixteen weight units, written once as clk_interp_unit with their fin count, each carry four tails, and static transmission gates at each tail's gate pick one of four quadrant rails by the unit's thermometer bit. Rail r carries the filtered bias in quadrant r only. The tails run at half the current a fin that nbias sets, from a local four-fin mirror into an eight-fin diode, so the 80 weight fins (sizes 5 1 4 4 2 4 4 5 7 7 8 4 8 6 7 4) saturate at a low drain voltage. The sizes were fitted to the interp bench at tt, ss and ff together. The other fifteen lanes' input stages on the spine are clk_interp_load, with the same four pairs and mirror at code 8.
 
-The interp bench (benches/interp.sh) runs the shared clock path from the bench clocks through the clock drivers, clock channels, clk_rx, the chain and the spines with every lane's input stage, captures one period of the far tap, and drives the real interpolator, clk_c2c, both slicers and the divider with it through 150 ohm. One transient steps the code through kit buffers over codes 48 to 63 to settle, then 0 to 63 and code 0 again. The figures below come from the interp bench (signoff sim on this release, wire_scale 1 and 2), and the final .ci/run repeats them (section 13).
+The interp bench (benches/interp.sh) runs the shared clock path from the bench clocks through the clock drivers, clock channels, clk_rx, the chain and the spines with every lane's input stage, captures one period of the far tap, and drives the real interpolator, clk_c2c, both slicers and the divider with it through 150 ohm. One transient steps the code through kit buffers over codes 48 to 63 to settle, then 0 to 63 and code 0 again. The figures below come from the interp bench in the final .ci/run of this release, except those at ff, where that run's code sweep stopped on its operating point and the figures come from the interp bench run by hand (signoff sim) after the fix of section 5.1. The steps are measured by build/bin/interp_steps from the sweep's waveforms (measure/interp_steps.cpp, with unit tests).
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.11 ps | 5.59 ps | 7.22 ps | 4.91 ps |
-| Smallest step | | 0.72 ps | 1.46 ps | 0.43 ps | 1.49 ps |
-| Steps that are not positive | 0 | 0 | 0 | 0 | 0 |
-| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.025 ps | 0.005 ps | 0.010 ps | 0.046 ps |
-| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 719 mVppd | 571 mVppd | 803 mVppd | 467 mVppd |
+| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.31 ps | 6.10 ps | FFI_max | 5.58 ps |
+| Smallest step | | 0.76 ps | 1.13 ps | FFI_min | 1.18 ps |
+| Steps that are not positive | 0 | 0 | 0 | FFI_rev | 0 |
+| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.009 ps | 0.067 ps | FFI_wrap | 0.061 ps |
+| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 705 mVppd | 567 mVppd | FFI_swing | 457 mVppd |
 | Interpolator power at code 0 and code 8, deck by hand | at most 1.5 mW | 0.62 and 0.71 mW | | | |
 
 On the former stage, two periods at every code in place of one (a run by hand, 30 ns of transient) gave a largest step of 3.75 ps at tt and 6.78 ps at ss, so part of the bench's figure is the converter's settling after a multi-bit code change.
@@ -251,16 +251,16 @@ The offset bench (benches/offset.sh) applies a delvtrand shift at one fin, scale
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Residual offset after trim, worse slicer, worst seed | at most 12 mV | 2.25 mV | 2.25 mV | 2.25 mV |
-| Trim reach from code 32, least over slicers, seeds and both ways | at least 45 mV | 76.5 mV | 57.0 mV | 71.6 mV |
-| Largest step measured | 3 mV | at least 4.06 mV | 2.94 mV | at least 4.06 mV |
-| Least step measured | 1.6 mV | 1.24 mV | 0.82 mV | 0.98 mV |
-| Slicers whose code-0 threshold lies beyond the 130 mV bisection window | | 8 | 0 | 8 |
-| Seeds, sigma at one fin | 16, 10 mV | 16, 10 mV | 16, 10 mV | 16, 10 mV |
+| Residual offset after trim, worse slicer, worst seed | at most 12 mV | 2.25 mV | 2.63 mV | 1.94 mV |
+| Trim reach from code 32, least over slicers, seeds and both ways | at least 45 mV | 68.9 mV | 54.4 mV | 64.8 mV |
+| Largest step measured | 3 mV | at least 4.01 mV | 3.44 mV | at least 4.01 mV |
+| Least step measured | 1.6 mV | 1.39 mV | 0.35 mV | 1.09 mV |
+| Slicers whose code-0 threshold lies beyond the 130 mV bisection window | | 3 | 0 | 3 |
+| Seeds, sigma at one fin applied by the alter scripts | 16, at least 10 mV | 16, 10.05 mV | 16, 10.05 mV | 16, 10.05 mV |
 
 Where the code-0 threshold lies beyond the bisection window, the reach and the largest step are lower bounds. Without mismatch the slicer's threshold at its own input moves from -104.3 mV at code 0 through 0.0 mV at code 32 to 101.0 mV at code 63 at tt (rx_slicer design bench), 3.2 mV a code.
 
-The reach and the residual are met at every corner. The step cannot be held between 1.6 and 3 mV at every corner at once: the trim is about 1.4 times stronger at tt and ff than at ss, and it grows toward the ends of the code range because the preamp's input pair compresses. Seven attempts are recorded in docs/notes/rx_slicer-trim-complement.md, and the bench's run time in docs/notes/offset-bench-run-time.md.
+Against the former release (reach 76.5, 57.0 and 71.6 mV) the reach fell by 2.6 to 7.6 mV, because each trim unit now carries the drain of its own leakage pull-up, and every seed draws different shifts, because the pull-ups add 14 transistors to each slicer ahead of the others in the netlist. The reach and the residual are met at every corner. The step cannot be held between 1.6 and 3 mV at every corner at once: the trim is about 1.4 times stronger at tt and ff than at ss, and it grows toward the ends of the code range because the preamp's input pair compresses. Seven attempts are recorded in docs/notes/rx_slicer-trim-complement.md, and the bench's run time in docs/notes/offset-bench-run-time.md.
 
 ## 10. Model
 
@@ -320,29 +320,26 @@ The eye search folds its sweep onto one UI, so a code counts as clean only when 
 
 ## 12. Wire loads doubled
 
-Nothing is drawn, so every local wire load and the spine's R and C are doubled (wire_scale = 2) as the stand-in for layout. .ci/run runs the locked doubled-wire rows (lane, model and interp at tt, clock_ripple at ss), which gate nothing, and `make wire2` runs lane, model, interp, clock_ripple and rx_preamp_ac with signoff sim and the clk_chain design bench at tt, ss and ff. The table below gives each figure with normal and with doubled wires, block by block and then the lane. The normal-wire figures and the doubled-wire figures at tt come from the final .ci/run of this release, the doubled-wire figures at ss and ff from make wire2's runs at those corners on the same commit, and the clk_chain figures from the design bench by hand on the same commit (all schematic).
+Nothing is drawn, so every local wire load and the spine's R and C are doubled (wire_scale = 2) as the stand-in for layout. .ci/run runs the locked doubled-wire rows (lane, model and interp at tt, clock_ripple at ss), which gate nothing, and `make wire2` runs lane, model, interp, clock_ripple and rx_preamp_ac and the clk_chain design bench at tt, ss and ff. make wire2 was not rerun on this release, so the table below gives only the doubled-wire runs of the final .ci/run beside the normal-wire runs of the same .ci/run (all schematic, tt except clock_ripple at ss).
 
-| Block | Figure | Corner | Normal wires | Wires doubled | Change |
-|---|---|---|---|---|---|
-| rx_preamp | gain | tt, ss, ff | 1.721, 1.599, 1.892 | 1.721, 1.599, 1.892 | none |
-| rx_preamp | bandwidth, worse slicer phase | tt, ss, ff | 47.0, 46.3, 47.1 GHz | 42.8, 41.2, 43.8 GHz | -4.2, -5.1, -3.3 GHz |
-| rx_preamp | eye height at its output (lane) | tt, ss, ff | 239.7, 237.5, 255.6 mV | 243.8 mV, run stopped, 259.5 mV | +4.1, +3.9 mV at tt, ff |
-| rx_preamp | eye width at its output (lane) | tt, ss, ff | 0.939, 0.766, 0.947 UI | 0.931 UI, run stopped, 0.945 UI | -0.008, -0.002 UI at tt, ff |
-| clk_rx, clk_buffer, clk_spine | swing at the far spine tap (interp) | tt, ss, ff | 719, 571, 803 mVppd | 467, 327, 599 mVppd | -252, -244, -204 mVppd |
-| clk_rx, clk_buffer, clk_spine | delay, pads to far tap (clk_chain) | tt, ss, ff | 34.0, 39.5, 28.6 ps | 55.9, 62.9, 48.4 ps | +21.9, +23.4, +19.8 ps |
-| clk_rx, clk_buffer, clk_spine | delay sensitivity to VDD (clk_chain) | tt, ss, ff | -0.003, -0.007, -0.002 ps/mV | -0.002, -0.005, -0.001 ps/mV | within 0.002 ps/mV |
-| clk_interp | largest step (interp) | tt, ss, ff | 4.11, 5.59, 7.22 ps | 4.91, 56.71, 5.42 ps | +0.80, +51.12, -1.80 ps |
-| clk_interp | reversals (interp) | tt, ss, ff | 0, 0, 0 | 0, 40, 0 | 40 at ss |
-| clk_c2c | duty-cycle error of the nominal path, model's block runs | tt, ss, ff | 1.18, 1.88, 0.88 ps | 1.45 ps, run stopped, 1.04 ps | +0.27, +0.16 ps at tt, ff |
-| clock path | ripple jitter, worst of eight codes (clock_ripple) | ss | 3.58 ps | run stopped | |
-| lane | bit errors, bits compared | tt, ss, ff | 0 of 264, 0 of 256, 0 of 264 | 0 of 256, run stopped, 0 of 264 | |
-| lane | eye width at the slicers' thresholds | tt, ff | 0.932, 0.940 UI | 0.926, 0.935 UI | -0.006, -0.005 UI |
-| lane | centring error | tt, ss, ff | 0.059, 0.081, 0.028 UI | 0.055 UI, run stopped, 0.014 UI | -0.004, -0.014 UI at tt, ff |
-| model | margin at 1e-12, estimate | tt, ss, ff | 0.793, 0.505, 0.846 UI | 0.769 UI, run stopped, 0.851 UI | -0.024, +0.005 UI at tt, ff |
+| Block | Figure | Normal wires | Wires doubled | Change |
+|---|---|---|---|---|
+| clk_rx, clk_buffer, clk_spine | swing at the far spine tap (interp) | 705 mVppd | 457 mVppd | -248 mVppd |
+| clk_interp | largest step (interp) | 4.31 ps | 5.58 ps | +1.27 ps |
+| clk_interp | reversals (interp) | 0 | 0 | none |
+| clock path | ripple jitter at ss, worst of eight codes (clock_ripple) | 3.43 ps | run stopped | |
+| lane | bit errors, bits compared | 0 of 264 | 0 of 256 | |
+| lane | neighbours' phase (from the model) | 75 ps | 75 ps | none |
+| lane | eye height at the preamp output | 256.7 mV | 255.2 mV | -1.5 mV |
+| lane | eye height at the preamp input | 212.8 mV | 213.0 mV | +0.2 mV |
+| lane | eye width at the preamp output | 0.797 UI | 0.800 UI | +0.003 UI |
+| lane | eye width at the slicers' thresholds | 0.792 UI | 0.794 UI | +0.002 UI |
+| lane | centring error | 0.019 UI | 0.074 UI | +0.055 UI |
+| lane | energy | 0.612 pJ/bit | 0.619 pJ/bit | +0.007 pJ/bit |
+| model | margin at 1e-12, estimate | 0.645 UI | 0.580 UI | -0.065 UI |
+| model | duty-cycle error assumed | 3.56 ps | 3.56 ps | none |
 
-Against the previous release the doubled wires cost far less at tt: the eye width at the preamp output fell by 0.008 UI (0.077 UI before) and the model's margin by 0.024 UI (0.179 UI before). The interpolator with half-density tails and the transmit clocks through INVx2 account for this, but their shares were not separated. At ff with doubled wires the clock_ripple bench stopped at 7.05 ns with a time step too small at the package node, where the former interpolator had read 1.20 ps; this is listed in signoff/pending.
-
-At ss with doubled wires the far spine tap holds 327 mVppd, but the interpolator's output is 194 to 212 mVppd and clk_c2c misses edges. The interp bench then reads 56.7 ps steps and 40 reversals, and the clock_ripple bench and the model's clock run stop because they find too few edges, so neither the model nor the lane runs at ss with doubled wires. This is the one corner at which the lane does not work with doubled wires, and it is listed in signoff/pending.
+The interpolator step is the block that moves most, as the far tap's swing falls by a third. The clock_ripple bench at ss with doubled wires stopped with "jitter measurement failed" because the lane clock missed edges there, as in the former release (listed in signoff/pending). The lane, model, interp and clock_ripple runs at ss and ff with doubled wires were not made on this release.
 
 ## 13. Run time
 
