@@ -113,8 +113,8 @@ unit: build
 
 # whole sign-off run, eight benches at a time: with four, a run of .ci/run
 # on this release took 70 minutes for its benches alone, with other runs
-# beside it, because the lane
-# benches started late and each holds a model run and a 25-minute transient;
+# beside it, because the lane benches started late and each holds a model
+# run and a 25-minute transient;
 # eight can put about twenty processes on eight cores and a deck's CPU time
 # grows by about a fifth (docs/notes/ci-run-time.md);
 # SIGNOFF_FLAGS="-j 2" holds it to two
