@@ -35,8 +35,8 @@ The table below gives the figures of the final run of .ci/run on this release (`
 | Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.64 UI tt, 0.50 UI ss, 0.65 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter's amplitude taken from each edge, model bench |
 | Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.43 UI tt, 0.29 UI ss, 0.43 UI ff | model estimate, 1.8 ps rms, model bench |
 | Lanes trained | 16 | 16 at tt, 16 at ss, 16 at ff | model with the Verilated logic, model bench |
-| Interpolator step, 64 codes and the wrap | at most 4.5 ps | 4.31 ps tt, 6.10 ps ss, FFR_step ff (open) | schematic, interp bench |
-| Interpolator reversals | 0 | 0 at tt and ss, FFR_rev at ff | schematic, interp bench |
+| Interpolator step, 64 codes and the wrap | at most 4.5 ps | 4.31 ps tt, 6.10 ps ss, 6.71 ps ff (open) | schematic, interp bench |
+| Interpolator reversals | 0 | 0 at tt and ss, 0 at ff | schematic, interp bench |
 | Slicer clock high-time error with clock-path mismatch, worst of 8 seeds | at most 3 ps | 3.56 ps tt, 4.78 ps ss, 3.40 ps ff (open) | schematic, make clock-mismatch (outside CI, former release), benches/clock_mismatch.txt |
 | Data-pad return loss, 10 MHz to 5 GHz | at most -12 dB | -18.0 dB tt, -15.2 dB ss, -17.3 dB ff | schematic, return_loss deck |
 | Slicer offset after trim, worst of 16 seeds | at most 12 mV | 2.25 mV tt, 2.63 mV ss, 1.94 mV ff | schematic, offset bench |

@@ -191,11 +191,11 @@ The interp bench (benches/interp.sh) runs the shared clock path from the bench c
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.31 ps | 6.10 ps | FFI_max | 5.58 ps |
-| Smallest step | | 0.76 ps | 1.13 ps | FFI_min | 1.18 ps |
-| Steps that are not positive | 0 | 0 | 0 | FFI_rev | 0 |
-| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.009 ps | 0.067 ps | FFI_wrap | 0.061 ps |
-| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 705 mVppd | 567 mVppd | FFI_swing | 457 mVppd |
+| Largest step over 64 codes and the wrap | at most 4.5 ps | 4.31 ps | 6.10 ps | 6.71 ps | 5.58 ps |
+| Smallest step | | 0.76 ps | 1.13 ps | 0.51 ps | 1.18 ps |
+| Steps that are not positive | 0 | 0 | 0 | 0 | 0 |
+| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.009 ps | 0.067 ps | 0.010 ps | 0.061 ps |
+| Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 705 mVppd | 567 mVppd | 787 mVppd | 457 mVppd |
 | Interpolator power at code 0 and code 8, deck by hand | at most 1.5 mW | 0.62 and 0.71 mW | | | |
 
 On the former stage, two periods at every code in place of one (a run by hand, 30 ns of transient) gave a largest step of 3.75 ps at tt and 6.78 ps at ss, so part of the bench's figure is the converter's settling after a multi-bit code change.
