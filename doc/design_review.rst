@@ -237,46 +237,46 @@ The release that trains on the model and runs every corner was read as a design,
      - high
      - The store is removed. Each bench makes its own block runs and model at its corner.
      - lane and model benches at every corner; the CPU table of the final run of .ci/run.
-     - STATUS_TR5
+     - covered: the store is removed, and the lane bench runs its own block runs and model at every corner in the final run of .ci/run.
    * - TR-6
      - The datasheet's table of supplies apart repeated the corner table's figures, and sections 5, 5.1 and 12 named figures that no run of the release made.
      - high
      - Every figure is filled from the run that made it, and the run is named beside it.
      - the datasheet read against the run logs after the final run.
-     - STATUS_TR6
+     - covered for the tables changed in this release, read against the logs of the final run of .ci/run and of the runs by hand that each table names.
    * - TR-8
      - The preamp limits near 260 mVppd, so the agreement at its output compares two clipped figures and can't see a wrong pulse response.
      - medium
      - The lane and the model print the eye height at the preamp input, pad against reference, and an own row holds the model within 20% there.
      - model_input_agreement at every corner.
-     - STATUS_TR8
+     - covered: the model is within 0.15% at tt and 1.25% at ss of the transistor eye at the preamp input (final run of .ci/run), and within FFD_ierr at ff (lane bench by hand after the operating-point fix).
    * - TR-9
      - The neighbours' edges sat at one phase against the victim, where crosstalk costs 11 mV of pad eye, against 61 mV at the worst phase.
      - medium
      - The model sweeps the neighbours' phase over a UI in eight steps, prints the worst for height and for width, and the lane runs its neighbours at the one with less headroom.
      - model and lane benches at every corner (neighbour_phase_ps).
-     - STATUS_TR9
+     - covered: the model chose 75, 0 and 62.5 ps at tt, ss and ff, each for the eye width, and the lane ran its neighbours there.
    * - TR-10
      - The slicer's idle trim nets had no DC path, and the lane decks' rshunt pulled them to ground while the offset bench ran without it.
      - medium
      - A weak pull-up on every idle trim net, and no rshunt in any deck.
      - offset bench and lane at every corner; the trim transfer at codes 0, 32 and 63 in both decks.
-     - STATUS_TR10
+     - open: every idle trim net has its own leakage pull-up and the interp and clock_ripple decks run without rshunt, but the lane, model and clk_chain decks keep it, because the lane's data-path operating point fails at ss without it; the trim transfer of the lane's receiver differs from the offset bench's away from code 32 (case-deck-rshunt, case-trim-transfer-lane).
    * - TR-11
      - The lane cost about 4.5 CPU seconds a bit, because the bench clocks' corners forced short time steps, so CI would pass 120 minutes on two cores.
      - high on 2 cores
      - Bench clocks from sine sources into the kit buffers, static codes through resistors, the channel refitted, a larger step ceiling.
      - CPU table of the final run of .ci/run.
-     - STATUS_TR11
+     - open: sine bench clocks, codes through resistors and the channel refit took the lane transient from 5.2 to 4.1 CPU seconds a bit at tt, and larger step ceilings stop at ff (case-lane-speed, case-ci-cpu).
    * - TR-13
      - The model's margin took the supply ripple at one phase, so its edges could be optimistic by up to the ripple jitter's peak-to-peak.
      - medium
      - The margin takes the ripple jitter at its worst phase, with a unit test of a sinusoid and a duty-cycle error against a closed form.
      - model unit tests; model bench at every corner.
-     - STATUS_TR13
+     - covered for the margin (test_model_margin, model bench at every corner); train_seq's dead limits wait (case-train-seq-dead-limits).
    * - CP-3
      - The lane bench repeats the model's block runs, so its budget must hold its own model steps, and the sum with the flow passed 120 minutes on two cores.
      - high on 2 cores
      - A lane run with its model steps is budgeted at 14 CPU minutes, with the lane transient at about 1.5 CPU seconds a bit, measured at tt first.
      - CPU table of the final run of .ci/run.
-     - STATUS_CP3
+     - open: the lane bench took 34.8 to 37.8 CPU minutes with its model steps against 14 (case-ci-cpu).

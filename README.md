@@ -47,9 +47,9 @@ The table below gives the figures of the final run of .ci/run on this release (`
 | Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
 | Channel pulse against inverse FFT of S21 | at most 5% | 0.014% | channel model, channel bench at tt |
 
-The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores with signoff running four benches at a time (SIGNOFF OPEN, exit status 0, 240.3 CPU minutes against the budget of 200, 61.7 minutes of wall time; datasheet, run time). The duty-cycle row comes from make clock-mismatch, run by hand outside CI.
+The figures at tt and ss come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores, which ended in SIGNOFF FAIL: its lane and interp benches stopped at ff on their operating points, and the planted termination fault was not counted because its model run at tt stopped. Both were mended afterwards, and the figures at ff come from the lane and interp benches run by hand with signoff sim on the commit with the fix; the fault now aims at a row held at ss, where its run shows 0 lanes trained. That run took 374.4 CPU minutes and 111 minutes of wall time with other runs beside it (datasheet, run time). The model margins come from the model bench of that run at every corner. The duty-cycle row comes from make clock-mismatch, run by hand outside CI on the former release.
 
-The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the trim step window, the crossed-corner misses and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
+The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the trim step window, the crossed-corner misses, the decks that still carry rshunt, the lane's speed and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
 
 ## 3. Set-up and commands
 
@@ -73,6 +73,7 @@ bash .ci/run
 | `make clock-mismatch` | the clock path and interpolator with eight mismatch seeds at tt, ss and ff, written to benches/clock_mismatch.txt for the model |
 | `make clock-mismatch-table` | benches/clock_mismatch.txt made again from the kept run folders of make clock-mismatch (each corner's report from the seeds' logs) |
 | `make model-speed` | times sixteen lanes training on the model and prints bits a second a core |
+| `make model-inputs-case` | runs the model bench at tt and copies its block runs' outputs into tests/cases/model_inputs_tt, the logic bench's inputs |
 | `make demux-corners` | the demux timing bench at ss and ff |
 | `make design-benches` | the blocks' design benches of benches/design.toml at every corner |
 | `make crossed-corners` | each block's shortest bench at five crossed corners of the specification's ranges, written to benches/crossed_corners.txt; misses are recorded |

@@ -115,18 +115,21 @@ The whole lane's own operating point does not converge at every corner, so the l
 
 The transmitting and receiving chiplets may sit at opposite ends of the 5% supply band. make lane-supplies runs the lane bench at tt with VDDTX and VDDRX apart both ways, and the model's block runs take the same supplies, so the model trains on them. make model-supplies runs the model alone. The receive reference is VDDRX/2 from rx_term's own divider, so the data's mean and the reference part by about 17.5 mV when the supplies are apart, and offset calibration with tx_idle cannot see it. The figures below come from those runs (schematic, tt, normal wires, 256 bits each).
 
-| Figure | Equal supplies | VDDTX 0.735 V, VDDRX 0.665 V | VDDTX 0.665 V, VDDRX 0.735 V |
+| Figure | Equal supplies (.ci/run) | VDDTX 0.735 V, VDDRX 0.665 V | VDDTX 0.665 V, VDDRX 0.735 V |
 |---|---|---|---|
-| Bit errors, bits compared | 0, 264 | 0, 256 | 0, 256 |
-| Eye height at the preamp output | see section 5 | 239.7 mV | 237.5 mV | 255.6 mV | 243.8 mV |
-| Eye width at the preamp output | see section 5 | 0.939 UI | 0.766 UI | 0.947 UI | 0.931 UI |
-| Eye width at the slicers' thresholds | see section 5 | 0.831 UI | 0.747 UI |
-| Centring error | see section 5 | 0.017 UI | 0.049 UI |
-| Model error on eye height | see section 5 | 1.9% | 0.6% | 2.4% | 3.1% |
-| Model margin at 1e-12, estimate | 0.814 UI | 0.720 UI | 0.560 UI |
+| Bit errors, bits compared | 0, 264 | 0, 264 | 0, 264 |
+| Neighbours' phase (from the model) | 75 ps | 75 ps | 75 ps |
+| Eye height at the preamp output | 256.7 mV | 237.2 mV | 264.2 mV |
+| Eye height at the preamp input | 212.8 mV | 224.4 mV | 201.0 mV |
+| Eye width at the preamp output | 0.797 UI | 0.799 UI | 0.797 UI |
+| Eye width at the slicers' thresholds | 0.792 UI | 0.741 UI | 0.739 UI |
+| Centring error | 0.019 UI | 0.023 UI | 0.048 UI |
+| Model error on eye height, preamp output | 7.7% | 5.7% | 7.6% |
+| Model error on eye height, preamp input | 0.15% | 0.17% | 0.01% |
+| Model margin at 1e-12, estimate | 0.645 UI | 0.546 UI | 0.539 UI |
 | Lanes trained on the model | 16 | 16 | 16 |
 
-The model's columns come from make model-supplies on the circuits before the chain and spine change of this release; the lane's from make lane-supplies on this release. The model's slicer thresholds and offsets still come from the offset bench at the common supply.
+The lane columns come from make lane-supplies and the margin and trained lanes from make model-supplies, both run by hand on this release beside its .ci/run (schematic, tt, normal wires). The model's slicer thresholds and offsets still come from the offset bench at the common supply, because that bench does not take the supplies apart.
 
 ## 6. Power
 
@@ -279,19 +282,19 @@ Each bit's sample is the superposition of the three pulses at the sampling insta
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.645 UI | 0.504 UI | 0.648 UI | W2_margin |
-| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.427 UI | 0.286 UI | 0.430 UI | W2_slow |
-| Lanes trained with no time-out | 16 | 16 | 16 | 16 | W2_lanes |
-| Trained instant against the model eye's centre, worst lane | | 4.6 ps | 8.6 ps | 6.1 ps | W2_centring |
-| Ripple jitter assumed, peak-to-peak (its half taken from each edge) | | 1.70 ps | 3.56 ps | 0.95 ps | W2_ripple |
-| Duty-cycle error assumed | | 3.56 ps | 4.78 ps | 3.40 ps | W2_duty |
-| Neighbours' phase of least headroom, and the limit it sets | | 75 ps, width | 0 ps, width | 62.5 ps, width | W2_phase |
-| Neighbours' phase of least eye height | | 25 ps | 37.5 ps | 12.5 ps | W2_hphase |
-| Victim's eye height at the preamp output, chosen phase | | 237.0 mV | 236.3 mV | 253.9 mV | W2_height |
-| The same without the ripple at the preamp input | | 239.9 mV | 241.1 mV | 256.0 mV | W2_quiet |
-| Victim's eye height at the preamp input, chosen phase | | 212.5 mV | 188.8 mV | 227.5 mV | W2_input |
-| Victim's eye width at the preamp output, chosen phase | | 0.797 UI | 0.768 UI | 0.821 UI | W2_width |
-| Least output eye height over the sweep, and the input eye at that phase | | 210.3, 159.4 mV | 199.9, 146.9 mV | 234.1, 175.9 mV | W2_least |
+| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.645 UI | 0.504 UI | 0.648 UI | 0.580 UI |
+| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.427 UI | 0.286 UI | 0.430 UI | 0.362 UI |
+| Lanes trained with no time-out | 16 | 16 | 16 | 16 | 16 |
+| Trained instant against the model eye's centre, worst lane | | 4.6 ps | 8.6 ps | 6.1 ps | 7.0 ps |
+| Ripple jitter assumed, peak-to-peak (its half taken from each edge) | | 1.70 ps | 3.56 ps | 0.95 ps | 2.48 ps |
+| Duty-cycle error assumed | | 3.56 ps | 4.78 ps | 3.40 ps | 3.56 ps |
+| Neighbours' phase of least headroom, and the limit it sets | | 75 ps, width | 0 ps, width | 62.5 ps, width | 75 ps, width |
+| Neighbours' phase of least eye height | | 25 ps | 37.5 ps | 12.5 ps | 25 ps |
+| Victim's eye height at the preamp output, chosen phase | | 237.0 mV | 236.3 mV | 253.9 mV | 237.0 mV |
+| The same without the ripple at the preamp input | | 239.9 mV | 241.1 mV | 256.0 mV | 239.9 mV |
+| Victim's eye height at the preamp input, chosen phase | | 212.5 mV | 188.8 mV | 227.5 mV | 212.6 mV |
+| Victim's eye width at the preamp output, chosen phase | | 0.797 UI | 0.768 UI | 0.821 UI | 0.800 UI |
+| Least output eye height over the sweep, and the input eye at that phase | | 210.3, 159.4 mV | 199.9, 146.9 mV | 234.1, 175.9 mV | 217.8, 172.8 mV |
 
 Each model bench trained 921,088 bits on the logic (1,731,840 where the eye search needs its second sweep) and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3), which is the mismatch figure at every corner in this release. The model bench and the lane bench each make their own block runs, and neither reads what the other wrote.
 
@@ -343,29 +346,21 @@ The interpolator step is the block that moves most, as the far tap's swing falls
 
 ## 13. Run time
 
-The final .ci/run of this release ran on a clean clone of the commit that added the clock-path mismatch at every corner, with an empty HOME on 8 cores and nothing beside it, with signoff running four benches at a time (-j 4, Makefile). It took 61.7 minutes of wall time and 240.3 CPU minutes (user and system time of /usr/bin/time around .ci/run) against the budget of 200, and ended in SIGNOFF OPEN with exit status 0 (spec 42 of 47, every failure on the pending list; faults 3 of 3). The command benches print their own CPU minutes (benches/cpu_time.sh); the wall minutes come from the times of each run folder's files. The table gives each bench of that run beside the two final runs of the release before, which ran with eight benches at a time.
+The final .ci/run of this release ran on a clean clone of the commit that regenerated the logic bench's inputs, with an empty HOME on 8 cores and signoff running four benches at a time. It did not pass: the lane and interp benches stopped at ff on their operating points (mended since, section 5.1), and the termination fault was not counted as caught because its model run at tt stopped (aimed since at trained_lanes held at ss, section 8), so it ended in SIGNOFF FAIL. It took 111 minutes of wall time and 374.4 CPU minutes (user and system time of /usr/bin/time around .ci/run), but make lane-supplies, make model-supplies and then the lane and interp benches at ff ran beside it for most of that time, so every figure below is inflated by the shared cores by an amount that was not measured. The command benches print their own CPU minutes (benches/cpu_time.sh); the model bench printed none in that run (mended since), so its figure is the sum of its block runs' own CPU figures.
 
-| Bench | Corner | CPU minutes, this release (-j 4) | CPU minutes, former release, second run | CPU minutes, former release, first run | Wall minutes, this release |
-|---|---|---|---|---|---|
-| offset | tt, ss, ff | 11.9, 11.6, 11.9 | 9.7, 9.5, 9.6 | 7.8, 7.6, 7.8 | 5, 5, 5 |
-| interp | tt, ss, ff, tt with doubled wires | 8.5, 8.0, 8.4, 7.8 | 7.3, 7.1, 7.4, 7.8 | 5.8, 5.8, 5.9, 6.9 | 9, 7, 8, 7 |
-| clock_ripple | ss | 9.8 (589 CPU s) | 7.9 | 6.9 | 5 |
-| model | tt, ss, ff, tt with doubled wires | about 8.5 where it made the block runs (tt, ss, ff; 456 CPU s of block runs at ss), a copy at tt with doubled wires | about 7 to 8 | about 7 | 7, 7, 7, 0 |
-| lane | tt, ss, ff | 22.3, 20.0, 23.4 | 20.3, 19.5, 22.4 | 19.9, 18.3, 20.9 | 25, 20, 25 |
-| lane | tt with doubled wires | 32.0 | 30.1 | 27.7 | 30 |
-| rx_demux | tt | about 5.5, taken from its wall time (one ngspice process, 5.6 minutes) | about 5 | about 5 | 5.6 |
-| rx_term_drift, rx_preamp_ac, return_loss, supply_ring, tx_driver_rout, channel | every corner | under 1 each (one process each, 0 to 40 seconds of wall time) | under 1 each | under 1 each | under 0.7 each |
-| fault interp_unit_bit (interp bench at tt on a patched copy) | tt | 8.7 | | | 8.7 |
-| fault chain_spine_buffer_scale (interp bench at tt on a patched copy) | tt | 8.8 | | | 8.9 |
-| fault logic_first_clean_code (logic bench rebuilt and run on a patched copy) | | under 1 (one process, 38 seconds of wall time, 30 of them the build) | | | 0.6 |
-| the three faults together | | about 18 | about 15 | about 12 | 8.9 (side by side; 9.4 in the run before) |
-| whole run | | 240.3 | 225 | 192 | 61.7 (50.3 and 43.7 before) |
+| Bench | Corner | CPU minutes | Budget |
+|---|---|---|---|
+| offset | tt, ss, ff | 16.6, 16.3, 16.6 | 4 |
+| interp | tt, ss, tt with doubled wires | 10.9, 10.8, 12.3 | 4 |
+| interp | ff, by hand after the fix | 13.0 | 4 |
+| clock_ripple | ss | 12.3 | 4 |
+| model, block runs and offset steps | tt, ss, ff, tt with doubled wires | 13.3, 13.1, 13.7, 14.6 | 6 |
+| lane, with its own model steps | tt, ss, tt with doubled wires | 37.7, 34.8, 37.8 | 14 |
+| lane's model steps inside it | tt, ss, ff, tt with doubled wires | 13.6, 12.8, 14.2, 13.9 | |
+| the three faults, side by side | | 37 minutes of wall time | |
+| whole run | | 374.4 | 165 |
 
-Every bench cost more CPU time than in the two runs before, on the same decks. The machine itself was slower at the time: the interp bench's path deck, run by hand with the same four or five ngspice processes on the machine, took 49.5 CPU seconds an hour before this run and 58.4 seconds during it (docs/notes/ci-run-time.md). Four benches at a time keep the ngspice processes near the core count (a deck's CPU time grew by about a fifth with twelve processes on eight cores), but on this run the machine's own speed moved the total more than that, and the wall time grew from 43.7 and 50.3 minutes to 61.7. The 200 CPU minutes of the budget are therefore not held, and the lane bench (20 to 30 minutes of wall time) would pass a third of its 75-minute time-out on a machine half as fast. This is listed in signoff/pending.
-
-The model and lane benches share nothing: each makes its own block runs and model at its corner, so the lane bench's figure holds its model steps. The lane's whole-lane transient runs at a 3 ps step ceiling, because at 4, 5 and 10 ps the ff lane stopped with a time step too small at the middle node of the tx_clk5 inverter pair (docs/notes/lane-transient-speed.md).
-
-Single runs by hand on this release: return_loss 0.1 CPU minutes a corner, rx_preamp_ac 0.3, rx_demux 3 to 4, the tx_serializer design bench 1.7, the clk_chain design bench about 4, make clock-mismatch 12 to 17 CPU minutes a seed with the code sweep (nine ngspice processes on eight cores), and make crossed-corners 28 to 32 CPU minutes a corner.
+The lane transient itself costs about 4.1 CPU seconds a compared bit at tt on a quiet machine (section 5.1), against the 1.5 of the budget. The model's clock run (8.3 to 9.6 CPU minutes of each model step) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures. For the run after this one, signoff runs eight benches at a time, because with four the first lane bench started 18 minutes into the run.
 
 ## 14. Open items
 
