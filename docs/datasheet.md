@@ -138,21 +138,21 @@ The energy figure counts the transmitter's serializer and data driver, the recei
 | Block | Power (mW) |
 |---|---|
 | tx_serializer | 0.045 |
-| tx_driver (data) | 1.485 |
+| tx_driver (data) | 1.480 |
 | rx_term | 2.425 |
 | rx_preamp | 0.116 |
-| rx_slicer, both | 0.156 |
+| rx_slicer, both | 0.159 |
 | rx_divider and rx_clk1p25 buffer | 0.022 |
 | rx_demux | 0.051 |
-| clk_interp | 0.617 |
-| clk_c2c | 0.047 |
-| tx_driver (four clock lines), a sixteenth | 0.487 |
+| clk_interp | 0.636 |
+| clk_c2c | 0.048 |
+| tx_driver (four clock lines), a sixteenth | 0.485 |
 | clk_rx (both), a sixteenth | 0.050 |
 | clk_buffer (six), a sixteenth | 0.594 |
 | bias, a sixteenth | 0.003 |
-| Total | 6.098 |
+| Total | 6.115 |
 
-The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The interpolator draws 0.62 mW, against 0.54 mW before its tails went to half density, because its four-fin bias mirror carries 100 uA of its own.
+The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The interpolator draws 0.64 mW, against 0.54 mW before its tails went to half density, because its four-fin bias mirror carries 100 uA of its own.
 
 ## 7. Blocks
 
