@@ -65,14 +65,14 @@ The package channel is a coupled RLGC ladder of three 12 mm traces (two neighbou
 
 | Figure | Limit | Value |
 |---|---|---|
-| Insertion loss at 5 GHz | 5.0 to 5.3 dB | 5.146 dB |
+| Insertion loss at 5 GHz | 5.0 to 5.3 dB | 5.145 dB |
 | Far-end crosstalk at 5 GHz, left and right neighbour | -25 to -24 dB | -24.52 dB each |
-| Pulse response against the inverse FFT of S21, largest error over peak | at most 5% | 0.013% |
+| Pulse response against the inverse FFT of S21, largest error over peak | at most 5% | 0.014% |
 | Insertion loss at 2.5 and 10 GHz | | 2.88 and 8.90 dB |
 | Near-end crosstalk, worst up to 10 GHz | | -27.4 dB |
 | Group delay at 5 GHz, skew 0 | | 79.8 ps |
 
-The channel's insertion loss is plotted in docs/plots/channel_loss.png (channel bench at tt, made by tools/plots.sh).
+The skin and dielectric branches were refitted over 0.1 to 30 GHz on this release, three of each (tools/channel_refit.py), and the figures above come from the channel bench of its final .ci/run. The channel's insertion loss is plotted in docs/plots/channel_loss.png (channel bench at tt, made by tools/plots.sh).
 
 The data channel of the lane under test is 35 ps longer than the clock pairs. The clock pair is 82 ohm differential, and clk_rx terminates it in 82 ohm. Its odd mode arrives about 5 ps ahead of the data, so training removes about 40 ps of skew.
 
@@ -225,9 +225,9 @@ The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path f
 
 | Code | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 |
 |---|---|---|---|---|---|---|---|---|
-| Jitter, peak-to-peak (ps) | 3.55 | 2.90 | 3.49 | 2.79 | 3.58 | 2.81 | 3.51 | 2.87 |
+| Jitter, peak-to-peak (ps) | 3.41 | 2.79 | 3.34 | 2.78 | 3.43 | 2.83 | 3.33 | 2.69 |
 
-The worst is 3.58 ps against the 6 ps limit, with 31.1 mVpp of 510 MHz ripple at the die (31.3 mVpp raw) and a ring of 0.6% of the ripple at the first judged window. The quadrant-boundary codes read about 0.7 ps more than the mid-quadrant codes. The far spine tap carries 0.18 to 0.20 ps and the interpolator's output 0.26 to 0.58 ps, so most of the jitter is added by clk_c2c. On the former interpolator the same bench read 3.81 ps.
+The worst is 3.43 ps (code 32) against the 6 ps limit, with 31.1 mVpp of 510 MHz ripple at the die (31.3 mVpp raw) and a ring of 0.7% of the ripple at the first judged window, in the final .ci/run of this release. The quadrant-boundary codes read about 0.6 ps more than the mid-quadrant codes. The far spine tap carries 0.18 to 0.20 ps and the interpolator's output 0.26 to 0.58 ps, so most of the jitter is added by clk_c2c. On the former interpolator the same bench read 3.81 ps.
 
 The model takes the clock path's delay sensitivity to VDDRX from its own code-stepping clock run, which ends with 31.5 mVpp of 510 MHz ripple on the die supply at codes 16 and 0. The captured spine taps follow the supply there as the whole path showed they do (common mode 0.69 mV/mV), and the edges are fitted with a line and a 510 MHz sinusoid as in this bench. In the final .ci/run at ss the model assumed 3.56 ps of ripple jitter (0.113 ps/mV at 31.5 mVpp) against the 3.58 ps that this bench measured. The former method, a 15 mV step with the taps held fixed, read 19% low (docs/notes/model-inputs-ripple-sensitivity.md).
 
