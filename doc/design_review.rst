@@ -249,7 +249,7 @@ The release that trains on the model and runs every corner was read as a design,
      - medium
      - The lane and the model print the eye height at the preamp input, pad against reference, and an own row holds the model within 20% there.
      - model_input_agreement at every corner.
-     - covered: the model is within 0.15% at tt and 1.25% at ss of the transistor eye at the preamp input (final run of .ci/run), and within FFD_ierr at ff (lane bench by hand after the operating-point fix).
+     - covered: the model is within 0.15% at tt and 1.25% at ss of the transistor eye at the preamp input (final run of .ci/run), and within 0.50% at ff (lane bench by hand after the operating-point fix).
    * - TR-9
      - The neighbours' edges sat at one phase against the victim, where crosstalk costs 11 mV of pad eye, against 61 mV at the worst phase.
      - medium

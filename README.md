@@ -22,14 +22,14 @@ The table below gives the figures of the final run of .ci/run on this release (`
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| PRBS7 bit errors, whole lane | 0 | 0 of 264 at tt, 0 of 256 at ss, FFR_bits at ff | schematic, lane bench |
-| Eye height at the preamp output | at least 45 mVppd | 257 mV tt, 238 mV ss, FFR_height ff | schematic, lane bench |
-| Eye width at the preamp output | at least 0.55 UI | 0.80 UI tt, 0.77 UI ss, FFR_width ff | schematic, lane bench, neighbours at the model's phase of least headroom |
-| Eye height at the preamp input, pad against reference | | 213 mV tt, 186 mV ss, FFR_input ff | schematic, lane bench |
-| Centring error of the trained code | at most 0.1 UI | 0.019 UI tt, 0.077 UI ss, FFR_centring ff | schematic, lane bench, codes from the logic on the model |
-| Model against transistors, eye height at the preamp output | at most 20% | 7.7% tt, 0.5% ss, FFR_merr ff | model and schematic, lane bench |
-| Model against transistors, eye height at the preamp input | at most 20% | 0.15% tt, 1.25% ss, FFR_ierr ff | model and schematic, lane bench |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 tt, 31.1 ss, FFR_ripple ff (lane); 31.1 ss (clock_ripple) | schematic, lane and clock_ripple benches |
+| PRBS7 bit errors, whole lane | 0 | 0 of 264 at tt, 0 of 256 at ss, 0 of 264 at ff | schematic, lane bench |
+| Eye height at the preamp output | at least 45 mVppd | 257 mV tt, 238 mV ss, 276 mV ff | schematic, lane bench |
+| Eye width at the preamp output | at least 0.55 UI | 0.80 UI tt, 0.77 UI ss, 0.82 UI ff | schematic, lane bench, neighbours at the model's phase of least headroom |
+| Eye height at the preamp input, pad against reference | | 213 mV tt, 186 mV ss, 229 mV ff | schematic, lane bench |
+| Centring error of the trained code | at most 0.1 UI | 0.019 UI tt, 0.077 UI ss, 0.016 UI ff | schematic, lane bench, codes from the logic on the model |
+| Model against transistors, eye height at the preamp output | at most 20% | 7.7% tt, 0.5% ss, 8.0% ff | model and schematic, lane bench |
+| Model against transistors, eye height at the preamp input | at most 20% | 0.15% tt, 1.25% ss, 0.50% ff | model and schematic, lane bench |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 tt, 31.1 ss, 31.1 ff (lane); 31.1 ss (clock_ripple) | schematic, lane and clock_ripple benches |
 | Ripple jitter at the slicer clock, worst of eight codes | at most 6 ps | 3.43 ps at ss | schematic, clock_ripple bench |
 | Energy | at most 2.1 pJ/bit | 0.612 pJ/bit at tt | schematic, lane bench |
 | Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.64 UI tt, 0.50 UI ss, 0.65 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter's amplitude taken from each edge, model bench |

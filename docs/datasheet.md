@@ -80,30 +80,30 @@ The data channel of the lane under test is 35 ps longer than the clock pairs. Th
 
 The lane bench (benches/lane.sh with the plain deck benches/lane.sp) first runs the model bench's steps at its corner: the short block runs that give the model its inputs (section 10), then the model, which trains sixteen lanes and a victim lane under the transistor lane's own conditions with the Verilated training logic. It then runs the whole transistor lane with the interpolator and trim codes that the logic found for the victim: PRBS7 on the victim, PRBS9 and PRBS11 on the neighbours behind 50 ohm with 20 ps edges, launched at the phase against the victim that the model found to leave the least headroom (neighbour_phase_ps), the bench clocks from sine sources through kit cells, the data through kit buffers, the static codes through 100 ohm, the data channel 35 ps longer than the clock pairs, and 510 MHz ripple on VDDRX through the package model. The received words are compared bit for bit after 3.5 ns (35 bits) of settling.
 
-The figures below come from the whole run of .ci/run on this release (`signoff run signoff/lane.toml`, bench lane, on the schematic). Each corner compared 256 to 264 bits, so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient.
+The figures below come from the whole run of .ci/run on this release (`signoff run signoff/lane.toml`, bench lane, on the schematic), except the ff column, which comes from the lane bench run by hand (signoff sim) after the fix of section 5.1. Each corner compared 256 to 264 bits, so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient.
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Bit errors | 0 | 0 | 0 | FF_errors | 0 |
-| Bits compared | at least 254 | 264 | 256 | FF_bits | 256 |
-| Neighbours' phase against the victim (from the model) | | 75 ps | 0 ps | FF_phase | 75 ps |
-| Eye height at the preamp output | at least 45 mVppd | 256.7 mV | 237.5 mV | FF_height | 255.2 mV |
-| Eye width at the preamp output | at least 0.55 UI | 0.797 UI | 0.768 UI | FF_width | 0.800 UI |
-| Eye width at the slicers' own thresholds | | 0.792 UI | 0.751 UI | FF_thwidth | 0.794 UI |
-| Eye height at the preamp input, pad against reference | | 212.8 mV | 186.5 mV | FF_input | 213.0 mV |
-| Centring error of the trained code | at most 0.1 UI | 0.019 UI | 0.077 UI | FF_centring | 0.074 UI |
-| Model error on eye height at the preamp output | at most 20% | 7.7% | 0.5% | FF_merr | 7.2% |
-| Model error without the ripple at the preamp input | | 6.5% | 1.5% | FF_quiet | 6.0% |
-| Model error on eye height at the preamp input | at most 20% | 0.15% | 1.25% | FF_ierr | 0.16% |
-| Interpolator code, trim codes even and odd (from the logic on the model) | | 36, 31, 31 | 28, 32, 31 | FF_codes | 25, 31, 31 |
-| Slicer sampling delay, even and odd | | 12.0, 12.8 ps | 17.3, 19.2 ps | FF_delay | 12.7, 14.4 ps |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 mVpp | 31.1 mVpp | FF_ripple | 31.1 mVpp |
-| Raw ripple, peak-to-peak | | 38.5 mVpp | 37.1 mVpp | FF_raw | 38.3 mVpp |
-| Energy | at most 2.1 pJ/bit | 0.612 pJ/bit | 0.494 pJ/bit | FF_energy | 0.619 pJ/bit |
+| Bit errors | 0 | 0 | 0 | 0 | 0 |
+| Bits compared | at least 254 | 264 | 256 | 264 | 256 |
+| Neighbours' phase against the victim (from the model) | | 75 ps | 0 ps | 62.5 ps | 75 ps |
+| Eye height at the preamp output | at least 45 mVppd | 256.7 mV | 237.5 mV | 275.9 mV | 255.2 mV |
+| Eye width at the preamp output | at least 0.55 UI | 0.797 UI | 0.768 UI | 0.820 UI | 0.800 UI |
+| Eye width at the slicers' own thresholds | | 0.792 UI | 0.751 UI | 0.816 UI | 0.794 UI |
+| Eye height at the preamp input, pad against reference | | 212.8 mV | 186.5 mV | 228.7 mV | 213.0 mV |
+| Centring error of the trained code | at most 0.1 UI | 0.019 UI | 0.077 UI | 0.016 UI | 0.074 UI |
+| Model error on eye height at the preamp output | at most 20% | 7.7% | 0.5% | 8.0% | 7.2% |
+| Model error without the ripple at the preamp input | | 6.5% | 1.5% | 7.2% | 6.0% |
+| Model error on eye height at the preamp input | at most 20% | 0.15% | 1.25% | 0.50% | 0.16% |
+| Interpolator code, trim codes even and odd (from the logic on the model) | | 36, 31, 31 | 28, 32, 31 | 41, 31, 31 | 25, 31, 31 |
+| Slicer sampling delay, even and odd | | 12.0, 12.8 ps | 17.3, 19.2 ps | 7.8, 7.6 ps | 12.7, 14.4 ps |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 mVpp | 31.1 mVpp | 31.1 mVpp | 31.1 mVpp |
+| Raw ripple, peak-to-peak | | 38.5 mVpp | 37.1 mVpp | 38.5 mVpp | 38.3 mVpp |
+| Energy | at most 2.1 pJ/bit | 0.612 pJ/bit | 0.494 pJ/bit | 0.778 pJ/bit | 0.619 pJ/bit |
 
 The centring error is the distance from each slicer's sampling instant (its clock edge plus the slicer's own sampling delay, measured in the model's block runs) to the centre of the transistor eye at the preamp output, the worse of the two slicers. The model error compares the model's eye height at the preamp output with the transistor lane's, with and without the supply ripple that reaches the preamp input.
 
-The eye is read at the best phase of the transistor waveform (eye_measure searches 200 phases over the UI and a bit offset of up to 12 UI), not at the model's sampling instant, so the centring error is judged on its own row. The eye at the preamp input is read in the same way on the pad against the termination's reference (v(rxpad) minus v(xrxd.ref)). The model sweeps the neighbours' launch over a UI in eight steps of 12.5 ps and takes the phase that leaves less headroom against the eye height or the eye width limit (section 10). Before this release the neighbours ran at one fixed phase, 0 ps.
+The eye is read at the best phase of the transistor waveform (eye_measure searches 200 phases over the UI and a bit offset of up to 12 UI), not at the model's sampling instant, so the centring error is judged on its own row. The eye at the preamp input is read in the same way on the pad against the termination's reference (v(rxpad) minus v(xrxd.ref)). The model sweeps the neighbours' launch over a UI in eight steps of 12.5 ps and takes the phase that leaves less headroom against the eye height or the eye width limit (section 10). Before this release the neighbours ran at one fixed phase, 0 ps. At tt the move to 75 ps raised the transistor eye at the preamp output from 239.7 to 256.7 mV, while the model's stayed near 237 mV, so the error at the output rose from 1.9% to 7.7%, and at the preamp input the two agree within 0.15%. A lane run at tt with the neighbours at 75 ps on the circuits and decks of the former release gave 257.0 mV (run by hand), so the rise comes from the neighbours' phase.
 
 The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye_tt.png (tools/plots.sh, from the tt lane run of .ci/run, which `make lane` repeats).
 
