@@ -205,7 +205,7 @@ On the former stage, two periods at every code in place of one (a run by hand, 3
 
 One planted circuit fault aims at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and interp_step_typical catches it at tt (7.23 ps on the former release's interpolator, interp bench on a patched copy by hand); the faults check of .ci/run reruns it. The second circuit fault, tests/faults/term_pullup_value.patch, sets the data pad's pull-up termination at 200 ohm, which puts the idle pad beyond the trim's reach, and the model bench's trained_lanes row catches it (section 10).
 
-The step limit of 4.5 ps holds at tt but not at ss or ff. The former stage, with full-density tails and sizes fitted at tt alone, gave 4.31, 6.71 and 8.04 ps. At ss its pairs hardly switched and its tails ran in triode, so the first and last units of a quadrant moved the phase most, while at ff the pairs switched hard and the steps peaked mid-quadrant. With half-density tails and sizes fitted at all three corners the steps fell to 4.11, 5.59 and 7.22 ps. At ss the largest steps fall on codes 2, 12 and 14 of each quadrant, which read 3 to 4 ps late one period after a change of two or three code bits whatever the sizes, and at ff on units 5 to 8. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md and clk_interp-corner-law.md.
+The step limit of 4.5 ps holds at tt but not at ss or ff. The former stage, with full-density tails and sizes fitted at tt alone, gave 4.31, 6.71 and 8.04 ps. At ss its pairs hardly switched and its tails ran in triode, so the first and last units of a quadrant moved the phase most, while at ff the pairs switched hard and the steps peaked mid-quadrant. With half-density tails and sizes fitted at all three corners the steps fell to 4.11, 5.59 and 7.22 ps, and on this release, with the refitted channel and the slicers' trim pull-ups as the converter's load, they read 4.31, 6.10 and 6.71 ps. At ss the largest steps fall on codes 2, 12 and 14 of each quadrant, which read 3 to 4 ps late one period after a change of two or three code bits whatever the sizes, and at ff on units 5 to 8. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md and clk_interp-corner-law.md.
 
 ### 8.1 Spine
 
@@ -364,4 +364,4 @@ The lane transient itself costs about 4.1 CPU seconds a compared bit at tt on a 
 
 ## 14. Open items
 
-Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the lane clock at ss with doubled wires, the bias cell's numerical stiffness at ff in the clock-path mismatch runs, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the CPU budget of CI, and the cases listed there.
+Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the lane clock at ss with doubled wires, the bias cell's numerical stiffness at ff in the clock-path mismatch runs, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the decks that still carry rshunt, the lane's trim transfer against the offset bench's, the bench clocks' edges, the lane's speed and the CPU budget of CI, and the cases listed there.
