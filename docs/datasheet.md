@@ -360,7 +360,7 @@ The final .ci/run of this release ran on a clean clone of the commit that regene
 | the three faults, side by side | | 37 minutes of wall time | |
 | whole run | | 374.4 | 165 |
 
-The lane transient itself costs about 4.1 CPU seconds a compared bit at tt on a quiet machine (section 5.1), against the 1.5 of the budget. The model's clock run (8.3 to 9.6 CPU minutes of each model step) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures. For the run after this one, signoff runs eight benches at a time, because with four the first lane bench started 18 minutes into the run.
+The lane transient itself costs about 4.1 CPU seconds a compared bit at tt in runs by hand (section 5.1), against the 1.5 of the budget. The model's clock run (8.3 to 9.6 CPU minutes of each model step) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures. For the run after this one, signoff runs eight benches at a time, because with four the first lane bench started 18 minutes into the run.
 
 ## 14. Open items
 
