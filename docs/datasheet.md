@@ -209,7 +209,7 @@ The step limit of 4.5 ps holds at tt but not at ss or ff. The former stage, with
 
 ### 8.1 Spine
 
-Each spine side is one M6 wire of 0.544 um, the widest of the PDK's M6 width table, estimated at 0.7 ohm/um and 0.4 fF/um. The third chain stage is seven units with a 95 ohm load a side, and each wire carries 40 fF at its near end, which does not grow with the wire load. The interpolator's unit sizes were fitted to the far tap's slew at tt, and that capacitor keeps the normal-wire slew close to it while the stronger stage lifts the doubled-wire swing. The attempts are recorded in docs/notes/clk_spine-wire2-swing.md. The table below gives the far-tap swing, worse of I and Q, from the interp bench's path deck (signoff sim, runs by hand). The swing rose by 36 to 71 mVppd with the interpolator's new input stage on the spine, with the same chain. The normal-wire swings and the tt doubled-wire swing come from the interp bench of the final .ci/run of this release (ff by hand after the fix of section 5.1); the doubled-wire swings at ss and ff come from make wire2 on the former release and were not rerun.
+Each spine side is one M6 wire of 0.544 um, the widest of the PDK's M6 width table, estimated at 0.7 ohm/um and 0.4 fF/um. The third chain stage is seven units with a 95 ohm load a side, and each wire carries 40 fF at its near end, which does not grow with the wire load. The interpolator's unit sizes were fitted to the far tap's slew at tt, and that capacitor keeps the normal-wire slew close to it while the stronger stage lifts the doubled-wire swing. The attempts are recorded in docs/notes/clk_spine-wire2-swing.md. The table below gives the far-tap swing, worse of I and Q, from the interp bench's path deck. The normal-wire swings and the tt doubled-wire swing come from the interp bench of the final .ci/run of this release (ff by hand after the fix of section 5.1); the doubled-wire swings at ss and ff come from make wire2 on the former release and were not rerun.
 
 | Corner | Normal wires | Wires doubled | Budget |
 |---|---|---|---|
