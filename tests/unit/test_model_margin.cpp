@@ -22,6 +22,25 @@ double erfc_tail(double x) {
     return 0.5 * std::erfc(x / std::sqrt(2.0));
 }
 
+// synthetic channel alone: no neighbours, no supply term, unity preamp,
+// trim 1.6 mV a code
+model::CornerInputs single_pole_inputs() {
+    auto inputs = model::load_corner(synthetic_folder());
+    for (auto& value : inputs.pulses.left_mv) value = 0;
+    for (auto& value : inputs.pulses.right_mv) value = 0;
+    inputs.levels.supply_gain = 0;
+    inputs.preamp_dc = model::Curve{{-1000, 1000}, {-1000, 1000}};
+    inputs.preamp_step = model::Curve{{0, 300}, {1, 1}};
+    inputs.slicer.even_mv = model::Curve{{0, 32, 63}, {-51.2, 0, 49.6}};
+    inputs.slicer.odd_mv = inputs.slicer.even_mv;
+    return inputs;
+}
+
+// eye opening and closing of the single pole, ps from the start of the bit
+constexpr double tau = 40;
+const double open = tau * std::log(2.0);
+const double close = 100 + tau * std::log(2 * (1 - std::exp(-100 / tau)));
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -89,20 +108,10 @@ TEST_CASE("worst_lane_either_order", "[model_margin]") {
 // Threshold at mid-level, unity preamp: the eye opens tau ln 2 into the bit
 // and closes tau ln(2 (1 - exp(-ui/tau))) past its end.
 TEST_CASE("single_pole_spans", "[model_margin]") {
-    auto inputs = model::load_corner(synthetic_folder());
-    for (auto& value : inputs.pulses.left_mv) value = 0;
-    for (auto& value : inputs.pulses.right_mv) value = 0;
-    inputs.levels.supply_gain = 0;
+    auto inputs = single_pole_inputs();
     inputs.clock_scalars.ripple_mvpp = 0;
     inputs.clock_scalars.duty_error_ps = 0;
-    inputs.preamp_dc = model::Curve{{-1000, 1000}, {-1000, 1000}};
-    inputs.preamp_step = model::Curve{{0, 300}, {1, 1}};
-    inputs.slicer.even_mv = model::Curve{{0, 32, 63}, {-51.2, 0, 49.6}};
-    inputs.slicer.odd_mv = inputs.slicer.even_mv;
 
-    const double tau = 40;
-    const double open = tau * std::log(2.0);
-    const double close = 100 + tau * std::log(2 * (1 - std::exp(-100 / tau)));
     const double early = 150 + 40;
     inputs.clock.even_ps[3] = early;
     inputs.clock.odd_ps[3] = early - 100;
@@ -127,18 +136,8 @@ TEST_CASE("single_pole_spans", "[model_margin]") {
 // a and the Gaussian tail from each edge, and the odd slicer binds:
 //   margin = 2 (w/2 - d - a - Q sigma) / ui, centred at -d.
 TEST_CASE("sinusoidal_jitter_and_duty_error_margin", "[model_margin]") {
-    auto inputs = model::load_corner(synthetic_folder());
-    for (auto& value : inputs.pulses.left_mv) value = 0;
-    for (auto& value : inputs.pulses.right_mv) value = 0;
-    inputs.levels.supply_gain = 0;
-    inputs.preamp_dc = model::Curve{{-1000, 1000}, {-1000, 1000}};
-    inputs.preamp_step = model::Curve{{0, 300}, {1, 1}};
-    inputs.slicer.even_mv = model::Curve{{0, 32, 63}, {-51.2, 0, 49.6}};
-    inputs.slicer.odd_mv = inputs.slicer.even_mv;
+    auto inputs = single_pole_inputs();
 
-    const double tau = 40;
-    const double open = tau * std::log(2.0);
-    const double close = 100 + tau * std::log(2 * (1 - std::exp(-100 / tau)));
     const double half = 0.5 * (close - open);
     const double centre = 50 + 0.5 * (open + close);
     const double duty = 5;
