@@ -38,19 +38,25 @@ figure() {
 
 # ngspice can abort with exit code 0, so every deck echoes a marker at the
 # end of its control block and a run without it counts as failed.
-spice() {
+spice_failed() {
     local deck=$1 log=$2
     if ! ngspice -b "$deck" >"$log" 2>&1; then
-        tail -n 20 "$log" >&2
-        fail "ngspice failed on $deck (see $log)"
+        echo "ngspice failed on $deck (see $log)"
+    elif ! grep -q '^deck_done' "$log"; then
+        echo "ngspice did not finish $deck (see $log)"
+    elif grep -qiE '^error|simulation interrupted|timestep too small' "$log"; then
+        grep -iE '^error|simulation interrupted|timestep too small' "$log" | head -n 5
+        echo "ngspice reported an error in $deck"
+    else
+        return 1
     fi
-    if ! grep -q '^deck_done' "$log"; then
-        tail -n 20 "$log" >&2
-        fail "ngspice did not finish $deck (see $log)"
-    fi
-    if grep -qiE '^error|simulation interrupted|timestep too small' "$log"; then
-        grep -iE '^error|simulation interrupted|timestep too small' "$log" | head -n 5 >&2
-        fail "ngspice reported an error in $deck"
+}
+
+spice() {
+    local message
+    if message=$(spice_failed "$1" "$2"); then
+        tail -n 20 "$2" >&2
+        fail "$message"
     fi
 }
 
@@ -195,7 +201,27 @@ EOF
 # each half's does. The clock path's values win where both halves hold a
 # node, the data deck's bench clocks at the slicers are left out, and the
 # package inductor starts with the two halves' supply currents added.
-spice "$root/benches/lane_data_op.sp" lane_data_op.log &
+# The data path holds many bistable states, and which gmin stepping factor
+# reaches its operating point changes with corner and codes. The first of
+# ngspice's default (10), 6 and 2 that converges is taken. An attempt that
+# fell back to the transient operating point has failed.
+data_op() {
+    local factor
+    for factor in 10 6 2; do
+        printf '* gmin stepping factor of this attempt\n.option gminfactor=%s\n' "$factor" >lane_op_options.sp
+        rm -f lane_data_op.txt
+        if ! spice_failed "$root/benches/lane_data_op.sp" lane_data_op.log >/dev/null \
+            && ! grep -q '^Note: Transient op started' lane_data_op.log; then
+            echo "lane: data path operating point with gmin stepping factor $factor" >&2
+            return 0
+        fi
+        mv lane_data_op.log "lane_data_op_factor_$factor.log"
+    done
+    tail -n 20 lane_data_op_factor_2.log >&2
+    fail "data path operating point failed with gmin stepping factors 10, 6 and 2"
+}
+
+data_op &
 data_job=$!
 spice "$root/benches/lane_clock_op.sp" lane_clock_op.log &
 clock_job=$!

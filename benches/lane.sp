@@ -41,7 +41,6 @@ lane: whole transistor lane, PRBS7 through the package channel
 * the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear,
 * with itl4 40 or with a wire load on the bench clock nets. Looser reltol,
 * vntol, chgtol or trtol stopped the lane at tt, so the ceiling is 3 ps.
-.option rshunt=1e7
 .tran 1p {lane_stop} 0 3p uic
 
 .save v(rxpad) v(xrxd.ref) v(prep) v(pren) v(clk) v(clkb) v(rx_clk1p25)

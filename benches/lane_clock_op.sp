@@ -21,9 +21,6 @@ lane_clock_op: operating point of the lane's clock path
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
-* 10 Mohm from every node to ground lets Newton settle nodes that are held
-* only by off devices, such as the clock drivers' pads.
-.option rshunt=1e7
 
 .control
 set num_threads=1

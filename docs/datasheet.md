@@ -109,7 +109,7 @@ The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye
 
 ### 5.1 Start-up and transient
 
-The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The bench clocks come from sine sources of the same frequency and phase into the same kit cells (two INVx2 a transmit clock, a BUFx4 a forwarded clock line), so the kit cells make the edges and the sources add no corners of their own. At the kit cells' outputs the edges measure 2.0 to 6.6 ps (20 to 80%) at tt, ss and ff, against 1.6 to 5.6 ps behind the 20 ps pulses before, so the IP sees the kit cells' own edges and not the 20 ps edges that the specification gives the bench clocks (listed in signoff/pending). At tt the sine clocks, the codes through resistors and the refitted channel gave the same received words as the former deck and an eye of 239.82 against 239.73 mV, with 22% fewer time points and 4.1 against 5.2 CPU seconds a compared bit (runs by hand on fixed codes, docs/notes/lane-transient-speed.md). The data-path deck starts the bias block's beta multiplier near its state with a nodeset, because at ff its operating point ended on NaN from zero once the trim cells carried their pull-ups (docs/notes/lane-data-op-ff-bias.md). The final .ci/run of this release stopped there at ff, so the ff figures of this section come from the lane bench run by hand (signoff sim) on the commit with the fix. The transient runs with a step ceiling of 3 ps. A ceiling of 4, 5 or 10 ps stopped the ff lane with a time step too small at the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear, a larger Newton iteration limit, a wire load on the bench clock nets or a looser charge tolerance.
+The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The bench clocks come from sine sources of the same frequency and phase into the same kit cells (two INVx2 a transmit clock, a BUFx4 a forwarded clock line), so the kit cells make the edges and the sources add no corners of their own. At the kit cells' outputs the edges measure 2.0 to 6.6 ps (20 to 80%) at tt, ss and ff, against 1.6 to 5.6 ps behind the 20 ps pulses before, so the IP sees the kit cells' own edges and not the 20 ps edges that the specification gives the bench clocks (listed in signoff/pending). At tt the sine clocks, the codes through resistors and the refitted channel gave the same received words as the former deck and an eye of 239.82 against 239.73 mV, with 22% fewer time points and 4.1 against 5.2 CPU seconds a compared bit (runs by hand on fixed codes, docs/notes/lane-transient-speed.md). The data-path deck starts the bias block's beta multiplier near its state with a nodeset, because at ff its operating point ended on NaN from zero once the trim cells carried their pull-ups (docs/notes/lane-data-op-ff-bias.md). No lane deck sets rshunt. The data-path deck holds both slicers in precharge, because a StrongARM that evaluates at DC rests near its metastable balance, and lane.sh takes the first of the gmin stepping factors 10, 6 and 2 with which it converges (docs/notes/lane-data-op-without-rshunt.md). The final .ci/run of this release stopped there at ff, so the ff figures of this section come from the lane bench run by hand (signoff sim) on the commit with the fix. The transient runs with a step ceiling of 3 ps. A ceiling of 4, 5 or 10 ps stopped the ff lane with a time step too small at the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear, a larger Newton iteration limit, a wire load on the bench clock nets or a looser charge tolerance.
 
 ### 5.2 Supplies apart
 
