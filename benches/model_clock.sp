@@ -73,11 +73,11 @@ Cw_evr  evr   0 {0.15f*wire_scale*cscale}
 * slicers' sampling instants.
 Rs_pad  s_pad  rxpad  50
 
-* A 2 ps ceiling stopped at ff with a time step too small at ip, after the
-* chain's third stage grew; 2.5 ps ran through and moved no code by more than
-* 0.23 ps at tt and ss on the chain before it.
-.option rshunt=1e7
-.tran 1p {t_stop} 0 2.5p
+* At ff the run stopped just after a code change, where Newton gave NaN at
+* every node and no step converged ("trouble with node ip", the deck's first
+* free node): at 3.17 ns with a 2.5 ps ceiling, 3.98 ns with 3 ps and
+* 11.03 ns with gear. A 2 ps ceiling runs through at every corner.
+.tran 1p {t_stop} 0 2p
 
 .control
 set num_threads=1

@@ -80,7 +80,10 @@ Xrxc  ia8p ia8n qa8p qa8n pi0 pi1 pi2 pi3 pi4 pi5 clk clkb nbias vddrx_die vddrx
 Cl_clk  clk  0 {6f*cscale}
 Cl_clkb clkb 0 {6f*cscale}
 
-.option rshunt=1e7
+* At ff the operating point ended on NaN from zero (gmin, source stepping and
+* the transient start all failed), so the bias block's beta multiplier starts
+* near its own state there.
+.nodeset v(xbias.n1)=0.164 v(xbias.pg)=0.485
 .tran 1p {t_stop} 0 2p
 
 .control

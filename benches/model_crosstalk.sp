@@ -44,7 +44,6 @@ Xpre     rxpad ref prep pren nbias vddrx_die 0 rx_preamp
 Cl_prep  prep 0 {6f*cscale}
 Cl_pren  pren 0 {6f*cscale}
 
-.option rshunt=1e7
 .tran 1p {t_stop} 0 2p
 
 .control
