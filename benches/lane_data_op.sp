@@ -45,9 +45,10 @@ Xbias nbias vrx_bias 0 bias
 
 .control
 set num_threads=1
-* ngspice falls back to a transient operating point after source stepping,
-* which needs over 50 ns here to settle the package supply. It is cut to two
-* steps, and lane.sh counts an attempt that reached it as failed.
+* ngspice falls back to a transient operating point after source stepping.
+* With its default steps it stopped at the package node, and with 2 ps steps
+* over 4 ns the package supply had not settled. It is cut to two steps, and
+* lane.sh counts an attempt that reached it as failed.
 optran 1 1 1 1p 2p 0
 op
 wrnodev lane_data_op.txt
