@@ -9,9 +9,11 @@ clk_chain: forwarded I clock from the pads to the far spine tap
 .param amp   = 0.25
 .param code5 = {vddrx}
 
-* The fifteen clk_interp_load copies stop the ff operating point from
-* converging. A 1 Gohm shunt on every node lets it converge and draws under 1 nA.
-.options rshunt=1e9
+* The Newton voltage floor is raised from 1 uV to 50 uV. At every code the
+* code decoder in clk_interp leaves series nodes of its kit gates between two
+* off devices, held by leakage alone, and at ff their Newton steps wander by
+* about 20 uV, so the operating points failed at random with the default.
+.option vntol=50u
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
