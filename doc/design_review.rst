@@ -261,7 +261,7 @@ The release that trains on the model and runs every corner was read as a design,
      - medium
      - A weak pull-up on every idle trim net, and no rshunt in any deck.
      - offset bench and lane at every corner; the trim transfer at codes 0, 32 and 63 in both decks.
-     - open: every idle trim net has its own leakage pull-up, and the lane, model, interp and clock_ripple decks run without rshunt (the lane's data-path operating point holds both slicers in precharge and tries three gmin stepping factors, the model's clock-path deck starts the bias block with a nodeset); the clk_chain design deck outside CI keeps it, and the trim transfer of the lane's receiver differs from the offset bench's away from code 32 (case-deck-rshunt, case-trim-transfer-lane).
+     - open: every idle trim net has its own leakage pull-up, and no deck sets rshunt (the lane's data-path operating point holds both slicers in precharge and tries three gmin stepping factors, the model's clock-path deck starts the bias block with a nodeset, the clk_chain design deck raises Newton's voltage tolerance to 50 uV); the trim transfer of the lane's receiver differs from the offset bench's away from code 32 (case-trim-transfer-lane).
    * - TR-11
      - The lane cost about 4.5 CPU seconds a bit, because the bench clocks' corners forced short time steps, so CI would pass 120 minutes on two cores.
      - high on 2 cores

@@ -32,7 +32,7 @@ The lane and model decks and the clk_chain testbench still set it at first, so t
 
 Without rshunt the lane's data-path operating point (lane_data_op.sp) converges at tt, but at ss dynamic gmin, true gmin and source stepping and the transient operating point all fail, and at ff it had not converged after more than three minutes of transient operating point. The clock-path deck (lane_clock_op.sp) converges at tt and ff. The lane transient and the model's block decks ran through at tt without it. A nodeset on the bias block's beta multiplier (n1 at 0.164 V and pg at 0.485 V, its state at ff) made the data-path operating point converge at tt and ff, but not at ss. The same nodeset let the clk_chain testbench's first operating point converge at ff, but its second, with the supply raised by 10 mV, failed again. Every node of these decks has a DC path of its own, so the failures are Newton's start from zero, most likely in the bias block's start-up, and not a floating node. Until a start that converges at every corner is found, these decks keep rshunt.
 
-The lane and model decks have since dropped it. The lane's data-path deck holds both slicers in precharge and tries three gmin stepping factors in turn, and the model's clock-path deck starts the beta multiplier with the nodeset above (the notes on the lane's data-path operating point without rshunt and on the model block decks without rshunt). Only the clk_chain testbench, which CI does not run, still sets it.
+The lane and model decks have since dropped it. The lane's data-path deck holds both slicers in precharge and tries three gmin stepping factors in turn, and the model's clock-path deck starts the beta multiplier with the nodeset above (the notes on the lane's data-path operating point without rshunt and on the model block decks without rshunt). The clk_chain testbench dropped it last, with Newton's voltage tolerance raised to 50 uV for series nodes of the interpolator's decoder gates that only leakage holds (the note on the clk_chain testbench's operating point and run time).
 
 ## 7. Model inputs at tt
 
