@@ -23,20 +23,20 @@ The table below gives the figures of the final run of .ci/run on this release (`
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
 | PRBS7 bit errors, whole lane | 0 | 0 of 264 at tt, 0 of 256 at ss, 0 of 264 at ff | schematic, lane bench |
-| Eye height at the preamp output | at least 45 mVppd | 257 mV tt, 238 mV ss, 276 mV ff | schematic, lane bench |
+| Eye height at the preamp output | at least 45 mVppd | 248 mV tt, 235 mV ss, 266 mV ff | schematic, lane bench |
 | Eye width at the preamp output | at least 0.55 UI | 0.80 UI tt, 0.77 UI ss, 0.82 UI ff | schematic, lane bench, neighbours at the model's phase of least headroom |
 | Eye height at the preamp input, pad against reference | | 213 mV tt, 186 mV ss, 229 mV ff | schematic, lane bench |
-| Centring error of the trained code | at most 0.1 UI | 0.019 UI tt, 0.077 UI ss, 0.016 UI ff | schematic, lane bench, codes from the logic on the model |
-| Model against transistors, eye height at the preamp output | at most 20% | 7.7% tt, 0.5% ss, 8.0% ff | model and schematic, lane bench |
-| Model against transistors, eye height at the preamp input | at most 20% | 0.15% tt, 1.25% ss, 0.50% ff | model and schematic, lane bench |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 tt, 31.1 ss, 31.1 ff (lane); 31.1 ss (clock_ripple) | schematic, lane and clock_ripple benches |
+| Centring error of the trained code | at most 0.1 UI | 0.018 UI tt, 0.064 UI ss, 0.026 UI ff | schematic, lane bench, codes from the logic on the model |
+| Model against transistors, eye height at the preamp output | at most 20% | 4.3% tt, 0.4% ss, 4.5% ff | model and schematic, lane bench |
+| Model against transistors, eye height at the preamp input | at most 20% | 0.10% tt, 1.41% ss, 0.64% ff | model and schematic, lane bench |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.3 tt, 31.1 ss, 31.2 ff (lane); 31.1 ss (clock_ripple) | schematic, lane and clock_ripple benches |
 | Ripple jitter at the slicer clock, worst of eight codes | at most 6 ps | 3.43 ps at ss | schematic, clock_ripple bench |
-| Energy | at most 2.1 pJ/bit | 0.612 pJ/bit at tt | schematic, lane bench |
-| Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.64 UI tt, 0.50 UI ss, 0.65 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter's amplitude taken from each edge, model bench |
-| Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.43 UI tt, 0.29 UI ss, 0.43 UI ff | model estimate, 1.8 ps rms, model bench |
+| Energy | at most 2.1 pJ/bit | 0.607 pJ/bit at tt | schematic, lane bench |
+| Timing margin at 1e-12 after deskew | at least 0.25 UI | 0.63 UI tt, 0.46 UI ss, 0.67 UI ff | model estimate, 0.25 ps rms random jitter and the ripple jitter's amplitude taken from each edge, model bench |
+| Timing margin with a slow root clock (stretch) | at least 0.1 UI | 0.41 UI tt, 0.24 UI ss, 0.45 UI ff | model estimate, 1.8 ps rms, model bench |
 | Lanes trained | 16 | 16 at tt, 16 at ss, 16 at ff | model with the Verilated logic, model bench |
 | Interpolator step, 64 codes and the wrap | at most 4.5 ps | 4.31 ps tt, 6.10 ps ss, 6.71 ps ff (open) | schematic, interp bench |
-| Interpolator reversals | 0 | 0 at tt and ss, 0 at ff | schematic, interp bench |
+| Interpolator reversals | 0 | 0 at tt, ss and ff | schematic, interp bench |
 | Slicer clock high-time error with clock-path mismatch, worst of 8 seeds | at most 3 ps | 3.56 ps tt, 4.78 ps ss, 3.40 ps ff (open) | schematic, make clock-mismatch (outside CI, former release), benches/clock_mismatch.txt |
 | Data-pad return loss, 10 MHz to 5 GHz | at most -12 dB | -18.0 dB tt, -15.2 dB ss, -17.3 dB ff | schematic, return_loss deck |
 | Slicer offset after trim, worst of 16 seeds | at most 12 mV | 2.25 mV tt, 2.63 mV ss, 1.94 mV ff | schematic, offset bench |
@@ -47,9 +47,9 @@ The table below gives the figures of the final run of .ci/run on this release (`
 | Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
 | Channel pulse against inverse FFT of S21 | at most 5% | 0.014% | channel model, channel bench at tt |
 
-The figures at tt and ss come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores, which ended in SIGNOFF FAIL: its lane and interp benches stopped at ff on their operating points, and the planted termination fault was not counted because its model run at tt stopped. Both were mended afterwards, and the figures at ff come from the lane and interp benches run by hand with signoff sim on the commit with the fix; the fault now aims at a row held at ss, where its run shows 0 lanes trained. That run took 374.4 CPU minutes and 111 minutes of wall time with other runs beside it (datasheet, run time). The model margins come from the model bench of that run at every corner. The duty-cycle row comes from make clock-mismatch, run by hand outside CI on the former release.
+The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores, which ended in SIGNOFF OPEN with exit 0 (spec 44 of 49, every failure on the pending list; faults 3 of 3). That run took 349.0 CPU minutes and 66.9 minutes of wall time, with other runs beside it for part of the time (datasheet, run time). The model margins come from the model bench of that run at every corner. The duty-cycle row comes from make clock-mismatch, run by hand outside CI on the former release.
 
-The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the trim step window, the crossed-corner misses, the decks that still carry rshunt, the lane's speed and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
+The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the trim step window, the crossed-corner misses, the lane's speed and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
 
 ## 3. Set-up and commands
 

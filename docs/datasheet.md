@@ -80,26 +80,26 @@ The data channel of the lane under test is 35 ps longer than the clock pairs. Th
 
 The lane bench (benches/lane.sh with the plain deck benches/lane.sp) first runs the model bench's steps at its corner: the short block runs that give the model its inputs (section 10), then the model, which trains sixteen lanes and a victim lane under the transistor lane's own conditions with the Verilated training logic. It then runs the whole transistor lane with the interpolator and trim codes that the logic found for the victim: PRBS7 on the victim, PRBS9 and PRBS11 on the neighbours behind 50 ohm with 20 ps edges, launched at the phase against the victim that the model found to leave the least headroom (neighbour_phase_ps), the bench clocks from sine sources through kit cells, the data through kit buffers, the static codes through 100 ohm, the data channel 35 ps longer than the clock pairs, and 510 MHz ripple on VDDRX through the package model. The received words are compared bit for bit after 3.5 ns (35 bits) of settling.
 
-The figures below come from the whole run of .ci/run on this release (`signoff run signoff/lane.toml`, bench lane, on the schematic), except the ff column, which comes from the lane bench run by hand (signoff sim) after the fix of section 5.1. Each corner compared 256 to 264 bits, so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient.
+The figures below come from the final run of .ci/run on this release (`signoff run signoff/lane.toml`, bench lane, on the schematic). Each corner compared 256 to 264 bits, so a count of zero errors proves no low error rate, and ngspice's devices are noiseless in transient.
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | at least 254 | 264 | 256 | 264 | 256 |
 | Neighbours' phase against the victim (from the model) | | 75 ps | 0 ps | 62.5 ps | 75 ps |
-| Eye height at the preamp output | at least 45 mVppd | 256.7 mV | 237.5 mV | 275.9 mV | 255.2 mV |
-| Eye width at the preamp output | at least 0.55 UI | 0.797 UI | 0.768 UI | 0.820 UI | 0.800 UI |
-| Eye width at the slicers' own thresholds | | 0.792 UI | 0.751 UI | 0.816 UI | 0.794 UI |
-| Eye height at the preamp input, pad against reference | | 212.8 mV | 186.5 mV | 228.7 mV | 213.0 mV |
-| Centring error of the trained code | at most 0.1 UI | 0.019 UI | 0.077 UI | 0.016 UI | 0.074 UI |
-| Model error on eye height at the preamp output | at most 20% | 7.7% | 0.5% | 8.0% | 7.2% |
-| Model error without the ripple at the preamp input | | 6.5% | 1.5% | 7.2% | 6.0% |
-| Model error on eye height at the preamp input | at most 20% | 0.15% | 1.25% | 0.50% | 0.16% |
-| Interpolator code, trim codes even and odd (from the logic on the model) | | 36, 31, 31 | 28, 32, 31 | 41, 31, 31 | 25, 31, 31 |
-| Slicer sampling delay, even and odd | | 12.0, 12.8 ps | 17.3, 19.2 ps | 7.8, 7.6 ps | 12.7, 14.4 ps |
-| 510 MHz ripple at the die | 30 to 33 mVpp | 31.2 mVpp | 31.1 mVpp | 31.1 mVpp | 31.1 mVpp |
-| Raw ripple, peak-to-peak | | 38.5 mVpp | 37.1 mVpp | 38.5 mVpp | 38.3 mVpp |
-| Energy | at most 2.1 pJ/bit | 0.612 pJ/bit | 0.494 pJ/bit | 0.778 pJ/bit | 0.619 pJ/bit |
+| Eye height at the preamp output | at least 45 mVppd | 247.5 mV | 235.4 mV | 265.9 mV | 246.6 mV |
+| Eye width at the preamp output | at least 0.55 UI | 0.796 UI | 0.767 UI | 0.820 UI | 0.800 UI |
+| Eye width at the slicers' own thresholds | | 0.791 UI | 0.751 UI | 0.816 UI | 0.793 UI |
+| Eye height at the preamp input, pad against reference | | 212.8 mV | 186.2 mV | 228.9 mV | 212.8 mV |
+| Centring error of the trained code | at most 0.1 UI | 0.018 UI | 0.064 UI | 0.026 UI | 0.065 UI |
+| Model error on eye height at the preamp output | at most 20% | 4.26% | 0.36% | 4.49% | 3.92% |
+| Model error without the ripple at the preamp input | | 3.08% | 2.40% | 3.70% | 2.74% |
+| Model error on eye height at the preamp input | at most 20% | 0.10% | 1.41% | 0.64% | 0.05% |
+| Interpolator code, trim codes even and odd (from the logic on the model) | | 36, 31, 31 | 29, 32, 31 | 41, 31, 31 | 26, 31, 31 |
+| Slicer sampling delay, even and odd | | 11.9, 12.6 ps | 16.1, 18.0 ps | 7.9, 7.4 ps | 13.1, 13.1 ps |
+| 510 MHz ripple at the die | 30 to 33 mVpp | 31.3 mVpp | 31.1 mVpp | 31.2 mVpp | 31.2 mVpp |
+| Raw ripple, peak-to-peak | | 38.5 mVpp | 37.2 mVpp | 38.5 mVpp | 38.3 mVpp |
+| Energy | at most 2.1 pJ/bit | 0.607 pJ/bit | 0.490 pJ/bit | 0.774 pJ/bit | 0.616 pJ/bit |
 
 The centring error is the distance from each slicer's sampling instant (its clock edge plus the slicer's own sampling delay, measured in the model's block runs) to the centre of the transistor eye at the preamp output, the worse of the two slicers. The model error compares the model's eye height at the preamp output with the transistor lane's, with and without the supply ripple that reaches the preamp input.
 
@@ -109,7 +109,7 @@ The eye of the tt lane over two UI, from 3.5 ns on, is plotted in docs/plots/eye
 
 ### 5.1 Start-up and transient
 
-The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The bench clocks come from sine sources of the same frequency and phase into the same kit cells (two INVx2 a transmit clock, a BUFx4 a forwarded clock line), so the kit cells make the edges and the sources add no corners of their own. At the kit cells' outputs the edges measure 2.0 to 6.6 ps (20 to 80%) at tt, ss and ff, against 1.6 to 5.6 ps behind the 20 ps pulses before, so the IP sees the kit cells' own edges and not the 20 ps edges that the specification gives the bench clocks (listed in signoff/pending). At tt the sine clocks, the codes through resistors and the refitted channel gave the same received words as the former deck and an eye of 239.82 against 239.73 mV, with 22% fewer time points and 4.1 against 5.2 CPU seconds a compared bit (runs by hand on fixed codes, docs/notes/lane-transient-speed.md). The data-path deck starts the bias block's beta multiplier near its state with a nodeset, because at ff its operating point ended on NaN from zero once the trim cells carried their pull-ups (docs/notes/lane-data-op-ff-bias.md). No lane deck sets rshunt. The data-path deck holds both slicers in precharge, because a StrongARM that evaluates at DC rests near its metastable balance, and lane.sh takes the first of the gmin stepping factors 10, 6 and 2 with which it converges (docs/notes/lane-data-op-without-rshunt.md). The final .ci/run of this release stopped there at ff, so the ff figures of this section come from the lane bench run by hand (signoff sim) on the commit with the fix. The transient runs with a step ceiling of 3 ps. A ceiling of 4, 5 or 10 ps stopped the ff lane with a time step too small at the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear, a larger Newton iteration limit, a wire load on the bench clock nets or a looser charge tolerance.
+The whole lane's own operating point does not converge at every corner, so the lane starts from the operating points of two short decks, the data path (benches/lane_data_op.sp) and the clock path (benches/lane_clock_op.sp), written as initial conditions. The package inductor starts with their supply current. The bench clocks come from sine sources of the same frequency and phase into the same kit cells (two INVx2 a transmit clock, a BUFx4 a forwarded clock line), so the kit cells make the edges and the sources add no corners of their own. At the kit cells' outputs the edges measure 2.0 to 6.6 ps (20 to 80%) at tt, ss and ff, against 1.6 to 5.6 ps behind the 20 ps pulses before, so the IP sees the kit cells' own edges and not the 20 ps edges that the specification gives the bench clocks (listed in signoff/pending). At tt the sine clocks, the codes through resistors and the refitted channel gave the same received words as the former deck and an eye of 239.82 against 239.73 mV, with 22% fewer time points and 4.1 against 5.2 CPU seconds a compared bit (runs by hand on fixed codes, docs/notes/lane-transient-speed.md). The data-path deck starts the bias block's beta multiplier near its state with a nodeset, because at ff its operating point ended on NaN from zero once the trim cells carried their pull-ups (docs/notes/lane-data-op-ff-bias.md). No lane deck sets rshunt. The data-path deck holds both slicers in precharge, because a StrongARM that evaluates at DC rests near its metastable balance, and lane.sh takes the first of the gmin stepping factors 10, 6 and 2 with which it converges (docs/notes/lane-data-op-without-rshunt.md). The transient runs with a step ceiling of 3 ps. A ceiling of 4, 5 or 10 ps stopped the ff lane with a time step too small at the middle node of the tx_clk5 inverter pair, and so did 10 ps with gear, a larger Newton iteration limit, a wire load on the bench clock nets or a looser charge tolerance.
 
 ### 5.2 Supplies apart
 
@@ -137,22 +137,22 @@ The energy figure counts the transmitter's serializer and data driver, the recei
 
 | Block | Power (mW) |
 |---|---|
-| tx_serializer | 0.045 |
-| tx_driver (data) | 1.480 |
+| tx_serializer | 0.029 |
+| tx_driver (data) | 1.478 |
 | rx_term | 2.425 |
-| rx_preamp | 0.116 |
-| rx_slicer, both | 0.159 |
-| rx_divider and rx_clk1p25 buffer | 0.022 |
-| rx_demux | 0.051 |
-| clk_interp | 0.636 |
-| clk_c2c | 0.048 |
+| rx_preamp | 0.111 |
+| rx_slicer, both | 0.147 |
+| rx_divider and rx_clk1p25 buffer | 0.018 |
+| rx_demux | 0.028 |
+| clk_interp | 0.670 |
+| clk_c2c | 0.046 |
 | tx_driver (four clock lines), a sixteenth | 0.485 |
-| clk_rx (both), a sixteenth | 0.050 |
-| clk_buffer (six), a sixteenth | 0.594 |
+| clk_rx (both), a sixteenth | 0.049 |
+| clk_buffer (six), a sixteenth | 0.582 |
 | bias, a sixteenth | 0.003 |
-| Total | 6.115 |
+| Total | 6.072 |
 
-The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The interpolator draws 0.64 mW, against 0.54 mW before its tails went to half density, because its four-fin bias mirror carries 100 uA of its own.
+The termination's static current (0.7 V over 200 ohm, 2.45 mW) is the largest single item. The interpolator draws 0.67 mW in this run, against 0.54 mW before its tails went to half density, because its four-fin bias mirror carries 100 uA of its own.
 
 ## 7. Blocks
 
@@ -190,7 +190,7 @@ The rx_demux bench finds each slicer's threshold after a one and after a zero in
 
 Each lane's clk_interp turns the far spine tap's I and Q into its sampling phase in 64 codes per 200 ps. Each phase drives two differential pairs with crossed drains (+I, -I, +Q, -Q), so no switch sits between the spine and a gate. Sixteen weight units, written once as clk_interp_unit with their fin count, each carry four tails, and static transmission gates at each tail's gate pick one of four quadrant rails by the unit's thermometer bit. Rail r carries the filtered bias in quadrant r only. The tails run at half the current a fin that nbias sets, from a local four-fin mirror into an eight-fin diode, so the 80 weight fins (sizes 5 1 4 4 2 4 4 5 7 7 8 4 8 6 7 4) saturate at a low drain voltage. The sizes were fitted to the interp bench at tt, ss and ff together. The other fifteen lanes' input stages on the spine are clk_interp_load, with the same four pairs and mirror at code 8.
 
-The interp bench (benches/interp.sh) runs the shared clock path from the bench clocks through the clock drivers, clock channels, clk_rx, the chain and the spines with every lane's input stage, captures one period of the far tap, and drives the real interpolator, clk_c2c, both slicers and the divider with it through 150 ohm. One transient steps the code through kit buffers over codes 48 to 63 to settle, then 0 to 63 and code 0 again. The figures below come from the interp bench in the final .ci/run of this release, except those at ff, where that run's code sweep stopped on its operating point and the figures come from the interp bench run by hand (signoff sim) after the fix of section 5.1. The steps are measured by build/bin/interp_steps from the sweep's waveforms (measure/interp_steps.cpp, with unit tests).
+The interp bench (benches/interp.sh) runs the shared clock path from the bench clocks through the clock drivers, clock channels, clk_rx, the chain and the spines with every lane's input stage, captures one period of the far tap, and drives the real interpolator, clk_c2c, both slicers and the divider with it through 150 ohm. One transient steps the code through kit buffers over codes 48 to 63 to settle, then 0 to 63 and code 0 again. The figures below come from the interp bench in the final .ci/run of this release. The steps are measured by build/bin/interp_steps from the sweep's waveforms (measure/interp_steps.cpp, with unit tests).
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
@@ -203,13 +203,13 @@ The interp bench (benches/interp.sh) runs the shared clock path from the bench c
 
 On the former stage, two periods at every code in place of one (a run by hand, 30 ns of transient) gave a largest step of 3.75 ps at tt and 6.78 ps at ss, so part of the bench's figure is the converter's settling after a multi-bit code change.
 
-One planted circuit fault aims at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and interp_step_typical catches it at tt (7.23 ps on the former release's interpolator, interp bench on a patched copy by hand); the faults check of .ci/run reruns it. The second circuit fault, tests/faults/term_pullup_value.patch, sets the data pad's pull-up termination at 200 ohm, which puts the idle pad beyond the trim's reach, and the model bench's trained_lanes row catches it (section 10).
+One planted circuit fault aims at this bench. tests/faults/interp_unit_bit.patch wires weight unit 7 to the thermometer bit of unit 8, and interp_step_typical catches it at tt (6.39 ps in the faults check of the final .ci/run). The second circuit fault, tests/faults/term_pullup_value.patch, sets the data pad's pull-up termination at 200 ohm, which puts the idle pad beyond the trim's reach, and the model bench's own row trained_lanes_slow, held at ss, catches it with 0 lanes trained in the faults check of the final .ci/run (section 10).
 
 The step limit of 4.5 ps holds at tt but not at ss or ff. The former stage, with full-density tails and sizes fitted at tt alone, gave 4.31, 6.71 and 8.04 ps. At ss its pairs hardly switched and its tails ran in triode, so the first and last units of a quadrant moved the phase most, while at ff the pairs switched hard and the steps peaked mid-quadrant. With half-density tails and sizes fitted at all three corners the steps fell to 4.11, 5.59 and 7.22 ps, and on this release, with the refitted channel and the slicers' trim pull-ups as the converter's load, they read 4.31, 6.10 and 6.71 ps. At ss the largest steps fall on codes 2, 12 and 14 of each quadrant, which read 3 to 4 ps late one period after a change of two or three code bits whatever the sizes, and at ff on units 5 to 8. The attempts are recorded in docs/notes/clk_interp-crossed-pairs.md and clk_interp-corner-law.md.
 
 ### 8.1 Spine
 
-Each spine side is one M6 wire of 0.544 um, the widest of the PDK's M6 width table, estimated at 0.7 ohm/um and 0.4 fF/um. The third chain stage is seven units with a 95 ohm load a side, and each wire carries 40 fF at its near end, which does not grow with the wire load. The interpolator's unit sizes were fitted to the far tap's slew at tt, and that capacitor keeps the normal-wire slew close to it while the stronger stage lifts the doubled-wire swing. The attempts are recorded in docs/notes/clk_spine-wire2-swing.md. The table below gives the far-tap swing, worse of I and Q, from the interp bench's path deck. The normal-wire swings and the tt doubled-wire swing come from the interp bench of the final .ci/run of this release (ff by hand after the fix of section 5.1); the doubled-wire swings at ss and ff come from make wire2 on the former release and were not rerun.
+Each spine side is one M6 wire of 0.544 um, the widest of the PDK's M6 width table, estimated at 0.7 ohm/um and 0.4 fF/um. The third chain stage is seven units with a 95 ohm load a side, and each wire carries 40 fF at its near end, which does not grow with the wire load. The interpolator's unit sizes were fitted to the far tap's slew at tt, and that capacitor keeps the normal-wire slew close to it while the stronger stage lifts the doubled-wire swing. The attempts are recorded in docs/notes/clk_spine-wire2-swing.md. The table below gives the far-tap swing, worse of I and Q, from the interp bench's path deck. The normal-wire swings and the tt doubled-wire swing come from the interp bench of the final .ci/run of this release; the doubled-wire swings at ss and ff come from make wire2 on the former release and were not rerun.
 
 | Corner | Normal wires | Wires doubled | Budget |
 |---|---|---|---|
@@ -229,7 +229,7 @@ The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path f
 
 The worst is 3.43 ps (code 32) against the 6 ps limit, with 31.1 mVpp of 510 MHz ripple at the die (31.3 mVpp raw) and a ring of 0.7% of the ripple at the first judged window, in the final .ci/run of this release. The quadrant-boundary codes read about 0.6 ps more than the mid-quadrant codes. The far spine tap carries 0.18 to 0.20 ps and the interpolator's output 0.26 to 0.58 ps, so most of the jitter is added by clk_c2c. On the former interpolator the same bench read 3.81 ps.
 
-The model takes the clock path's delay sensitivity to VDDRX from its own code-stepping clock run, which ends with 31.5 mVpp of 510 MHz ripple on the die supply at codes 16 and 0. The captured spine taps follow the supply there as the whole path showed they do (common mode 0.69 mV/mV), and the edges are fitted with a line and a 510 MHz sinusoid as in this bench. In the final .ci/run at ss the model assumed 3.56 ps of ripple jitter (0.113 ps/mV at 31.5 mVpp) against the 3.58 ps that this bench measured. The former method, a 15 mV step with the taps held fixed, read 19% low (docs/notes/model-inputs-ripple-sensitivity.md).
+The model takes the clock path's delay sensitivity to VDDRX from its own code-stepping clock run, which ends with 31.5 mVpp of 510 MHz ripple on the die supply at codes 16 and 0. The captured spine taps follow the supply there as the whole path showed they do (common mode 0.69 mV/mV), and the edges are fitted with a line and a 510 MHz sinusoid as in this bench. In the final .ci/run at ss the model assumed 3.39 ps of ripple jitter (0.108 ps/mV at 31.5 mVpp) against the 3.43 ps that this bench measured. The former method, a 15 mV step with the taps held fixed, read 19% low (docs/notes/model-inputs-ripple-sensitivity.md).
 
 ### 8.3 Clock-path mismatch
 
@@ -282,21 +282,21 @@ Each bit's sample is the superposition of the three pulses at the sampling insta
 
 | Figure | Limit | tt | ss | ff | tt, wires doubled |
 |---|---|---|---|---|---|
-| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.645 UI | 0.504 UI | 0.648 UI | 0.580 UI |
-| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.427 UI | 0.286 UI | 0.430 UI | 0.362 UI |
+| Timing margin at 1e-12, 0.25 ps rms, worst lane, estimate | at least 0.25 UI | 0.630 UI | 0.456 UI | 0.670 UI | 0.617 UI |
+| Timing margin at 1e-12, 1.8 ps rms, estimate | at least 0.1 UI (stretch) | 0.412 UI | 0.238 UI | 0.452 UI | 0.399 UI |
 | Lanes trained with no time-out | 16 | 16 | 16 | 16 | 16 |
-| Trained instant against the model eye's centre, worst lane | | 4.6 ps | 8.6 ps | 6.1 ps | 7.0 ps |
-| Ripple jitter assumed, peak-to-peak (its half taken from each edge) | | 1.70 ps | 3.56 ps | 0.95 ps | 2.48 ps |
+| Trained instant against the model eye's centre, worst lane | | 4.8 ps | 10.2 ps | 6.2 ps | 5.7 ps |
+| Ripple jitter assumed, peak-to-peak (its half taken from each edge) | | 1.65 ps | 3.39 ps | 0.90 ps | 2.29 ps |
 | Duty-cycle error assumed | | 3.56 ps | 4.78 ps | 3.40 ps | 3.56 ps |
 | Neighbours' phase of least headroom, and the limit it sets | | 75 ps, width | 0 ps, width | 62.5 ps, width | 75 ps, width |
 | Neighbours' phase of least eye height | | 25 ps | 37.5 ps | 12.5 ps | 25 ps |
 | Victim's eye height at the preamp output, chosen phase | | 237.0 mV | 236.3 mV | 253.9 mV | 237.0 mV |
 | The same without the ripple at the preamp input | | 239.9 mV | 241.1 mV | 256.0 mV | 239.9 mV |
-| Victim's eye height at the preamp input, chosen phase | | 212.5 mV | 188.8 mV | 227.5 mV | 212.6 mV |
-| Victim's eye width at the preamp output, chosen phase | | 0.797 UI | 0.768 UI | 0.821 UI | 0.800 UI |
-| Least output eye height over the sweep, and the input eye at that phase | | 210.3, 159.4 mV | 199.9, 146.9 mV | 234.1, 175.9 mV | 217.8, 172.8 mV |
+| Victim's eye height at the preamp input, chosen phase | | 212.5 mV | 188.8 mV | 227.4 mV | 212.7 mV |
+| Victim's eye width at the preamp output, chosen phase | | 0.797 UI | 0.768 UI | 0.820 UI | 0.800 UI |
+| Least output eye height over the sweep, and the input eye at that phase | | 210.2, 159.2 mV | 200.3, 147.3 mV | 234.3, 176.0 mV | 218.0, 173.0 mV |
 
-Each model bench trained 921,088 bits on the logic (1,731,840 where the eye search needs its second sweep) and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3), which is the mismatch figure at every corner in this release. The model bench and the lane bench each make their own block runs, and neither reads what the other wrote.
+Each model bench trained 921,088 bits on the logic and judged 524,688 decisions in the statistical margin. The duty-cycle error assumed is the larger of the model's own clock run and the clock-path mismatch figure of its corner in benches/clock_mismatch.txt (section 8.3), which is the mismatch figure at every corner in this release. The model bench and the lane bench each make their own block runs, and neither reads what the other wrote.
 
 The victim's neighbours are swept over a UI in eight steps of 12.5 ps. The victim is trained, and its eyes are reported, at the phase that leaves less headroom against the eye height (45 mV) or the eye width (0.55 UI) limit, and the transistor lane runs its neighbours at that phase. The sixteen lanes' neighbours sit at sixteen phases 6.25 ps apart, one a lane. The sixteen lanes carry fixed skews from -50 to +50 ps and the offsets of the eight seeds in turn; each trained within 3598 word cycles. The bathtub of the worst lane at tt is plotted in docs/plots/bathtub_tt.png, and the victim's eye search in docs/plots/training_tt.png (tools/plots.sh, the model on the inputs of the tt lane run of .ci/run). `make model-speed` trains sixteen lanes and prints the model's speed: about 1.0 to 1.4 million bits a second a core on the tt inputs, on the shared machine.
 
@@ -333,35 +333,35 @@ Nothing is drawn, so every local wire load and the spine's R and C are doubled (
 | clock path | ripple jitter at ss, worst of eight codes (clock_ripple) | 3.43 ps | run stopped | |
 | lane | bit errors, bits compared | 0 of 264 | 0 of 256 | |
 | lane | neighbours' phase (from the model) | 75 ps | 75 ps | none |
-| lane | eye height at the preamp output | 256.7 mV | 255.2 mV | -1.5 mV |
-| lane | eye height at the preamp input | 212.8 mV | 213.0 mV | +0.2 mV |
-| lane | eye width at the preamp output | 0.797 UI | 0.800 UI | +0.003 UI |
-| lane | eye width at the slicers' thresholds | 0.792 UI | 0.794 UI | +0.002 UI |
-| lane | centring error | 0.019 UI | 0.074 UI | +0.055 UI |
-| lane | energy | 0.612 pJ/bit | 0.619 pJ/bit | +0.007 pJ/bit |
-| model | margin at 1e-12, estimate | 0.645 UI | 0.580 UI | -0.065 UI |
+| lane | eye height at the preamp output | 247.5 mV | 246.6 mV | -0.9 mV |
+| lane | eye height at the preamp input | 212.8 mV | 212.8 mV | +0.01 mV |
+| lane | eye width at the preamp output | 0.796 UI | 0.800 UI | +0.003 UI |
+| lane | eye width at the slicers' thresholds | 0.791 UI | 0.793 UI | +0.002 UI |
+| lane | centring error | 0.018 UI | 0.065 UI | +0.047 UI |
+| lane | energy | 0.607 pJ/bit | 0.616 pJ/bit | +0.008 pJ/bit |
+| model | margin at 1e-12, estimate | 0.630 UI | 0.617 UI | -0.014 UI |
 | model | duty-cycle error assumed | 3.56 ps | 3.56 ps | none |
 
 The interpolator step is the block that moves most, as the far tap's swing falls by a third. The clock_ripple bench at ss with doubled wires stopped with "jitter measurement failed" because the lane clock missed edges there, as in the former release (listed in signoff/pending). The lane, model, interp and clock_ripple runs at ss and ff with doubled wires were not made on this release.
 
 ## 13. Run time
 
-The final .ci/run of this release ran on a clean clone of the commit that regenerated the logic bench's inputs, with an empty HOME on 8 cores and signoff running four benches at a time. It did not pass: the lane and interp benches stopped at ff on their operating points (mended since, section 5.1), and the termination fault was not counted as caught because its model run at tt stopped (aimed since at trained_lanes held at ss, section 8), so it ended in SIGNOFF FAIL. It took 111 minutes of wall time and 374.4 CPU minutes (user and system time of /usr/bin/time around .ci/run), but make lane-supplies, make model-supplies and then the lane and interp benches at ff ran beside it for most of that time, so every figure below is inflated by the shared cores by an amount that was not measured. The command benches print their own CPU minutes (benches/cpu_time.sh); the model bench printed none in that run (mended since), so its figure is the sum of its block runs' own CPU figures.
+The final .ci/run of this release ran on a clean clone of the commit that removed rshunt from the lane and model decks, with an empty HOME on 8 cores and signoff running eight benches at a time. It ended in SIGNOFF OPEN with exit 0: spec passed 44 of 49 items, every failure on the pending list (interp_step at ss and ff and the four flow rows), and faults passed 3 of 3. It took 66.9 minutes of wall time and 349.0 CPU minutes (user and system time of /usr/bin/time around .ci/run). A clk_chain design run ran beside it for its first 7 minutes and the two lane runs of make lane-supplies (section 5.2) for its last 29, so the figures of the first benches, the lane benches and the faults are inflated by the shared cores by an amount that was not measured. The command benches print their own CPU minutes (benches/cpu_time.sh), and the table below gives them.
 
 | Bench | Corner | CPU minutes | Budget |
 |---|---|---|---|
-| offset | tt, ss, ff | 16.6, 16.3, 16.6 | 4 |
-| interp | tt, ss, tt with doubled wires | 10.9, 10.8, 12.3 | 4 |
-| interp | ff, by hand after the fix | 13.0 | 4 |
-| clock_ripple | ss | 12.3 | 4 |
-| model, block runs and offset steps | tt, ss, ff, tt with doubled wires | 13.3, 13.1, 13.7, 14.6 | 6 |
-| lane, with its own model steps | tt, ss, tt with doubled wires | 37.7, 34.8, 37.8 | 14 |
-| lane's model steps inside it | tt, ss, ff, tt with doubled wires | 13.6, 12.8, 14.2, 13.9 | |
-| the three faults, side by side | | 37 minutes of wall time | |
-| whole run | | 374.4 | 165 |
+| offset | tt, ss, ff | 17.0, 16.9, 17.0 | 4 |
+| interp | tt, ss, ff, tt with doubled wires | 10.8, 10.2, 11.2, 10.2 | 4 |
+| clock_ripple | ss | 11.7 | 4 |
+| model, block runs, offset steps and training | tt, ss, ff, tt with doubled wires | 15.2, 14.3, 14.7, 14.0 | 6 |
+| lane, with its own block runs and model | tt, ss, ff, tt with doubled wires | 34.6, 33.3, 36.7, 34.0 | 14 |
+| the lane's own block runs inside it | tt, ss, ff, tt with doubled wires | 11.7, 11.8, 12.3, 11.7 | |
+| fault interp_unit_bit (interp at tt) | | 9.4 | |
+| fault term_pullup_value (model at ss) | | 12.5 | |
+| whole run | | 349.0 | 165 |
 
-The lane transient itself costs about 4.1 CPU seconds a compared bit at tt in runs by hand (section 5.1), against the 1.5 of the budget. The model's clock run (8.3 to 9.6 CPU minutes of each model step) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures. For the run after this one, signoff runs eight benches at a time, because with four the first lane bench started 18 minutes into the run.
+The lane transient itself costs about 4.1 CPU seconds a compared bit at tt in runs by hand (section 5.1), against the 1.5 of the budget. The model's clock run (9.4 to 9.9 CPU minutes of each lane's block runs) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures.
 
 ## 14. Open items
 
-Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the lane clock at ss with doubled wires, the bias cell's numerical stiffness at ff in the clock-path mismatch runs, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the decks that still carry rshunt, the lane's trim transfer against the offset bench's, the bench clocks' edges, the lane's speed and the CPU budget of CI, and the cases listed there.
+Every row of the specification that is not built or not met yet is listed with its reason in signoff/pending, which CI prints. The open rows are the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch (no correction loop is built), the lane clock at ss with doubled wires, the bias cell's numerical stiffness at ff in the clock-path mismatch runs, the trim step window, the preamp gain and bias current and the interpolator at the crossed corners, the lane's trim transfer against the offset bench's, the idle trim nets' overshoot above the supply at ff, the bench clocks' edges, the lane's speed and the CPU budget of CI, and the cases listed there.
