@@ -113,23 +113,23 @@ The whole lane's own operating point does not converge at every corner, so the l
 
 ### 5.2 Supplies apart
 
-The transmitting and receiving chiplets may sit at opposite ends of the 5% supply band. make lane-supplies runs the lane bench at tt with VDDTX and VDDRX apart both ways, and the model's block runs take the same supplies, so the model trains on them. make model-supplies runs the model alone. The receive reference is VDDRX/2 from rx_term's own divider, so the data's mean and the reference part by about 17.5 mV when the supplies are apart, and offset calibration with tx_idle cannot see it. The figures below come from those runs (schematic, tt, normal wires, 256 bits each).
+The transmitting and receiving chiplets may sit at opposite ends of the 5% supply band. make lane-supplies runs the lane bench at tt with VDDTX and VDDRX apart both ways, and the model's block runs take the same supplies, so the model trains on them. make model-supplies runs the model alone. The receive reference is VDDRX/2 from rx_term's own divider, so the data's mean and the reference part by about 17.5 mV when the supplies are apart, and offset calibration with tx_idle cannot see it. The figures below come from those runs (schematic, tt, normal wires, 264 bits each).
 
 | Figure | Equal supplies (.ci/run) | VDDTX 0.735 V, VDDRX 0.665 V | VDDTX 0.665 V, VDDRX 0.735 V |
 |---|---|---|---|
 | Bit errors, bits compared | 0, 264 | 0, 264 | 0, 264 |
 | Neighbours' phase (from the model) | 75 ps | 75 ps | 75 ps |
-| Eye height at the preamp output | 256.7 mV | 237.2 mV | 264.2 mV |
+| Eye height at the preamp output | 247.5 mV | 229.0 mV | 255.3 mV |
 | Eye height at the preamp input | 212.8 mV | 224.4 mV | 201.0 mV |
-| Eye width at the preamp output | 0.797 UI | 0.799 UI | 0.797 UI |
-| Eye width at the slicers' thresholds | 0.792 UI | 0.741 UI | 0.739 UI |
-| Centring error | 0.019 UI | 0.023 UI | 0.048 UI |
-| Model error on eye height, preamp output | 7.7% | 5.7% | 7.6% |
-| Model error on eye height, preamp input | 0.15% | 0.17% | 0.01% |
-| Model margin at 1e-12, estimate | 0.645 UI | 0.546 UI | 0.539 UI |
+| Eye width at the preamp output | 0.796 UI | 0.798 UI | 0.797 UI |
+| Eye width at the slicers' thresholds | 0.791 UI | 0.741 UI | 0.738 UI |
+| Centring error | 0.018 UI | 0.023 UI | 0.029 UI |
+| Model error on eye height, preamp output | 4.26% | 2.38% | 4.32% |
+| Model error on eye height, preamp input | 0.10% | 0.15% | 0.06% |
+| Model margin at 1e-12, estimate | 0.630 UI | 0.581 UI | 0.547 UI |
 | Lanes trained on the model | 16 | 16 | 16 |
 
-The lane columns come from make lane-supplies and the margin and trained lanes from make model-supplies, both run by hand on this release beside its .ci/run (schematic, tt, normal wires). The model's slicer thresholds and offsets still come from the offset bench at the common supply, because that bench does not take the supplies apart.
+Every column comes from the lane bench (the equal supplies from the final .ci/run, the others from make lane-supplies, run by hand on this release beside the end of that run), and the margin and trained lanes from the model that each lane run made for itself at its supplies (schematic, tt, normal wires). The model's slicer thresholds and offsets still come from the offset bench at the common supply, because that bench does not take the supplies apart.
 
 ## 6. Power
 
