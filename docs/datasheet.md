@@ -167,13 +167,13 @@ The figures below come from the blocks' own decks, run by signoff sim at the cor
 | pad_esd | capacitance at VDD/2 | 149.8 fF | 164.1 fF | 135.4 fF | pad_esd_ac (design.toml) |
 | rx_preamp | gain | 1.72 | 1.60 | 1.90 | rx_preamp_ac |
 | rx_preamp | bandwidth, worse slicer phase | 47.0 GHz | 46.3 GHz | 47.1 GHz | rx_preamp_ac |
-| rx_preamp | input capacitance | 1.99 fF | 1.97 fF | 2.20 fF | rx_preamp_ac |
+| rx_preamp | input capacitance | 1.99 fF | 1.83 fF | 2.20 fF | rx_preamp_ac |
 | rx_preamp | tail headroom | 89 mV | 66 mV | 109 mV | rx_preamp_ac |
 | decap with package | 510 MHz transfer, board to die | 0.545 | 0.577 | 0.516 | supply_ring |
 | decap with package | ring below a tenth of the ripple | 1.2 ns | 1.1 ns | 3.0 ns | supply_ring |
 | rx_slicer | clock to q, 10 mV input | 62.1 ps | not run | not run | rx_slicer (design.toml) |
 | rx_slicer | power at 5 GHz | 75.7 uW | not run | not run | rx_slicer (design.toml) |
-| rx_demux | least setup or hold slack, full-scale and 1 mV inputs | 42.3 ps | 51.8 ps | 31.4 ps | rx_demux |
+| rx_demux | least setup or hold slack, full-scale and 1 mV inputs | 42.6 ps | 51.8 ps | 31.4 ps | rx_demux |
 | rx_demux | word errors, 48 bits a size | 0 | 0 | 0 | rx_demux |
 | rx_demux | rx_data delay after the falling edge of rx_clk1p25 | 32.5 to 46.7 ps | 47.4 to 67.6 ps | 23.5 to 33.8 ps | rx_demux |
 | data pads | return loss, worse of the transmit pad (data high, data low) and the receive pad, 10 MHz to 5 GHz | -18.0 dB | -15.2 dB | -17.3 dB | return_loss |
@@ -184,7 +184,7 @@ The figures below come from the blocks' own decks, run by signoff sim at the cor
 
 The rx_preamp_ac deck loads the preamp with both real slicers at mid trim, in three copies: both in reset (read by AC), both latched and one of each (read from a 10 mV step after the slicers have latched, bandwidth as 0.35 over the 10 to 90% rise). The latched phase is the worse, and the judged figures are the worst of the three. A latched slicer's operating point falls on its metastable point, which is why the two latched phases are read from a transient (docs/notes/rx_preamp-slicer-load.md). The former 6 fF a side for both slicers was pessimistic; two latched slicers load each side with about 2.3 fF.
 
-The rx_demux bench finds each slicer's threshold after a one and after a zero in one steadily clocked transient and centres the 1 mV input on their mean, because at ss the threshold moves by about 0.5 mV with the slicer's previous decision (docs/notes/rx_demux-threshold-search.md). The divider and the demux share one flip-flop, rx_flop. clk_rx now terminates the forwarded pair in its own 82 ohm, which lowered the swing at its output by 3 to 5% and left the duty cycle within 0.03 ps (a deck of the lane's clock path at code 0, run by hand).
+The rx_demux bench finds each slicer's threshold after a one and after a zero in one steadily clocked transient and centres the 1 mV input on their mean, because at ss the threshold moves by about 0.5 mV with the slicer's previous decision (docs/notes/rx_demux-threshold-search.md). .ci/run runs the rx_demux bench at tt, and its ss and ff figures come from make demux-corners, which was not rerun on this release. The divider and the demux share one flip-flop, rx_flop. clk_rx now terminates the forwarded pair in its own 82 ohm, which lowered the swing at its output by 3 to 5% and left the duty cycle within 0.03 ps (a deck of the lane's clock path at code 0, run by hand).
 
 ## 8. Interpolator
 
@@ -197,7 +197,7 @@ The interp bench (benches/interp.sh) runs the shared clock path from the bench c
 | Largest step over 64 codes and the wrap | at most 4.5 ps | 4.31 ps | 6.10 ps | 6.71 ps | 5.58 ps |
 | Smallest step | | 0.76 ps | 1.13 ps | 0.51 ps | 1.18 ps |
 | Steps that are not positive | 0 | 0 | 0 | 0 | 0 |
-| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.009 ps | 0.067 ps | 0.010 ps | 0.061 ps |
+| Code 0 read before code 1 and after code 63 | at most 0.2 ps apart | 0.008 ps | 0.066 ps | 0.010 ps | 0.061 ps |
 | Swing at the far spine tap, worse of I and Q | at least 300 mVppd | 705 mVppd | 567 mVppd | 787 mVppd | 457 mVppd |
 | Interpolator power at code 0 and code 8, deck by hand | at most 1.5 mW | 0.62 and 0.71 mW | | | |
 
@@ -221,13 +221,13 @@ The spine meets its budget at ss with doubled wires, but the interpolator's outp
 
 ### 8.2 Ripple jitter
 
-The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path from the bench clock drivers through the clock channels, clk_rx, the chain and the spines with every lane's interpolator input, and the lane's clk_interp and clk_c2c with both slicers, the divider and the demux latch as load. The ripple enters VDDRX through the package model, which starts at its 510 MHz steady state. Codes 0, 8, 16 to 56 run in two transients side by side, and each code is judged over one whole ripple period after it has settled. The jitter at a code is the peak-to-peak of each slicer clock's rising edges against a line fitted through them jointly with a 510 MHz sinusoid, the worse of the two slicers, so the duty-cycle error does not count as jitter. The figures below come from the clock_ripple bench of the final .ci/run at ss (3 ps step ceiling, 6.9 CPU minutes).
+The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path from the bench clock drivers through the clock channels, clk_rx, the chain and the spines with every lane's interpolator input, and the lane's clk_interp and clk_c2c with both slicers, the divider and the demux latch as load. The ripple enters VDDRX through the package model, which starts at its 510 MHz steady state. Codes 0, 8, 16 to 56 run in two transients side by side, and each code is judged over one whole ripple period after it has settled. The jitter at a code is the peak-to-peak of each slicer clock's rising edges against a line fitted through them jointly with a 510 MHz sinusoid, the worse of the two slicers, so the duty-cycle error does not count as jitter. The figures below come from the clock_ripple bench of the final .ci/run at ss (3 ps step ceiling, 11.7 CPU minutes).
 
 | Code | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 |
 |---|---|---|---|---|---|---|---|---|
 | Jitter, peak-to-peak (ps) | 3.41 | 2.79 | 3.34 | 2.78 | 3.43 | 2.83 | 3.33 | 2.69 |
 
-The worst is 3.43 ps (code 32) against the 6 ps limit, with 31.1 mVpp of 510 MHz ripple at the die (31.3 mVpp raw) and a ring of 0.7% of the ripple at the first judged window, in the final .ci/run of this release. The quadrant-boundary codes read about 0.6 ps more than the mid-quadrant codes. The far spine tap carries 0.18 to 0.20 ps and the interpolator's output 0.26 to 0.58 ps, so most of the jitter is added by clk_c2c. On the former interpolator the same bench read 3.81 ps.
+The worst is 3.43 ps (code 32) against the 6 ps limit, with 31.1 mVpp of 510 MHz ripple at the die (31.3 mVpp raw) and a ring of 0.7% of the ripple at the first judged window, in the final .ci/run of this release. The quadrant-boundary codes read about 0.6 ps more than the mid-quadrant codes. The far spine tap carries 0.18 to 0.20 ps and the interpolator's output 0.26 to 0.54 ps, so most of the jitter is added by clk_c2c. On the former interpolator the same bench read 3.81 ps.
 
 The model takes the clock path's delay sensitivity to VDDRX from its own code-stepping clock run, which ends with 31.5 mVpp of 510 MHz ripple on the die supply at codes 16 and 0. The captured spine taps follow the supply there as the whole path showed they do (common mode 0.69 mV/mV), and the edges are fitted with a line and a 510 MHz sinusoid as in this bench. In the final .ci/run at ss the model assumed 3.39 ps of ripple jitter (0.108 ps/mV at 31.5 mVpp) against the 3.43 ps that this bench measured. The former method, a 15 mV step with the taps held fixed, read 19% low (docs/notes/model-inputs-ripple-sensitivity.md).
 
