@@ -184,7 +184,7 @@ The figures below come from the blocks' own decks, run by signoff sim at the cor
 
 The rx_preamp_ac deck loads the preamp with both real slicers at mid trim, in three copies: both in reset (read by AC), both latched and one of each (read from a 10 mV step after the slicers have latched, bandwidth as 0.35 over the 10 to 90% rise). The latched phase is the worse, and the judged figures are the worst of the three. A latched slicer's operating point falls on its metastable point, which is why the two latched phases are read from a transient (docs/notes/rx_preamp-slicer-load.md). The former 6 fF a side for both slicers was pessimistic; two latched slicers load each side with about 2.3 fF.
 
-The rx_demux bench finds each slicer's threshold after a one and after a zero in one steadily clocked transient and centres the 1 mV input on their mean, because at ss the threshold moves by about 0.5 mV with the slicer's previous decision (docs/notes/rx_demux-threshold-search.md). .ci/run runs the rx_demux bench at tt, and its ss and ff figures come from make demux-corners, which was not rerun on this release. The divider and the demux share one flip-flop, rx_flop. clk_rx now terminates the forwarded pair in its own 82 ohm, which lowered the swing at its output by 3 to 5% and left the duty cycle within 0.03 ps (a deck of the lane's clock path at code 0, run by hand).
+The rx_demux bench finds each slicer's threshold after a one and after a zero in one steadily clocked transient and centres the 1 mV input on their mean, because at ss the threshold moves by about 0.5 mV with the slicer's previous decision (docs/notes/rx_demux-threshold-search.md). .ci/run runs the rx_demux bench at tt, and its ss and ff figures come from make demux-corners, run by hand on an earlier commit and not repeated for this table. The divider and the demux share one flip-flop, rx_flop. clk_rx now terminates the forwarded pair in its own 82 ohm, which lowered the swing at its output by 3 to 5% and left the duty cycle within 0.03 ps (a deck of the lane's clock path at code 0, run by hand).
 
 ## 8. Interpolator
 
