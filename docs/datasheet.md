@@ -358,6 +358,8 @@ The final .ci/run of this release ran on a clean clone of the commit that remove
 | the lane's own block runs inside it | tt, ss, ff, tt with doubled wires | 11.7, 11.8, 12.3, 11.7 | |
 | fault interp_unit_bit (interp at tt) | | 9.4 | |
 | fault term_pullup_value (model at ss) | | 12.5 | |
+| fault logic_first_clean_code (logic bench) | | not printed by the bench | |
+| the three faults, side by side | | 10.6 minutes of wall time | |
 | whole run | | 349.0 | 165 |
 
 The lane transient itself costs about 4.1 CPU seconds a compared bit at tt in runs by hand (section 5.1), against the 1.5 of the budget. The model's clock run (9.4 to 9.9 CPU minutes of each lane's block runs) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures.
