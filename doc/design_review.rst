@@ -279,4 +279,4 @@ The release that trains on the model and runs every corner was read as a design,
      - high on 2 cores
      - A lane run with its model steps is budgeted at 14 CPU minutes, with the lane transient at about 1.5 CPU seconds a bit, measured at tt first.
      - CPU table of the final run of .ci/run.
-     - open: the lane bench took 33.3 to 36.7 CPU minutes with its model steps against 14 in the final run of .ci/run (case-ci-cpu).
+     - open: the lane bench took 31.2 to 36.5 CPU minutes with its model steps against 14 in the final run of .ci/run (case-ci-cpu).

@@ -47,7 +47,7 @@ The table below gives the figures of the final run of .ci/run on this release (`
 | Far-end crosstalk at 5 GHz, each neighbour | -25 to -24 dB | -24.5 dB | channel model, channel bench at tt |
 | Channel pulse against inverse FFT of S21 | at most 5% | 0.014% | channel model, channel bench at tt |
 
-The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores, which ended in SIGNOFF OPEN with exit 0 (spec 44 of 49, every failure on the pending list; faults 3 of 3). That run took 349.0 CPU minutes and 66.9 minutes of wall time, with other runs beside it for part of the time (datasheet, run time). The model margins come from the model bench of that run at every corner. The duty-cycle row comes from make clock-mismatch, run by hand outside CI on the former release.
+The figures come from the final run of .ci/run on this release, on a clean clone with an empty HOME on 8 cores, which ended in SIGNOFF OPEN with exit 0 (spec 44 of 49, every failure on the pending list; faults 3 of 3). That run took 336.2 CPU minutes and 64.6 minutes of wall time with nothing else on the machine (datasheet, run time). The model margins come from the model bench of that run at every corner. The duty-cycle row comes from make clock-mismatch, run by hand outside CI on the former release.
 
 The lane bench compares bits after 35 settling bits, with the interpolator and trim codes that the training logic found on the model at the same corner. The rows that are not met or not built stand in signoff/pending, which CI prints: the interpolator step at ss and ff, the logic's OpenROAD flow and the layout fault, the slicer clocks' duty-cycle error with mismatch, the lane clock at ss with doubled wires, the trim step window, the crossed-corner misses, the lane's speed and the per-bench CPU budgets. The datasheet (docs/datasheet.md) holds every figure with the run that made it, the bits simulated and the corner, the power block by block and the CPU time of every bench.
 

@@ -129,7 +129,7 @@ The transmitting and receiving chiplets may sit at opposite ends of the 5% suppl
 | Model margin at 1e-12, estimate | 0.630 UI | 0.581 UI | 0.547 UI |
 | Lanes trained on the model | 16 | 16 | 16 |
 
-Every column comes from the lane bench (the equal supplies from the final .ci/run, the others from make lane-supplies, run by hand on this release beside the end of that run), and the margin and trained lanes from the model that each lane run made for itself at its supplies (schematic, tt, normal wires). The model's slicer thresholds and offsets still come from the offset bench at the common supply, because that bench does not take the supplies apart.
+Every column comes from the lane bench (the equal supplies from the final .ci/run, the others from make lane-supplies, run by hand on this release), and the margin and trained lanes from the model that each lane run made for itself at its supplies (schematic, tt, normal wires). The model's slicer thresholds and offsets still come from the offset bench at the common supply, because that bench does not take the supplies apart.
 
 ## 6. Power
 
@@ -221,7 +221,7 @@ The spine meets its budget at ss with doubled wires, but the interpolator's outp
 
 ### 8.2 Ripple jitter
 
-The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path from the bench clock drivers through the clock channels, clk_rx, the chain and the spines with every lane's interpolator input, and the lane's clk_interp and clk_c2c with both slicers, the divider and the demux latch as load. The ripple enters VDDRX through the package model, which starts at its 510 MHz steady state. Codes 0, 8, 16 to 56 run in two transients side by side, and each code is judged over one whole ripple period after it has settled. The jitter at a code is the peak-to-peak of each slicer clock's rising edges against a line fitted through them jointly with a 510 MHz sinusoid, the worse of the two slicers, so the duty-cycle error does not count as jitter. The figures below come from the clock_ripple bench of the final .ci/run at ss (3 ps step ceiling, 11.7 CPU minutes).
+The clock_ripple bench (benches/clock_ripple.sh) runs the forwarded clock path from the bench clock drivers through the clock channels, clk_rx, the chain and the spines with every lane's interpolator input, and the lane's clk_interp and clk_c2c with both slicers, the divider and the demux latch as load. The ripple enters VDDRX through the package model, which starts at its 510 MHz steady state. Codes 0, 8, 16 to 56 run in two transients side by side, and each code is judged over one whole ripple period after it has settled. The jitter at a code is the peak-to-peak of each slicer clock's rising edges against a line fitted through them jointly with a 510 MHz sinusoid, the worse of the two slicers, so the duty-cycle error does not count as jitter. The figures below come from the clock_ripple bench of the final .ci/run at ss (3 ps step ceiling, 11.5 CPU minutes).
 
 | Code | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 56 |
 |---|---|---|---|---|---|---|---|---|
@@ -346,23 +346,23 @@ The interpolator step is the block that moves most, as the far tap's swing falls
 
 ## 13. Run time
 
-The final .ci/run of this release ran on a clean clone of the commit that removed rshunt from the lane and model decks, with an empty HOME on 8 cores and signoff running eight benches at a time. It ended in SIGNOFF OPEN with exit 0: spec passed 44 of 49 items, every failure on the pending list (interp_step at ss and ff and the four flow rows), and faults passed 3 of 3. It took 66.9 minutes of wall time and 349.0 CPU minutes (user and system time of /usr/bin/time around .ci/run). A clk_chain design run ran beside it for its first 7 minutes and the two lane runs of make lane-supplies (section 5.2) for its last 29, so the figures of the first benches, the lane benches and the faults are inflated by the shared cores by an amount that was not measured. The command benches print their own CPU minutes (benches/cpu_time.sh), and the table below gives them.
+The final .ci/run of this release ran on a clean clone of the submitted commit, with an empty HOME on 8 cores, signoff running eight benches at a time and nothing else on the machine. It ended in SIGNOFF OPEN with exit 0: spec passed 44 of 49 items, every failure on the pending list (interp_step at ss and ff and the four flow rows), and faults passed 3 of 3. It took 64.6 minutes of wall time and 336.2 CPU minutes (user and system time of /usr/bin/time around .ci/run). Every figure of this datasheet that names .ci/run came out the same in that run and in the run before it on the commit that removed rshunt from the lane and model decks (every value that the benches print, CPU times apart). The command benches print their own CPU minutes (benches/cpu_time.sh), and the table below gives them.
 
 | Bench | Corner | CPU minutes | Budget |
 |---|---|---|---|
-| offset | tt, ss, ff | 17.0, 16.9, 17.0 | 4 |
-| interp | tt, ss, ff, tt with doubled wires | 10.8, 10.2, 11.2, 10.2 | 4 |
-| clock_ripple | ss | 11.7 | 4 |
-| model, block runs, offset steps and training | tt, ss, ff, tt with doubled wires | 15.2, 14.3, 14.7, 14.0 | 6 |
-| lane, with its own block runs and model | tt, ss, ff, tt with doubled wires | 34.6, 33.3, 36.7, 34.0 | 14 |
-| the lane's own block runs inside it | tt, ss, ff, tt with doubled wires | 11.7, 11.8, 12.3, 11.7 | |
-| fault interp_unit_bit (interp at tt) | | 9.4 | |
-| fault term_pullup_value (model at ss) | | 12.5 | |
+| offset | tt, ss, ff | 15.7, 15.7, 15.6 | 4 |
+| interp | tt, ss, ff, tt with doubled wires | 10.4, 9.7, 10.8, 10.1 | 4 |
+| clock_ripple | ss | 11.5 | 4 |
+| model, block runs, offset steps and training | tt, ss, ff, tt with doubled wires | 14.5, 12.8, 14.5, 14.2 | 6 |
+| lane, with its own block runs and model | tt, ss, ff, tt with doubled wires | 33.7, 31.2, 36.5, 33.7 | 14 |
+| the lane's own block runs inside it | tt, ss, ff, tt with doubled wires | 11.7, 11.0, 12.6, 11.7 | |
+| fault interp_unit_bit (interp at tt) | | 8.9 | |
+| fault term_pullup_value (model at ss) | | 11.7 | |
 | fault logic_first_clean_code (logic bench) | | not printed by the bench | |
-| the three faults, side by side | | 10.6 minutes of wall time | |
-| whole run | | 349.0 | 165 |
+| the three faults, side by side | | 10.0 minutes of wall time | |
+| whole run | | 336.2 | 165 |
 
-The lane transient itself costs about 4.1 CPU seconds a compared bit at tt in runs by hand (section 5.1), against the 1.5 of the budget. The model's clock run (9.4 to 9.9 CPU minutes of each lane's block runs) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures.
+The lane transient itself costs about 4.1 CPU seconds a compared bit at tt in runs by hand (section 5.1), against the 1.5 of the budget. The model's clock run (8.7 to 10.4 CPU minutes of each lane's block runs) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures.
 
 ## 14. Open items
 
