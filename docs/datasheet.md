@@ -346,7 +346,7 @@ The interpolator step is the block that moves most, as the far tap's swing falls
 
 ## 13. Run time
 
-The final .ci/run of this release ran on a clean clone of the submitted commit, with an empty HOME on 8 cores, signoff running eight benches at a time and nothing else on the machine. It ended in SIGNOFF OPEN with exit 0: spec passed 44 of 49 items, every failure on the pending list (interp_step at ss and ff and the four flow rows), and faults passed 3 of 3. It took 64.6 minutes of wall time and 336.2 CPU minutes (user and system time of /usr/bin/time around .ci/run). Every figure of this datasheet that names .ci/run came out the same in that run and in the run before it on the commit that removed rshunt from the lane and model decks (every value that the benches print, CPU times apart). The command benches print their own CPU minutes (benches/cpu_time.sh), and the table below gives them.
+The final .ci/run of this release ran on a clean clone of main before its last commits, which change only the datasheet, the README, the design review and the texts of signoff/pending, with an empty HOME on 8 cores, signoff running eight benches at a time and nothing else on the machine. It ended in SIGNOFF OPEN with exit 0: spec passed 44 of 49 items, every failure on the pending list (interp_step at ss and ff and the four flow rows), and faults passed 3 of 3. It took 64.6 minutes of wall time and 336.2 CPU minutes (user and system time of /usr/bin/time around .ci/run). Every figure of this datasheet that names .ci/run came out the same in that run and in the run before it on the commit that removed rshunt from the lane and model decks (every value that the benches print, CPU times apart). The command benches print their own CPU minutes (benches/cpu_time.sh), and the table below gives them.
 
 | Bench | Corner | CPU minutes | Budget |
 |---|---|---|---|
