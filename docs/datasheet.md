@@ -360,6 +360,7 @@ The final .ci/run of this release ran on a clean clone of main before its last c
 | fault term_pullup_value (model at ss) | | 11.7 | |
 | fault logic_first_clean_code (logic bench) | | not printed by the bench | |
 | the three faults, side by side | | 10.0 minutes of wall time | |
+| the rest: build, unit tests, logic bench and fault, rx_demux, channel and the small decks, which print no CPU time | | 25.2, the whole run less the rows above | |
 | whole run | | 336.2 | 165 |
 
 The lane transient itself costs about 4.1 CPU seconds a compared bit at tt in runs by hand (section 5.1), against the 1.5 of the budget. The model's clock run (8.7 to 10.4 CPU minutes of each lane's block runs) and the offset bench's sixteen seeds are the largest items after the lane transient. The budget is not held and stands in signoff/pending with these figures.
